@@ -1,0 +1,32 @@
+* bort_drv
+.subckt bort_drv in inb vin vdd vss out
+
+* level shifter
+* pull-downs four times the loads, to win at vdd 1.62 against vin 3.6
+XMNA a in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB b inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* narrow loads keep the contention charge low at vin 3.6
+XMPA a b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPB b a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output buffer
+* taper of three into the 200 ff load
+XMP1 o1 b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 o1 b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sized for edges under 1 ns at vin 1.7
+XMP3 out o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN3 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* vdd-absent hold
+* the load is gated by vdd, so it conducts only when vin exceeds vdd by a threshold
+* two long devices hold that current near 0.15 uA at vin 3.6
+XMPS1 ps1 vdd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS2 sense vdd ps1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong against the load whenever vdd is above about 0.8 v
+XMNS sense vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a gate capacitor to vin lifts sense as vin ramps, before the weak load can charge it
+XMCS vin sense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the load it overrides
+XMNH b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends

@@ -1,0 +1,101 @@
+* bort_gen
+.subckt bort_gen vin vout vdd vss en ibias iramp icomp
+
+* segment length of the resistor, about 103 kohm each, eight in series
+.param lseg=101.7
+
+* enable, core domain
+XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+
+* enable shifter to vin, sw low turns swen on
+* narrow long loads so that 1.62 v on the thick nmos wins at vin 3.6 v
+XMls1n sw en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, 1.62 v drive
+XMls2n swb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, 1.62 v drive
+XMls1p sw swb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load
+XMls2p swb sw vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak load
+
+* vdd-absent hold
+* the long pull-up sees vin less vdd, so it draws little while vdd is up
+* two in series, the model stops at l=20
+XMhp1 holdm vdd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.2 ua
+XMhp2 hold vdd holdm vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.2 ua
+XMhn hold vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips near 1 v
+XMhs swb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the shifter load
+
+* resistor feed and x hold
+XMswen rtop sw vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron far below r
+XMxh x swb vout vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage only
+
+* reference resistor
+* the kit model already puts the body capacitance at both ends of each segment, so no wire load is added here
+XR1 rtop r1 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR6 r5 r6 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
+
+* bias input, a replica of ms at 1 ua
+XMib ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as ms
+
+* tail gate, switched with en
+XMtgn ibias en tg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+XMtgp ibias enb tg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+XMtgo tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+
+* clamp ota, thick pair to keep its tail low
+* the pair is degenerated so that gm of the ota stays well below gm of ms, which the nulling resistor needs
+XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.5 ua
+XMinp da x sp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
+XMinn go vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
+XRsp sp tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
+XRsn sn tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
+XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, mirror pole high
+XMldo go da vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, mirror pole high
+
+* stability probe at the loop break, 0 v and 0 a
+Vprobe go g dc 0 ac 0
+Iprobe vss g dc 0 ac 0
+
+* g held at the 1 ua level while en is low
+XMghn g enb ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+XMghp g en ibias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+
+* miller compensation with nulling resistor
+XRz g gz vss sky130_fd_pr__res_high_po_0p35 l=180 $ about 170 kohm, above 1/gm of ms
+XCc gz x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, ugf near 3 mhz
+
+* sink and twin, moderate inversion
+XMs s1 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion
+XMc s2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion
+XMsc x vc s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low vgs
+XMcc pa vc s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low vgs
+
+* cascode bias legs
+* a quarter-size twin of ms feeds the pmos cascode bias, so vpc follows the ramp current
+* and the mirror's input cascode stays saturated from 0.6 to 2.9 ua
+XMb vpc g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
+XMbp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ long, vpc below the mains
+XMbq vc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ copy of the vpc diode
+XMbc vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets ms drain near 0.3 v
+* cascodes off while en is low, so that the hold switch carries no current
+XMbo vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+
+* wide-swing cascoded mirror to the ramp
+XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for copy accuracy
+XMpac pa vpc pm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low vsg
+XMpo qo pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for copy accuracy
+XMpoc iramp vpc qo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low vsg
+
+* comparator bias, off with en
+XMcm icd ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as ibias
+XMcs icomp en icd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in the drain
+
+* wire
+Cx x vss 3f
+Cg g vss 3f
+
+.ends

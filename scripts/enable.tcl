@@ -1,0 +1,48 @@
+# usage: tclsh scripts/enable.tcl [table]
+source [file join [file dirname [info script]] wave.tcl]
+
+# every pulse after enable must match the settled one, the last of the run
+set tolerance 0.02
+set latency 10e-9
+
+proc main {path} {
+    set table [wave::read $path]
+    set time [wave::column $table time]
+    set vin [lindex [wave::column $table v(vin)] 0]
+    set vdd [lindex [wave::column $table v(vdd)] 0]
+
+    set enables [wave::rises $time [wave::column $table v(en)] [expr {$vdd/2}]]
+    if {[llength $enables] != 1} {
+        error "enable: en rises [llength $enables] times, not once"
+    }
+    set triggers [wave::rises $time [wave::column $table v(trig)] [expr {$vdd/2}]]
+    set pulses [wave::pulses $time [wave::column $table v(out)] [expr {$vin/2}]]
+    if {[llength $pulses] < 2} {
+        error "enable: [llength $pulses] pulses, too few to judge against the settled one"
+    }
+    lassign [lindex $pulses end] rise fall
+    if {$fall eq ""} {
+        error "enable: the last pulse does not end"
+    }
+    set verdict [wave::judge $triggers $pulses [expr {$fall - $rise}] $::tolerance $::latency]
+
+    puts "enable_pulses = [llength $pulses]"
+    puts "enable_first_us = [format %.4f [expr {1e6*([lindex $pulses 0 0] - [lindex $enables 0])}]]"
+    puts "enable_bad = [dict get $verdict bad]"
+    puts "enable_width_err_pct = [format %.3f [expr {100*[dict get $verdict worst]}]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) enable]
+    } else {
+        puts stderr "enable: no table named and SIGNOFF_DIR unset"
+        exit 2
+    }
+    if {[catch {main $path} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

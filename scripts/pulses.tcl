@@ -1,0 +1,48 @@
+# usage: tclsh scripts/pulses.tcl [table]
+source [file join [file dirname [info script]] wave.tcl]
+
+set invariant 55.5e-9
+set tolerance 0.30
+set latency 10e-9
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values]/double([llength $values])}
+}
+
+proc main {path} {
+    set table [wave::read $path]
+    set time [wave::column $table time]
+    set trig [wave::column $table v(trig)]
+    set out [wave::column $table v(out)]
+    set vin [mean [wave::column $table v(vin)]]
+    set vdd [mean [wave::column $table v(vdd)]]
+    set vout [mean [wave::column $table v(vout_src)]]
+    if {$vin - $vout <= 0.1} {
+        error "pulses: vin $vin is too close to vout $vout"
+    }
+
+    set triggers [wave::rises $time $trig [expr {$vdd/2}]]
+    set pulses [wave::pulses $time $out [expr {$vin/2}]]
+    set width [expr {$::invariant/($vin - $vout)}]
+    set verdict [wave::judge $triggers $pulses $width $::tolerance $::latency]
+
+    puts "triggers_seen = [llength $triggers]"
+    puts "pulses_seen = [llength $pulses]"
+    puts "pulse_count = [expr {[dict get $verdict good] - [dict get $verdict bad]}]"
+    puts "width_err_pct = [format %.3f [expr {100*[dict get $verdict worst]}]]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) pulses.txt]
+    } else {
+        puts stderr "pulses: no table named and SIGNOFF_DIR unset"
+        exit 2
+    }
+    if {[catch {main $path} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
