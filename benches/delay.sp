@@ -24,7 +24,8 @@ echo "delay_ns = $&delay_ns"
 let t_hi = t_up + 5n
 let t_lo = t_dn + 5n
 let t_end = t_dn + 40n
-meas tran v_hi min v(out) from=$&t_hi to=t_dn
+let t_hi_end = t_dn - 3n
+meas tran v_hi min v(out) from=$&t_hi to=$&t_hi_end
 meas tran v_lo max v(out) from=$&t_lo to=$&t_end
 meas tran v_idle max v(out) from=0 to=t_trig
 let out_high_mv = 1000*(v(vin)[0] - v_hi)

@@ -29,10 +29,13 @@ Cload out 0 200f
 run
 meas tran out_absent max v(out) from=0 to=1.9u
 meas tran out_lost max v(out) from=6.1u to=7u
-meas tran x_max max v(xdut.xgen.x) from=0 to=7u
-meas tran out_pulse max v(out) from=6u to=6.01u
+meas tran x_absent max v(xdut.xgen.x) from=0 to=3.19u
+meas tran x_enable max v(xdut.xgen.x) from=3.19u to=6u
+meas tran x_lost max v(xdut.xgen.x) from=6u to=7u
 let hold_out_mv = 1000*max(out_absent, out_lost)
+let hold_x_v = max(x_absent, x_lost)
 echo "hold_out_mv = $&hold_out_mv"
-echo "hold_x_v = $&x_max"
+echo "hold_x_v = $&hold_x_v"
+echo "enable_x_v = $&x_enable"
 .endc
 .end

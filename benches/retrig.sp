@@ -4,7 +4,7 @@ bort triggers near the end of a pulse
 .include ../cells/bort.spice
 
 Ven en_src 0 {vdd}
-Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)
+Vtrig trig_src 0 pwl(0 0 10n 0 10.2n {vdd} 12n {vdd} 12.2n 0)
 
 .save v(trig) v(out) v(vin) v(vdd) v(vout_src)
 
@@ -16,7 +16,7 @@ set wr_vecnames
 op
 let vd = v(vdd)
 let vh = v(vin)/2
-let ts = 60n + 2*55.5n/(v(vin) - v(vout_src))
+let ts = 1n*ceil((60n + 2*55.5n/(v(vin) - v(vout_src)))/1n)
 setplot const
 let vdd_v = op1.vd
 let vhalf = op1.vh
@@ -41,9 +41,12 @@ let offsets[3] = 2n
 let offsets[4] = 10n
 let case = 0
 while case < 5
-  let period = t_last + offsets[case] - t_first
-  let stop = t_last + offsets[case] + 1.5*(t_last - t_first) + 20n
-  alter @vtrig[pulse] = [ 0 $&vdd_v 10n 200p 200p 2n $&period ]
+  let t_a = t_last + offsets[case] - (t_first - 10n)
+  let t_b = t_a + 0.2n
+  let t_c = t_a + 2n
+  let t_d = t_a + 2.2n
+  let stop = 1n*ceil((t_last + offsets[case] + 1.5*(t_last - t_first) + 20n)/1n)
+  alter @vtrig[pwl] = [ 0 0 10n 0 10.2n $&vdd_v 12n $&vdd_v 12.2n 0 $&t_a 0 $&t_b $&vdd_v $&t_c $&vdd_v $&t_d 0 ]
   tran 20p $&stop
   let file = case + 1
   set name = "retrig_$&file"

@@ -12,7 +12,7 @@ Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)
 op
 let vd = v(vdd)
 let vh = v(vin)/2
-let ts = 40n + 1.5*55.5n/(v(vin) - v(vout_src))
+let ts = 1n*ceil((40n + 1.5*55.5n/(v(vin) - v(vout_src)))/1n)
 setplot const
 let vdd_v = op1.vd
 let vhalf = op1.vh

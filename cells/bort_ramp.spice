@@ -1,41 +1,64 @@
 * bort_ramp
 .subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss
 
-* base capacitor, nine unit cells
-XC0a ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0b ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0c ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0d ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0e ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0f ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0g ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0h ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0i ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* base capacitor, two thirds of a unit: two units in series with one
+* it sets tc between the trim range and the trim step, with the bits' off pairs and the parasitics
+XC0a ramp mid4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC0b ramp mid4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC0c mid4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XM0k mid4 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bit 0, half cell as two units in series
-XC1a ramp mid0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC1b mid0 bot0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* the series node has no dc path of its own, so it is cleared with the ramp
-XM1k mid0 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM1 bot0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each bit is 2^k copies of one cell: a unit from the ramp to a middle node and a unit
+* from there to ground, which the bit's switch shorts. Off, the pair stays on the ramp
+* in series, so the step is half a unit, and the junctions scale with the bit.
 
-* bit 1, one unit
-XC2a ramp bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XM2 bot1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 0
+XC1a0 ramp mid0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC1b0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XM1 mid0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per cell
+XM1k mid0 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the floating middle node
 
-* bit 2, two units
-XC3a ramp bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC3b ramp bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XM3 bot2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* bit 1
+XC2a0 ramp mid1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC2a1 ramp mid1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC2b0 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC2b1 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XM2 mid1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM2k mid1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bit 3, four units
-XC4a ramp bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC4b ramp bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC4c ramp bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC4d ramp bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XM4 bot3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* bit 2
+XC3a0 ramp mid2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3a1 ramp mid2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3a2 ramp mid2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3a3 ramp mid2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3b0 mid2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3b1 mid2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3b2 mid2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC3b3 mid2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XM3 mid2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM3k mid2 rst vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* reset switch, about 3.7 kohm so that ron*c advances the crossing by 0.5 ns
+* bit 3
+XC4a0 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a1 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a2 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a3 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a4 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a5 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a6 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4a7 ramp mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b0 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b1 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b2 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b3 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b4 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b5 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b6 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC4b7 mid3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XM4 mid3 t3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XM4k mid3 rst vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+* reset switch, ron*c near 0.7 ns advances the crossing against the end-path delay
 XM0 ramp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends
