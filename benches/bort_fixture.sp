@@ -28,4 +28,5 @@ Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out load 200f
 Vload load 0 0
 
-.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+* the latch starts reset, so that the operating point cannot settle with out high
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}

@@ -1,8 +1,8 @@
 * bort_gen
 .subckt bort_gen vin vout vdd vss en ibias iramp icomp
 
-* segment length of the resistor, about 103 kohm each, eight in series
-.param lseg=110.5
+* segment length of the resistor, about 112 kohm each, eight in series
+.param lseg=110.0
 
 * enable, core domain
 XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -38,12 +38,14 @@ XR6 r5 r6 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 
-* bias input, a replica of ms at 1 ua
-XMib ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as ms
+* bias input
+* the resistor lifts the g hold level to that of the long ms at its working current
+XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=95 $ about 90 kohm
+XMib ibd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vdsat for the tail
 
 * tail gate, switched with en
-XMtgn ibias en tg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
-XMtgp ibias enb tg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+XMtgn ibd en tg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+XMtgp ibd enb tg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 XMtgo tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 
 * clamp ota, thick pair to keep its tail low
@@ -53,8 +55,8 @@ XMinp da x sp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 XMinn go vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XRsp sp tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
 XRsn sn tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
-XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, mirror pole high
-XMldo go da vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, mirror pole high
+XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
+XMldo go da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
 
 * stability probe at the loop break, 0 v and 0 a
 Vprobe go g dc 0 ac 0
@@ -65,33 +67,34 @@ XMghn g enb ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMghp g en ibias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 
 * miller compensation with nulling resistor
-XRz g gz vss sky130_fd_pr__res_high_po_0p35 l=180 $ about 170 kohm, above 1/gm of ms
-XCc gz x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, ugf near 3 mhz
+XRz g gz vss sky130_fd_pr__res_high_po_0p35 l=450 $ about 420 kohm, above 1/gm of ms
+XCc gz x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 ff, ugf near 1 mhz
 
-* sink and twin, moderate inversion
-XMs s1 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion
-XMc s2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion
+* sink and twin
+* long devices, so that gm/id and the current mismatch stay low within the g window
+XMs s1 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area and vov for matching
+XMc s2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area and vov for matching
 XMsc x vc s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low vgs
 XMcc pa vc s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low vgs
 
 * cascode bias legs
 * a quarter-size twin of ms feeds the pmos cascode bias, so vpc follows the ramp current
 * and the mirror's input cascode stays saturated from 0.6 to 2.9 ua
-XMb vpc g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
+XMb vpc g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
 XMbp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ long, vpc below the mains
 XMbq vc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ copy of the vpc diode
-XMbc vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets ms drain near 0.3 v
+XMbc vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps ms drain above its vdsat
 * cascodes off while en is low, so that the hold switch carries no current
 XMbo vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 
 * wide-swing cascoded mirror to the ramp
-XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for copy accuracy
+XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, pa pole for start-up
 XMpac pa vpc pm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low vsg
-XMpo qo pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for copy accuracy
+XMpo qo pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, pa pole for start-up
 XMpoc iramp vpc qo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low vsg
 
 * comparator bias, off with en
-XMcm icd ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as ibias
+XMcm icd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as mib
 XMcs icomp en icd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in the drain
 
 * wire

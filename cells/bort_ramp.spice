@@ -1,12 +1,9 @@
 * bort_ramp
 .subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss
 
-* base capacitor, two thirds of a unit: two units in series with one
+* base capacitor, one unit cell
 * it sets tc between the trim range and the trim step, with the bits' off pairs and the parasitics
-XC0a ramp mid4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0b ramp mid4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC0c mid4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XM0k mid4 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Each bit is 2^k copies of one cell: a unit from the ramp to a middle node and a unit
 * from there to ground, which the bit's switch shorts. Off, the pair stays on the ramp

@@ -8,3 +8,6 @@ While en was low, the self-biased stage's bias node and its output o both floate
 
 ## Fix
 bias is now held at ground and o at vdd while en is low, so the two nodes approach their operating point from opposite sides and o never dips. A first version with a shared supply switch above the pmos tail left a static path from the o clamp through both pmos halves into the bias clamp (o sat at 1.43 V before en at ss_cold). The switch was therefore split into one per branch, which breaks that path. comp_start now gives glitch_mv below 20 mV at every corner (en edge coupling), with o staying above 1.1 V.
+
+## Systematic offset at ff_hot
+With the larger pair and loads of the offset fix and the first cut's 0.42/0.35 pmos halves, comp_start at ff_hot drove outb to 1.98 V although inp was 20 mV below inn, and comp_delay gave delay_slow_ns of −2.8 ns there. The self-biased stage holds o at the level of bias when its inputs are equal, and the output inverter switches near vdd/2, so the stage needs a differential input of (vdd/2 − bias)/A2 to reach it. With short pmos halves A2 was too low at 85 C, and a preamplifier gain near 1 passed that systematic offset (about −12 mV) to the input. The pmos halves are now 0.84/0.7, which brings glitch_mv back to 18.9 mV and delay_slow_ns at ff_hot to −0.7 ns.

@@ -1,0 +1,10 @@
+# Transient stop time in control loops
+
+## Failure
+The retrig bench aborted at tt, vin 3.6 V, with "Timestep too small" at exactly its stop time of 106.25 ns, in the first transient of its control loop.
+
+## Cause
+The stop time was computed in the control language and passed to tran with all its digits. ngspice then tried to land on a stop time that the source's breakpoints did not share, and shrank its step to nothing.
+
+## Fix
+Stop times computed in a control section are rounded up to a whole nanosecond (retrig and trim benches).

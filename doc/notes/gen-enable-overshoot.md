@@ -1,0 +1,10 @@
+# x overshoot at enable
+
+## Failure
+The hold bench, vin 3.6 V, raises en 0.2 us after vdd has settled. x then reached 2.00 V at tt, 2.07 V at ss_cold and 2.02 V at ff_hot for about 10 ns, above the 1.98 V that thin-oxide devices on x may see. With en tied to vdd during the vdd ramp, x reached 2.6 V at tt, because the clamp cannot regulate below about 1.5 V of vdd while SWEN already conducts.
+
+## Cause
+When en rises, SWEN switches the resistor top from 0 to vin in a few nanoseconds, while the x hold switch lets go and the cascode gate vc is still coming up from ground. The resistor current charges x for the tens of nanoseconds that the clamp needs to take it over.
+
+## Status
+Open. The row case_enable_x holds the figure. en must be raised after vdd is within its range, which the datasheet states.
