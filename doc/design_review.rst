@@ -31,9 +31,10 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        weak-inversion MS needs less, so the loop rails. A plain Miller
        capacitor costs 1.4 pF and 1.6 us.
      - blocks function, clamp_pm, gen_settle
-     - Thick-oxide OTA pair and thick-oxide MS and MC in moderate
-       inversion, a nulling resistor in series with the Miller capacitor,
-       x and g held while en is low.
+     - A degenerated thick-oxide OTA pair keeps the tail low, and
+       thick-oxide MS and MC lift g. A 420 kOhm nulling resistor in series
+       with a 200 fF Miller capacitor sets the margin. x is held at vout
+       and g at the bias diode's level while en is low.
      - clamp_pm and gen_settle at every corner; ``review_ota_floor`` and
        ``review_ota_top`` (bench gen_op)
    * - 3
@@ -57,15 +58,17 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - tt, vin 3.6 V, a trigger 1 ns before the crossing re-fires the
        latch, and one just after the pulse starts from a partly reset ramp.
      - function
-     - The set is gated by ready, which rises about 10 ns after q falls.
+     - A trigger only arms the set while ready is high and trig is low,
+       and ready rises 3.7 to 9.6 ns after q falls (ff_hot to ss_cold).
      - ``review_retrigger`` (bench retrig: second triggers at the pulse
        end -1.5, -0.5, +0.5, +2 and +10 ns)
    * - 6
      - A 5 fF trim LSB is below the kit's smallest MIM cell, so the step
        would be about 5.7%.
      - blocks trim_step
-     - Every ramp capacitor is the 2 um unit cell, the LSB two of them in
-       series, with a reset switch on the series node.
+     - Every ramp capacitor is the 2 um unit cell. Bit k is 2^k pairs of
+       units in series whose lower unit its switch shorts, so the LSB is
+       half a unit and the off-state junctions scale with the bit.
      - trim_step, trim_down, trim_up; ``review_trim_*`` printed at ss and ff
    * - 7
      - Fixed delay and the MIM edge term compress the trim range, and at ff
@@ -93,7 +96,8 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        later, before the generator has settled, so the pulse is twice as
        long.
      - inductor peak current
-     - ready is held low for at least 1 us after en rises.
+     - ready is held low after en rises by a self-timed delay in bort_ctl
+       (1.8 to 2.4 us over the corners).
      - ``case_enable`` (bench enable: triggers every 500 ns from 100 ns
        after en)
    * - C2

@@ -9,7 +9,7 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values]/double([llength $values])}
 }
 
-proc main {path} {
+proc judge {path} {
     set table [wave::read $path]
     set time [wave::column $table time]
     set trig [wave::column $table v(trig)]
@@ -41,7 +41,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts stderr "pulses: no table named and SIGNOFF_DIR unset"
         exit 2
     }
-    if {[catch {main $path} message]} {
+    if {[catch {judge $path} message]} {
         puts stderr $message
         exit 1
     }

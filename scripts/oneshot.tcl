@@ -1,0 +1,94 @@
+# ngspice runs of the whole one-shot for the command benches
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+namespace eval oneshot {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable invariant 55.5e-9
+    variable trim_vin 2.4
+    variable solve_codes {4 12}
+    variable mid_code 8
+    # extra checks after the solved code, at most
+    variable retries 2
+}
+
+proc oneshot::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "oneshot: $name is not set"
+    }
+    return $::env($name)
+}
+
+# the shared fixture, one trigger at 10 ns, out saved
+proc oneshot::start {path title {saves {v(out)}}} {
+    variable root
+    set handle [open $path w]
+    puts $handle $title
+    puts $handle ".include [need SIGNOFF_HEADER]"
+    puts $handle ".include [need SIGNOFF_NETLIST]"
+    puts $handle ".include [file join $root cells bort.spice]"
+    puts $handle ".include [file join $root benches bort_fixture.sp]"
+    puts $handle "Ven en_src 0 {vdd}"
+    puts $handle "Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)"
+    puts $handle ".save [join $saves]"
+    puts $handle ".end"
+    close $handle
+    return [spice::start $path]
+}
+
+proc oneshot::set_code {handle code} {
+    set vdd [need SIGNOFF_VDD]
+    set commands {}
+    foreach bit [trim::bits $code] source {vt0 vt1 vt2 vt3} {
+        lappend commands "alter $source dc=[expr {$bit*$vdd}]"
+    }
+    spice::send $handle $commands
+}
+
+# Ton at one vin and code, from out's edges at vin/2
+proc oneshot::ton {handle vin code} {
+    variable invariant
+    set vout [need SIGNOFF_VOUT]
+    set_code $handle $code
+    set stop [expr {40e-9 + 1.5*$invariant/($vin - $vout)}]
+    set half [expr {$vin/2.0}]
+    set output [spice::send $handle [list "alter vvin dc=$vin" \
+        "tran 20p $stop" \
+        "meas tran t_up when v(out)=$half rise=1" \
+        "meas tran t_dn when v(out)=$half fall=1" \
+        "destroy all"]]
+    set width [expr {[spice::value $output t_dn] - [spice::value $output t_up]}]
+    if {$width <= 0} {
+        error "oneshot: out fell before it rose at vin $vin, code $code"
+    }
+    puts "run: vin $vin code $code ton [format %.4f [expr {1e9*$width}]] ns"
+    return $width
+}
+
+# code solved at the trim vin from two runs, then checked; returns code and its Ton
+proc oneshot::solve {handle} {
+    variable invariant
+    variable trim_vin
+    variable solve_codes
+    variable retries
+    set target [expr {$invariant/($trim_vin - [need SIGNOFF_VOUT])}]
+    lassign $solve_codes code_a code_b
+    set ton_a [ton $handle $trim_vin $code_a]
+    set ton_b [ton $handle $trim_vin $code_b]
+    set slope [trim::slope $code_a $ton_a $code_b $ton_b]
+    set code [trim::solve $code_a $ton_a $code_b $ton_b $target]
+    set checked [ton $handle $trim_vin $code]
+    for {set try 0} {$try < $retries} {incr try} {
+        set next [trim::neighbour $code $checked $target $slope]
+        if {$next eq ""} {
+            break
+        }
+        set ton_next [ton $handle $trim_vin $next]
+        if {[trim::nearer $target $code $checked $next $ton_next] != $next} {
+            break
+        }
+        set code $next
+        set checked $ton_next
+    }
+    list $code $checked
+}
