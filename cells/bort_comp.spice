@@ -11,9 +11,12 @@ XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, 32 ua
 
 * preamplifier
-* the pair's well is tied to its sources, so that a 0.5 V input keeps headroom at 1.62 V
-XM1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5.6 um2 for offset, weak inversion for cin
-XM2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm1
+* The pair's well is on vdd, not on the tail. With the well on the tail, the tail's rise at turn-on
+* reached the ramp through the gate-to-well capacitance after the ramp was released. The body effect
+* lifts the tail to about 1.14 V at ss_cold, which the tail source still tolerates, and keeps the pair
+* out of triode at ff_hot.
+XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5.6 um2 for offset, weak inversion for cin
+XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm1
 
 * diode loads
 * long loads lift the preamplifier gain above 1. No cross-coupled share is used, because it
@@ -31,14 +34,12 @@ XMc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMc2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * self-biased second stage
-* the pmos halves are kept weak, so that the trip point follows the diode level rather than vdd.
-* They are long because a short pmos half left too little gain at ff_hot, and the stage's own
-* systematic offset then tripped comp_start with inp 20 mV below inn.
-XMp3 ps bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ tail current at ss
+* the pmos halves are kept weak, so that the trip point follows the diode level rather than vdd
+XMp3 ps bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tail current at ss
 XMs4 ps4 enb ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low drop against the lvt half
 XMs5 ps5 enb ps vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xms4
-XMp4 bias d1 ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak half, long for gain at ff
-XMp5 o d2 ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xmp4
+XMp4 bias d1 ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak half, short for delay
+XMp5 o d2 ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmp4
 XMn4 bias d1 ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2 for offset
 XMn5 o d2 ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmn4
 XMn3 ns bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as one half

@@ -20,3 +20,5 @@ The offset sigma is now 6.75 mV at tt. The pair runs in weak inversion (gm/Id ab
 
 ## Status
 comp_delay misses its budget with this sizing: delay_fast_ns is 1.63 at tt (limit 1.5) and 2.72 at ss_cold (limit 2.5). A variant with 0.42/0.35 pmos halves and a 0.84/0.35 pmos tail gave 1.34 and 2.42 ns at 7.4 mV, but tripped comp_start at ff_hot (see the start-up note). The gate capacitance at inp rose from 5.9 to 11.8 fF at tt and 23.3 fF at ff_hot, where the pair is close to triode at an input of 0.4 V, and comp_start kick_mv rose from about 14 to 17.7 mV at tt and 21.1 mV at ff_hot.
+
+The pair's well was later moved from the tail to vdd and the second stage's pmos halves returned to 0.42/0.35 with a 0.84/0.35 pmos tail (see the note on the ramp kick). The offset sigma is then 6.97 mV at tt, 7.8 mV at ss_cold and 7.0 mV at ff_hot, and comp_delay gives delay_fast_ns of 1.34 at tt and 2.38 at ss_cold.

@@ -11,3 +11,5 @@ bias is now held at ground and o at vdd while en is low, so the two nodes approa
 
 ## Systematic offset at ff_hot
 With the larger pair and loads of the offset fix and the first cut's 0.42/0.35 pmos halves, comp_start at ff_hot drove outb to 1.98 V although inp was 20 mV below inn, and comp_delay gave delay_slow_ns of −2.8 ns there. The self-biased stage holds o at the level of bias when its inputs are equal, and the output inverter switches near vdd/2, so the stage needs a differential input of (vdd/2 − bias)/A2 to reach it. With short pmos halves A2 was too low at 85 C, and a preamplifier gain near 1 passed that systematic offset (about −12 mV) to the input. The pmos halves are now 0.84/0.7, which brings glitch_mv back to 18.9 mV and delay_slow_ns at ff_hot to −0.7 ns.
+
+With the pair's well moved from the tail to vdd (see the note on the ramp kick), the body effect keeps the pair out of triode at ff_hot and the preamplifier gain there is high enough for the 0.42/0.35 pmos halves. comp_start at ff_hot then gives glitch_mv of 18.9 mV with o staying above 1.11 V, and comp_delay gives delay_slow_ns of −0.5 ns.

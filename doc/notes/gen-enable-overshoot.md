@@ -8,3 +8,6 @@ When en rises, SWEN switches the resistor top from 0 to vin in a few nanoseconds
 
 ## Status
 Open. The row case_enable_x holds the figure. en must be raised after vdd is within its range, which the datasheet states.
+
+## Attempt 1
+The cascode gate vc was held at vdd instead of ground while en is low, so that MSC conducts from the first instant and the sink already carries the held g current. The hold bench at vin 3.6 V then gave enable_x_v of 1.98, 1.97 and 2.03 V (tt, ss_cold, ff_hot), down from 2.00, 2.70 and 2.67 V with the larger generator of the mismatch round, but startup at ss_cold, vin 1.7 V, went from 0.85 to 1.28 us, past the 1 us of gen_settle. The change was taken back.
