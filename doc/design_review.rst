@@ -81,8 +81,9 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - Turning the comparator on as the ramp is released couples 10 to 30 mV
        onto it.
      - ton_typ, ton_sigma
-     - The comparator is biased at q and the ramp is released one shifter
-       delay later. The offset is budgeted at 8 mV and trimmed out.
+     - The comparator is biased at q and the ramp is released about one
+       shifter delay later. The input pair's well is on vdd, so the tail's
+       swing at turn-on does not reach the ramp. The offset is 7 mV sigma.
      - ``review_ramp_start`` (bench ton: deviation from a straight ramp
        1 ns after release); ton_sigma
    * - 9

@@ -32,17 +32,4 @@ proc main {path} {
     puts "enable_width_err_pct = [format %.3f [expr {100*[dict get $verdict worst]}]]"
 }
 
-if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) enable]
-    } else {
-        puts stderr "enable: no table named and SIGNOFF_DIR unset"
-        exit 2
-    }
-    if {[catch {main $path} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+wave::main [info script] ::main enable

@@ -46,17 +46,4 @@ proc main {folder} {
     puts "retrig_width_err_pct = [format %.3f [expr {100*$worst}]]"
 }
 
-if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] > 0} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "retrig: no folder named and SIGNOFF_DIR unset"
-        exit 2
-    }
-    if {[catch {main $folder} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+wave::main [info script] ::main ""

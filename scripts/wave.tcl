@@ -155,3 +155,25 @@ proc wave::judge {triggers pulses width tolerance latency} {
     }
     return [dict create good $good bad $bad worst $worst]
 }
+
+# Entry point of a post script: the path named on the command line, or the
+# default file in $SIGNOFF_DIR. Any error exits non-zero.
+proc wave::main {script command default} {
+    global argv0 argv env
+    if {![info exists argv0] || [file tail $argv0] ne [file tail $script]} {
+        return
+    }
+    set name [file rootname [file tail $script]]
+    if {[llength $argv] > 0} {
+        set path [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $default]
+    } else {
+        puts stderr "$name: no input named and SIGNOFF_DIR unset"
+        exit 2
+    }
+    if {[catch {{*}$command $path} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -54,7 +54,28 @@ Triggers are ignored for at least 1 us after en rises, while the generator settl
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (kit devices with junction areas and estimated wire loads), simulated by `signoff sim signoff/bort.toml BENCH --corner C` one corner at a time, with the rows' vin values. The sigma rows come from `signoff sim signoff/bort.toml ton_trim --corner tt --at vin=1.7,3.6`, 30 fixed-seed mismatch samples. Nothing here is extracted or from a model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| ton_typ, error at code 8, vin 1.7 / 2.4 / 3.6 V | ±5 % | −2.76 / −1.03 / +2.48 % | | | met |
+| ton_corners, error at the corner's code, vin 1.7 to 3.6 V | ±8 % | −2.76 to +2.48 % (code 8) | −4.04 to +5.57 % (code 1) | −10.24 to −6.78 % (code 15) | missed at ff_hot |
+| ton_sigma, sigma/mean at code 8, vin 1.7 / 3.6 V | 4 % | 2.59 / 1.74 % | | | met |
+| ton_sigma_trimmed (stretch), vin 1.7 / 3.6 V | 2.5 % | 1.10 / 0.97 % | | | met |
+| trim_down / trim_up, vin 2.4 V | ≥ 25 % | 25.46 / 25.30 % | 25.94 / 25.76 % | 24.51 / 24.32 % | met (rows at tt) |
+| trim_step, vin 2.4 V | ≤ 3.5 % | 3.42 % | 3.49 % | 3.30 % | met |
+| delay, trigger to out, vin 1.7 / 3.6 V | ≤ 5 ns | 2.76 / 1.15 ns | 3.50 / 1.37 ns | 2.28 / 1.05 ns | met |
+| out_high / out_low | ≤ 50 mV | 0.28 / 0.0001 mV | 0.54 / 0.0001 mV | 0.19 / 0.0004 mV | met |
+| iavg, retrigger every 100 ns, vin 3.6 V | ≤ 40 uA | 26.7 uA | | | met |
+| iidle, vin 3.6 V | ≤ 24 uA (stretch 12) | 13.6 uA | | | met, stretch missed |
+| clamp_pm, vin 1.7 / 3.6 V | ≥ 50 deg | 76.9 / 95.7 deg | 78.8 / 95.6 deg | 70.1 / 87.7 deg | met |
+| gen_settle, vin 1.7 / 3.6 V | ≤ 1 us | 0.70 / 0.60 us | 0.78 / 0.77 us | 0.71 / 0.62 us | met |
+| comp_ready | ≤ 10 ns | 3.81 ns | 4.00 ns | 3.82 ns | met |
+| function_typ / function_corners, pulses for four triggers | 4 | 4 | 4 | 4 | met |
+| model_agree | ±4 % | | | | not built |
+| logic and flow rows | | | | | not built |
+
+The pulse count is judged at the trim code that the bench solves for its corner at 2.4 V, with every pulse within 30% of the invariant and starting within 10 ns of its trigger.
 
 ## Sign-off
 

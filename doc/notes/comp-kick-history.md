@@ -24,7 +24,7 @@ The pair's well is tied to vdd. The gate-to-well capacitance then goes to a fixe
 | cin_ff | ff_hot | 23.3 | 13.8 |
 | offset sigma, 30 samples | tt | 6.75 mV | 6.97 mV |
 
-Ton is about 11% longer at tt, because the kick had been advancing every pulse by about that much. The spread between vin 1.7 and 3.6 V fell from 6.2 to 5.5 points, so the resistor only needs to be retuned.
+Ton is about 11% longer at tt, because the kick had been advancing every pulse by about that much. The spread between vin 1.7 and 3.6 V fell from 6.2 to 5.5 points, so the resistor and the ramp were retuned (see ramp-trim-lsb.md).
 
 ## Fixes that failed
 - A 200 fF or 1 pF capacitor from ibias to vdd made ramp_dev_mv worse (36 mV at tt with the well on the tail, 20 to 23 mV at ff_hot with the well on vdd). The ibias step had been slowing the tail's rise and spreading the coupled charge over several nanoseconds, and a stiff ibias put all of it into the first nanosecond after release.
