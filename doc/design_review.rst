@@ -59,7 +59,7 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        latch, and one just after the pulse starts from a partly reset ramp.
      - function
      - A trigger only arms the set while ready is high and trig is low,
-       and ready rises 3.7 to 9.6 ns after q falls (ff_hot to ss_cold).
+       and ready rises 3.7 to 9.6 ns after q falls (bench ctl_timing, ff_hot to ss_cold).
      - ``review_retrigger`` (bench retrig: second triggers at the pulse
        end -1.5, -0.5, +0.5, +2 and +10 ns)
    * - 6
@@ -98,7 +98,7 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        long.
      - inductor peak current
      - ready is held low after en rises by a self-timed delay in bort_ctl
-       (1.8 to 2.4 us over the corners).
+       (1.8 to 2.4 us over the corners, bench ctl_timing).
      - ``case_enable`` (bench enable: triggers every 500 ns from 100 ns
        after en)
    * - C2

@@ -85,7 +85,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count.
 
-A whole `bash .ci/run` on a fresh clone, pinned to two cores with `taskset -c 0,1`, took 24 min 50 s, of which the spec check took 1471 s (about 600 transients, among them the 60 mismatch samples of ton_trim). Its verdict was SIGNOFF OPEN, with every failing row on the pending list, and both planted faults caught.
+A whole `bash .ci/run` on a fresh clone, pinned to two cores with `taskset -c 0,1`, took 24 min 50 s, of which the spec check took 1471 s, the 60 mismatch samples of ton_trim among it. Its verdict was SIGNOFF OPEN, with every failing row on the pending list, and both planted faults caught.
 
 The benches ctl_timing and drv_hold check bort_ctl and bort_drv on their own. No row uses them, so the sign-off run does not run them; `signoff sim signoff/bort.toml ctl_timing --corner tt --at vin=3.6` runs one by hand.
 
