@@ -3,7 +3,10 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical test check signoff pending clean
+.PHONY: all typical layout test check signoff pending clean
+
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: typical
 
@@ -11,6 +14,16 @@ all: typical
 typical:
 	$(SIGNOFF) sim signoff/bort.toml ton --corner tt --at vin=1.7,2.4,3.6
 	$(SIGNOFF) sim signoff/bort.toml pulses --corner tt --at vin=1.7,2.4,3.6
+
+# one magic batch run per drawn cell, in its own folder so the .mag files stay out of the tree
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	@rm -f $@ build/layout/$*/$*.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no gds" >&2; exit 1; }
+	@cp build/layout/$*/$*.gds $@
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -25,7 +38,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test layout signoff pending
 
 clean:
 	rm -rf build
