@@ -8,6 +8,8 @@ bort supply current, idle and retriggered
 Ven en_src 0 {vdd}
 Vtrig trig_src 0 pulse(0 {vdd} 600n 200p 200p 5n {period})
 
+* gear, because trapezoidal steps ring in the supply currents while trig is high
+.option method=gear
 .tran 50p {600n + 5*period}
 .save v(out) i(vvin) i(vvdd) i(vload)
 

@@ -45,12 +45,21 @@ proc oneshot::set_code {handle code} {
     spice::send $handle $commands
 }
 
+# Rounded up to a whole nanosecond, because ngspice cannot land on an unaligned
+# stop time and aborts there with a time step too small.
+proc oneshot::stop_time {vin vout} {
+    variable invariant
+    if {![string is double -strict $vin] || ![string is double -strict $vout] || $vin <= $vout} {
+        error "oneshot: no pulse width for vin '$vin' and vout '$vout'"
+    }
+    set stop [expr {40e-9 + 1.5*$invariant/($vin - $vout)}]
+    return [format %.0fn [expr {ceil($stop*1e9 - 1e-6)}]]
+}
+
 # Ton at one vin and code, from out's edges at vin/2
 proc oneshot::ton {handle vin code} {
-    variable invariant
-    set vout [need SIGNOFF_VOUT]
     set_code $handle $code
-    set stop [expr {40e-9 + 1.5*$invariant/($vin - $vout)}]
+    set stop [stop_time $vin [need SIGNOFF_VOUT]]
     set half [expr {$vin/2.0}]
     set output [spice::send $handle [list "alter vvin dc=$vin" \
         "tran 20p $stop" \
