@@ -6,6 +6,8 @@ bort_ctl and bort_drv timing
 Vdd vdd 0 {vdd}
 Vin vin 0 {vin}
 Vaux vaux 0 {vdd}
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 1k
 
 * enable and trigger through the pin resistance
 Ven en_src 0 pwl(0 0 100n 0 {100n+tr} {vdd})
@@ -36,11 +38,12 @@ XMTP trip tp vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMTN trip tp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * blocks under test
-Xctl trig en trip q qb comp_en rst vdd 0 bort_ctl
+Xctl trig en vref trip q qb comp_en rst run vdd 0 bort_ctl
 Xdrv q qb vin vdd 0 out bort_drv
 
 * loads: comparator enable, ramp reset switches, pre-driver
 Ccomp comp_en 0 20f
+Crun run 0 20f
 XMR1 ramp rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR2 mid rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Rramp vaux ramp 1meg

@@ -2,16 +2,21 @@ bort_drv hold with vdd absent
 .param vin=3.6 vout=1.2 vref=0.5 vdd=1.8
 .param tr=0.2n tfire=3u tdrop=3.05u
 
+* threshold reference
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 1k
+
 * case 1: vin rises while vdd stays at 0
 Vin1 vin1 0 pwl(0 0 100n 0 1.1u {vin})
 Vdd1 vdd1 0 0
-Xctl1 trig1 en1 trip1 q1 qb1 comp_en1 rst1 vdd1 0 bort_ctl
+Xctl1 trig1 en1 vref trip1 q1 qb1 comp_en1 rst1 run1 vdd1 0 bort_ctl
 Xdrv1 q1 qb1 vin1 vdd1 0 out1 bort_drv
 Rtrig1 trig1 0 1k
 Ren1 en1 0 1k
 XMT1N trip1 vdd1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cout1 out1 0 200f
 Ccomp1 comp_en1 0 20f
+Crun1 run1 0 20f
 
 * case 2: a pulse runs and vdd falls to 0 in 1 us; the pins follow vdd
 Vin2 vin2 0 {vin}
@@ -20,12 +25,13 @@ Ven2 en_src 0 pwl(0 0 100n 0 {100n+tr} {vdd} {tdrop} {vdd} {tdrop+1u} 0)
 Ren2 en_src en2 1k
 Vtrig2 trig_src 0 pwl(0 0 {tfire} 0 {tfire+tr} {vdd} {tfire+10n} {vdd} {tfire+10n+tr} 0)
 Rtrig2 trig_src trig2 1k
-Xctl2 trig2 en2 trip2 q2 qb2 comp_en2 rst2 vdd2 0 bort_ctl
+Xctl2 trig2 en2 vref trip2 q2 qb2 comp_en2 rst2 run2 vdd2 0 bort_ctl
 Xdrv2 q2 qb2 vin2 vdd2 0 out2 bort_drv
 * comparator output held low, so the pulse only ends when vdd is gone
 XMT2N trip2 vdd2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cout2 out2 0 200f
 Ccomp2 comp_en2 0 20f
+Crun2 run2 0 20f
 
 .tran 1n 6u
 .save v(vin2) v(vin1) v(out1) v(vdd2) v(out2) v(q2) i(vin2)
@@ -58,7 +64,6 @@ let out_max_mv = o2max*1e3
 meas tran ihold avg i(vin2) from=2.4u to=2.9u
 let ivin_hold_ua = -ihold*1e6
 
-wrdata /tmp/hold.txt v(vin1) v(out1) v(vdd2) v(out2) v(q2)
 echo "out_max_mv = $&out_max_mv"
 echo "out_max_cold_mv = $&out_max_cold_mv"
 echo "out_peak_cold_mv = $&out_peak_cold_mv"

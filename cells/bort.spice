@@ -1,10 +1,10 @@
 * bort
 .subckt bort vin vout vdd vss en trig vref ibias t0 t1 t2 t3 out
 
-Xgen vin vout vdd vss en ibias ramp icomp bort_gen
+Xgen vin vout vdd vss run ibias ramp icomp bort_gen
 Xramp ramp rst t0 t1 t2 t3 vdd vss bort_ramp
 Xcomp ramp vref comp_en icomp trip vdd vss bort_comp
-Xctl trig en trip q qb comp_en rst vdd vss bort_ctl
+Xctl trig en vref trip q qb comp_en rst run vdd vss bort_ctl
 Xdrv q qb vin vdd vss out bort_drv
 
 * wire loads between blocks

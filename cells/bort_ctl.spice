@@ -1,10 +1,67 @@
 * bort_ctl
-.subckt bort_ctl trig en trip q qb comp_en rst vdd vss
+.subckt bort_ctl trig en vref trip q qb comp_en rst run vdd vss
+
+* supply detector
+* three equal lvt diodes, each in its own well, divide vdd by three whatever their current,
+* and tap1 is compared with vref, so vok rises as vdd passes 1.5 v
+XMV1 tap2 tap2 vdd tap2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of na
+XMV2 tap1 tap1 tap2 tap1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmv1
+XMV3 vss vss tap1 vss sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmv1
+* equal capacitors across the diodes divide a fast vdd step by three as well, because the
+* diodes alone cannot discharge the taps when vdd falls
+XCV1 vdd tap2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 55 ff, well above the tap's parasitics
+XCV2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcv1
+XCV3 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcv1
+XMVT vtail vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail near 0.5 ua
+XMVP1 vd1 tap1 vtail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ area for offset
+XMVP2 vo vref vtail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmvp1
+XMVN1 vd1 vd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVN2 vo vd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Below about 1 V the pair passes picoamperes, and the gate coupling of the inverter and pair
+* would carry vo up with vdd. The capacitor keeps vo near ground until the pair can decide.
+XCV vo vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* long inverter limits the crowbar current while vo slews, its threshold above mid-rail
+* so that vok falls early as vdd leaves its range
+XMVI1P vokb vo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMVI1N vokb vo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVI2P vok vokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMVI2N vok vokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* run latch
+* Any en low or vdd out of range clears run at once. run is set again only once the
+* settling node has been recharged, so even a glitch too short to recharge it restarts
+* the whole hold-off, and the generator, driven from run, sees exactly the same events.
+* off = nand(en, vok), series pair doubled
+XMOP1 off en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOP2 off vok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMON1 off en on1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMON2 on1 vok vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clr = nor(off, enok): no request and the settling node recharged
+XMKLP1 kl1 off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMKLP2 clr enok kl1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMKLN1 clr off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKLN2 clr enok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cross-coupled nor pair, off and clr are never high together
+XMRLP1 rl1 off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMRLP2 runl runlb rl1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMRLN1 runl off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRLN2 runl runlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRBP1 rb1 clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMRBP2 runlb runl rb1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMRBN1 runlb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRBN2 runlb runl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* buffer for the settling stack's gates and the generator's enable, about 0.7 pf
+XMUB1P runi runl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMUB1N runi runl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUB2P run runi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUB2N run runi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wire to bort_gen
+Crun run vss 5f
 
 * reset term
-* rn is high while enabled and not tripped, pull-up doubled for the series pair
-XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* rn is high while running and not tripped, pull-up doubled for the series pair
+XMEP enb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEN enb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRP1 rn1 trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMRP2 rn enb rn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * trip side wider, it sits on the end path
@@ -106,18 +163,18 @@ XMYP3 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XMYN3 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable settling delay
-* en low precharges slow, and en high drains it through a long nmos stack, so slow rests at a rail
+* run low precharges slow, and run high drains it through a long nmos stack, so slow rests at a rail
 * either way. It takes about 2 us (1.8 to 2.4 us over the corners).
 * resets the 0.4 pf node within a few ns
-XMWP slow en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWP slow run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * seven of w 0.55 l 20, because the kit's w 0.42 l 20 bin fails the ss operating point with floating stack nodes
-XMWN1 slow en sw1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMWN2 sw1 en sw2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMWN3 sw2 en sw3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMWN4 sw3 en sw4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMWN5 sw4 en sw5 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMWN6 sw5 en sw6 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XMWN7 sw6 en vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN1 slow run sw1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN2 sw1 run sw2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN3 sw2 run sw3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN4 sw3 run sw4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN5 sw4 run sw5 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN6 sw5 run sw6 vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMWN7 sw6 run vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 * 0.4 pf timing capacitor
 XCW slow vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 

@@ -23,10 +23,19 @@ XMN3 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 XMPS1 ps1 vdd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPS2 sense vdd ps1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * strong against the load whenever vdd is above about 0.8 v
-XMNS sense vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* a gate capacitor to vin lifts sense as vin ramps, before the weak load can charge it
-XMCS vin sense vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS sense vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the load it overrides
 XMNH b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fast pull-up of sense
+* The load above needs tens of ns to lift sense. A fast fall of vdd is coupled onto the gate
+* of a strong pull-up instead, which lifts sense within a few ns. While vin ramps with vdd
+* absent, the gate's own bias cannot conduct before the pull-up does, so sense follows vin
+* from the start. The gate rests at vin, so the pull-up draws nothing while vdd is steady,
+* and a slow fall of vdd is left to the supply detector in bort_ctl.
+XCF vdd fg sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, couples 90 % of the fall
+XMFB1 fb1 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rc of 0.1 to 0.5 us with xcf
+XMFB2 fg vss fb1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rc of 0.1 to 0.5 us with xcf
+XMPF sense fg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of ua once coupled on
 
 .ends

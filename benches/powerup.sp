@@ -1,0 +1,41 @@
+bort power-up with en tied to vdd
+.param vin=2.4 vout=1.2 vref=0.5 vdd=1.8
+.param tramp=10u
+
+* vin steady, vdd ramped from 0, en on vdd through its pin resistance, a trigger every 500 ns
+Vvin vin 0 {vin}
+Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Ibias vdd ibias 1u
+Ren vdd en 1k
+Vtrig trig_src 0 pulse(0 {vdd} 300n 200p 200p 5n 500n)
+Rtrig trig_src trig 1k
+Vvout vout_src 0 {vout}
+Rvout vout_src vout 1k
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 1k
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 vdd 1k
+
+.include ../cells/bort.spice
+Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
+Cload out 0 200f
+
+.tran 1n {tramp + 3.5u}
+.save v(trig) v(out) v(en) v(vin) v(vdd) v(vout_src) v(xdut.xgen.x) v(xdut.xctl.vok)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vmid = v(vdd)[length(time)-1]/2
+meas tran x_max max v(xdut.xgen.x)
+meas tran t_ok when v(xdut.xctl.vok)=$&vmid rise=1
+meas tran vdd_ok find v(vdd) at=t_ok
+echo "powerup_x_v = $&x_max"
+echo "powerup_vdd_ok_v = $&vdd_ok"
+* named as the enable bench's table, so that scripts/enable.tcl reads both
+wrdata enable v(en) v(trig) v(out) v(vin) v(vdd) v(vout_src)
+.endc
+.end

@@ -1,0 +1,23 @@
+# Power-up with en tied to vdd
+
+## Failure
+With vin steady, vdd ramped from 0 over 10 us and en tied to vdd through 1 kOhm, out rose with no trigger as vdd passed about 1 V and stayed high for 3.55 us at tt (vin 2.4 V), 4.10 us at ss_cold (vin 1.7 V) and 1.24 us at ff_hot (vin 3.6 V). The latch woke in a random state, and the generator and ramp were not working yet to end the pulse.
+
+## Fix
+bort_ctl holds run low until vdd is within its range. Three equal pfet_01v8_lvt diodes, each in its own well, divide vdd by three, and a small comparator sets vok once the lower tap passes vref (vdd near 1.5 V). vok low clears the run latch, so the latch is held reset, the generator is off and ready is low. Once vok rises, the full 2 us hold-off runs before the first trigger is taken.
+
+## Attempts
+1. The divider and comparator alone. At ss_cold the comparator's output floated up with vdd below 1 V, because its pair passes picoamperes there and the gate coupling of the following inverter won, so vok rose at vdd 0.83 V. A 20 fF MIM from the output to ground now keeps it low until the pair can decide.
+2. With vdd falling, the diodes turn off and the taps kept their voltage, so vok never fell. Equal MIM capacitors across the three diodes now divide a fast change by three as well.
+3. With a 0.1 uA tail the comparator took about 300 ns to swing, and vok fell only at vdd 1.0 V on a 1 us fall of vdd. A 0.5 uA tail and a first inverter with its threshold above mid-rail now release the pulse at 1.25 V (ss_cold) to 1.42 V (ff_hot) on that fall (bench drv_hold). The detector adds 1.7 uA to the idle current at tt (15.3 uA against 13.6 uA).
+
+## Runs
+`signoff sim signoff/bort.toml powerup --corner C`, schematic, the corner's vin:
+
+| corner | vdd at vok | pulses | enable_bad | longest against settled | highest x |
+|---|---|---|---|---|---|
+| tt | 1.51 V | 6 | 0 | +0.01 % | 1.79 V |
+| ss_cold | 1.46 V | 4 | 0 | +0.3 % | 1.40 V |
+| ff_hot | 1.51 V | 8 | 0 | +0.12 % | 2.54 V |
+
+x reaches 2.54 V at ff_hot as the generator is enabled; that is the overshoot at enable that case_enable_x also reads.
