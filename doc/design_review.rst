@@ -114,3 +114,58 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        and its extracted netlists replace the schematics in ton, ton_trim
        and model.
      - listed on ``signoff/pending``
+   * - R6
+     - The README gave trim ranges and a trim step at ff_hot and ss_cold
+       that no run had made.
+     - documentation
+     - The results table is typed by ``scripts/results.tcl`` from the
+       values of one named sign-off run.
+     - the table's own header line names the run
+   * - R7
+     - Trapezoidal steps ring in i(vdd) between +67 and -17 uA while trig
+       is high (tt, vin 3.6 V).
+     - iavg, iidle
+     - The power bench runs with gear. iidle does not move and iavg moves
+       0.4 % against trapezoidal; halving the step moves it 0.03 %.
+     - iavg, iidle; doc/notes/power-integration-method.md
+   * - R8
+     - en low for 0.5 to 4 ns restarts the generator but not the hold-off,
+       so a trigger 20 ns later gives 42.7 to 45.6 ns against 23.7 ns (tt,
+       vin 3.6 V).
+     - inductor peak current, 1.9 times the design value
+     - en is taken once by a run latch in bort_ctl that drives the
+       generator, the latch reset and the hold-off. Any en low clears it,
+       and it is set again only once the hold-off node is recharged.
+     - ``case_enable`` (bench enable: glitches of 0.5 to 16 ns with
+       triggers 20, 100 and 400 ns after) at every corner
+   * - R9
+     - vdd falling over 10 ns during a pulse leaves out high 41 ns after
+       vdd reaches 0 (tt, vin 3.6 V), unseen by the hold rows.
+     - inductor peak current
+     - A fall of vdd is coupled onto the gate of a strong pull-up of the
+       hold's sense node in bort_drv; a slow fall is taken by the supply
+       detector in bort_ctl.
+     - ``review_hold_lost`` (bench hold, at most 10 ns)
+   * - R10
+     - The vin-before-vdd case starts from an operating point, so the row
+       passes with the vin-ramp fix removed.
+     - test gap
+     - The hold bench ramps vin over 10 us with vdd at 0. Out rises to
+       1.22 V there with the hold's pull-up removed.
+     - ``review_hold_out`` (bench hold)
+   * - R12
+     - vdd ramped over 10 us with en tied to it fires a pulse of 1.2 to
+       4.1 us with no trigger, and x reaches 3.58 V at ff_hot.
+     - inductor peak current, device stress
+     - A supply detector in bort_ctl (vdd divided by three against vref,
+       about 1.5 V) holds the run latch clear, so the latch is reset, the
+       generator off and ready low, then the full hold-off runs.
+     - ``case_powerup``, ``case_powerup_longest``, ``case_powerup_x``
+       (bench powerup) at every corner
+   * - R13
+     - The trim search stops with a time step too small at vin 1.8 V,
+       because its stop time is not rounded.
+     - CI, sweeps
+     - The stop time is rounded up to a whole nanosecond.
+     - ``case_trim_between`` (ton_trim at vin 1.8 V) at every corner;
+       tests/oneshot.test
