@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical layout test check signoff pending clean
+.PHONY: all typical layout pictures results test check signoff pending clean
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -24,6 +24,14 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no gds" >&2; exit 1; }
 	@cp build/layout/$*/$*.gds $@
+
+# layout pictures for the documents, with the kit's layer colours
+pictures: layout
+	$(PYTHON_EXE) doc/layout/render.py $(LAYOUTS)
+
+# results table of the README, from the last sign-off run of signoff/bort.toml
+results:
+	$(TCLSH) scripts/results.tcl build/signoff/bort/spec README.md signoff/bort.limits.toml signoff/bort.toml
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -1,0 +1,7 @@
+# title
+
+<!-- results begin: typed by scripts/results.tcl -->
+| old |
+<!-- results end -->
+
+after

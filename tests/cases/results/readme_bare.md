@@ -1,0 +1,3 @@
+# title
+
+no markers here
