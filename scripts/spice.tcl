@@ -45,14 +45,28 @@ proc spice::send {handle commands} {
     return $output
 }
 
+# A failed stepping method is only a warning while a later one completes, because
+# ngspice then goes on from a converged operating point.
 proc spice::check {output} {
     variable faults
+    set stepping ""
     foreach line [split $output \n] {
+        if {[regexp {(?i)stepping failed} $line]} {
+            set stepping [string trim $line]
+            continue
+        }
+        if {[regexp {(?i)stepping completed} $line]} {
+            set stepping ""
+            continue
+        }
         foreach pattern $faults {
             if {[regexp $pattern $line]} {
                 error "spice: ngspice reported: [string trim $line]"
             }
         }
+    }
+    if {$stepping ne ""} {
+        error "spice: ngspice reported: $stepping, and no stepping completed"
     }
 }
 

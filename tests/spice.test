@@ -33,6 +33,14 @@ test check-failed {a failed measure is an error} -body {
     spice::check [slurp meas_failed.txt]
 } -returnCodes error -match glob -result {*ngspice reported*}
 
+test check-stepped {an operating point that a later stepping method reaches passes} -body {
+    spice::check [slurp op_stepped.txt]
+} -result {}
+
+test check-unconverged {an operating point that no stepping method reaches fails} -body {
+    spice::check [slurp op_unconverged.txt]
+} -returnCodes error -match glob -result {*source stepping failed, and no stepping completed*}
+
 test check-clean {a clean answer passes} -body {
     spice::check [slurp meas_good.txt]
 } -result {}
