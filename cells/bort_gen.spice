@@ -39,8 +39,9 @@ XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 
 * bias input
-* the resistor lifts the g hold level to that of the long ms at its working current
-XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=95 $ about 90 kohm
+* the resistor lifts the g hold level to the middle of its working range (0.6 to 2.9 ua),
+* so that enable moves g by about 0.15 v either way and x swings no more than about 0.5 v
+XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=250 $ about 230 kohm
 XMib ibd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vdsat for the tail
 
 * tail gate, switched with en
@@ -86,6 +87,9 @@ XMbq vc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.
 XMbc vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps ms drain above its vdsat
 * cascodes off while en is low, so that the hold switch carries no current
 XMbo vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+* en kicks vc up through this capacitor, so that the cascodes conduct before swen closes.
+* the quarter bias leg alone takes about 150 ns to lift vc, while the resistor current overdrives x
+XCkick vc en sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, vc near 1 v at once; bottom plate on en
 
 * wide-swing cascoded mirror to the ramp
 XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, pa pole for start-up

@@ -114,3 +114,11 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        and its extracted netlists replace the schematics in ton, ton_trim
        and model.
      - listed on ``signoff/pending``
+   * - R3
+     - vin 3.6 V, en rising: x reaches 2.76 to 2.78 V for tens of
+       nanoseconds on the thin-oxide drain of MSC, because vc starts from
+       ground and g is held 0.31 V below its working level.
+     - device stress
+     - A 100 fF MIM from en kicks vc up before SWEN closes, and the g hold
+       level sits mid-range (1.66 to 1.75 V at vin 3.6 V).
+     - ``case_enable_x`` (bench hold) at every corner; gen_settle
