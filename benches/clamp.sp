@@ -3,7 +3,7 @@ bort_gen clamp loop gain
 
 Vdd vdd 0 {vdd}
 Vin vin 0 {vin}
-Vvout vout_src 0 {vout}
+Vvout vout_src 0 dc {vout} ac 1
 Rvout vout_src vout 1k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
@@ -13,24 +13,17 @@ Xdut vin vout vdd 0 en ibias iramp icomp bort_gen
 Xramp iramp vdd 0 0 0 vdd vdd 0 bort_ramp
 Xcomp icomp icomp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tian's method on the probe pair that the cell places at g:
-* one run with the series voltage, one with the shunt current
+* x follows vout with H = L/(1 + L), so the loop gain is H/(1 - H).
+* the vout input skips the pole of the ota's diode load and feeds g through the gate-drain
+* capacitance of minn, so this reads 1 to 6 degrees above a break at g
 .control
-save v(xdut.g) i(v.xdut.vprobe)
+save v(xdut.x) v(vout) v(xdut.g)
 op
 let g_op = v(xdut.g)
 echo "info g at op $&g_op"
-alter @v.xdut.vprobe[acmag] = 1
-alter @i.xdut.iprobe[acmag] = 0
 ac dec 40 1k 2g
-alter @v.xdut.vprobe[acmag] = 0
-alter @i.xdut.iprobe[acmag] = 1
-ac dec 40 1k 2g
-let a = ac1.v(xdut.g)
-let b = -ac1.i(v.xdut.vprobe)
-let c = ac2.v(xdut.g)
-let d = -ac2.i(v.xdut.vprobe)
-let loop = (2*(a*d - b*c) - a + d) / (2*(b*c - a*d) + a - d + 1)
+let h = v(xdut.x) / v(vout)
+let loop = h / (1 - h)
 let loop_mag = mag(loop)
 let loop_ph = 180/pi * cph(loop)
 let dc_gain_db = 20*log10(loop_mag[0])

@@ -26,7 +26,7 @@ Xcomp7 icomp7 icomp7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.
 
 .control
 save v(vdd) v(vout) v(ramp) i(viramp) i(viramp7) i(vin) i(vdd) i(vvout)
-save v(xdut.x) v(xdut.g) v(xdut.tail) v(xdut.sn) v(xdut.go) v(xdut.s1) v(xdut.s2) v(xdut.pa) v(xdut.pm) v(xdut.qo) v(xdut.vc) v(xdut.vpc)
+save v(xdut.x) v(xdut.g) v(xdut.tail) v(xdut.sn) v(xdut.s1) v(xdut.s2) v(xdut.pa) v(xdut.pm) v(xdut.qo) v(xdut.vc) v(xdut.vpc)
 save v(xdut7.qo) v(xdut7.pa) v(xdut7.pm) v(icomp) i(vin)
 save @m.xdut.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 save @m.xdut.xmsc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmcc.msky130_fd_pr__nfet_01v8[vdsat]
@@ -54,8 +54,8 @@ let m_mpac = v(xdut.pm)[n] - v(xdut.pa)[n] - abs(@m.xdut.xmpac.msky130_fd_pr__pf
 let m_mpo = vdd_v - v(xdut.qo)[n] - abs(@m.xdut.xmpo.msky130_fd_pr__pfet_01v8_lvt[vdsat][n])
 let m_mpoc = v(xdut.qo)[n] - v(ramp)[n] - abs(@m.xdut.xmpoc.msky130_fd_pr__pfet_01v8_lvt[vdsat][n])
 let m_mpoc7 = v(xdut7.qo)[n] - 0.7 - abs(@m.xdut7.xmpoc.msky130_fd_pr__pfet_01v8_lvt[vdsat][n])
-let m_minn = v(xdut.go)[n] - v(xdut.sn)[n] - @m.xdut.xminn.msky130_fd_pr__nfet_g5v0d10v5[vdsat][n]
-let m_mldo = vdd_v - v(xdut.go)[n] - abs(@m.xdut.xmldo.msky130_fd_pr__pfet_01v8[vdsat][n])
+let m_minn = v(xdut.g)[n] - v(xdut.sn)[n] - @m.xdut.xminn.msky130_fd_pr__nfet_g5v0d10v5[vdsat][n]
+let m_mldo = vdd_v - v(xdut.g)[n] - abs(@m.xdut.xmldo.msky130_fd_pr__pfet_01v8[vdsat][n])
 let m_tail = v(xdut.tail)[n] - @m.xdut.xmtail.msky130_fd_pr__nfet_g5v0d10v5[vdsat][n]
 let margins = vector(12)
 let margins[0] = m_ms

@@ -53,15 +53,11 @@ XMtgo tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * the pair is degenerated so that gm of the ota stays well below gm of ms, which the nulling resistor needs
 XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.5 ua
 XMinp da x sp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
-XMinn go vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
+XMinn g vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XRsp sp tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
 XRsn sn tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
 XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
-XMldo go da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
-
-* stability probe at the loop break, 0 v and 0 a
-Vprobe go g dc 0 ac 0
-Iprobe vss g dc 0 ac 0
+XMldo g da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
 
 * g held at the 1 ua level while en is low
 XMghn g enb ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only

@@ -122,3 +122,11 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - A 100 fF MIM from en kicks vc up before SWEN closes, and the g hold
        level sits mid-range (1.66 to 1.75 V at vin 3.6 V).
      - ``case_enable_x`` (bench hold) at every corner; gen_settle
+   * - R4
+     - The clamp bench broke the loop on a 0 V and a 0 A source inside
+       bort_gen, which LVS refuses and an extracted cell does not have.
+     - sign-off gap
+     - The probe is gone. The bench reads H = v(x)/v(vout) with an ac
+       source on vout and reports H/(1 - H), which reads 1.4 to 6.0 deg
+       above the probe's figure at the three corners.
+     - clamp_pm (bench clamp) on the extracted bort_gen
