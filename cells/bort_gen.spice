@@ -41,7 +41,7 @@ XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 * bias input
 * the resistor lifts the g hold level to the middle of its working range (0.6 to 2.9 ua),
 * so that enable moves g by about 0.15 v either way and x swings no more than about 0.5 v
-XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=250 $ about 230 kohm
+XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=180 $ about 170 kohm
 XMib ibd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vdsat for the tail
 
 * tail gate, switched with en
@@ -68,16 +68,17 @@ XRz g gz vss sky130_fd_pr__res_high_po_0p35 l=450 $ about 420 kohm, above 1/gm o
 XCc gz x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 ff, ugf near 1 mhz
 
 * sink and twin
-* long devices, so that gm/id and the current mismatch stay low within the g window
-XMs s1 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area and vov for matching
-XMc s2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area and vov for matching
+* long devices, so that gm/id and the current mismatch stay low within the g window.
+* w 6 rather than 4 keeps ms in saturation and g under the ota's top at ss, 85 c, 3.7 ua
+XMs s1 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ area and vov for matching
+XMc s2 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ area and vov for matching
 XMsc x vc s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low vgs
 XMcc pa vc s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low vgs
 
 * cascode bias legs
 * a quarter-size twin of ms feeds the pmos cascode bias, so vpc follows the ramp current
 * and the mirror's input cascode stays saturated from 0.6 to 2.9 ua
-XMb vpc g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
+XMb vpc g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit
 XMbp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ long, vpc below the mains
 XMbq vc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ copy of the vpc diode
 XMbc vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps ms drain above its vdsat

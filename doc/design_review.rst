@@ -120,7 +120,7 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        ground and g is held 0.31 V below its working level.
      - device stress
      - A 100 fF MIM from en kicks vc up before SWEN closes, and the g hold
-       level sits mid-range (1.66 to 1.75 V at vin 3.6 V).
+       level sits mid-range (x at most 1.75 to 1.78 V at vin 3.6 V).
      - ``case_enable_x`` (bench hold) at every corner; gen_settle
    * - R4
      - The clamp bench broke the loop on a 0 V and a 0 A source inside
@@ -130,3 +130,12 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        source on vout and reports H/(1 - H), which reads 1.4 to 6.0 deg
        above the probe's figure at the three corners.
      - clamp_pm (bench clamp) on the extracted bort_gen
+   * - R5
+     - ss, 85 C, vdd 1.62 V, resistor and capacitor low, vin 3.6 V: MC is
+       35 mV above saturation and g 130 mV under the top of the OTA's
+       window at 3.7 uA.
+     - mirror ratio, clamp gain
+     - MS, MC and MB widened by half at the same length: 128.9 mV and
+       254.2 mV there.
+     - ``cross_sat_margin`` and ``cross_ota_top`` (bench gen_op, crossing
+       configuration) at its four corners

@@ -11,17 +11,19 @@ The cascode gate vc starts from ground and is lifted only by the quarter bias le
 g was held at the level of MS at about 1 uA (0.94 V at tt), while at vin 3.6 V it works at 1.25 V. Through the Miller capacitor, x has to move about (Cg + Cc)/Cc, roughly 2.5 times, as far as g does, so the 0.31 V step costs about 0.8 V on x even with the cascodes on.
 
 ## Fix
-A 7 um square MIM (about 100 fF) from en to vc kicks vc to about 1.2 V with the en edge, so MSC and MCC conduct before SWEN closes. The bias leg then settles vc to its level, and MBo still grounds it while en is low. The resistor between the ibias pin and MIB went from 90 to 230 kOhm, which puts the g hold level near the middle of its working range, so enable moves g by about 0.15 V in either direction. At vin 1.7 V x now dips below vout at enable instead, which stresses nothing.
+A 7 um square MIM (about 100 fF) from en to vc kicks vc to about 1.2 V with the en edge, so MSC and MCC conduct before SWEN closes. The bias leg then settles vc to its level, and MBo still grounds it while en is low. The resistor between the ibias pin and MIB went from 90 to 230 kOhm, which put the g hold level near the middle of its working range, so enable moves g by about 0.15 V in either direction. At vin 1.7 V x now dips below vout at enable instead, which stresses nothing.
 
-Each change alone, at tt and vin 3.6 V: the kick gives 1.90 V, the hold level 2.57 V.
+Each change alone, at tt and vin 3.6 V with the W 4 sink of that time and a 230 kOhm resistor: the kick gave 1.90 V, the hold level 2.57 V, both 1.68 V.
 
-| corner | enable_x_v, vin 3.6 V | gen_settle, vin 1.7 / 3.6 V | clamp_pm, vin 1.7 / 3.6 V |
-|---|---|---|---|
-| tt | 1.684 V | 0.668 / 0.337 us | 75.8 / 94.8 deg |
-| ss_cold | 1.656 V | 0.743 / 0.379 us | 77.8 / 94.9 deg |
-| ff_hot | 1.754 V | 0.764 / 0.467 us | 69.0 / 86.7 deg |
+The sink and its twin were later widened to W 6 for headroom (see the note on the generator's headroom at the crossings), which lowers g, so the resistor was set to 170 kOhm. A larger one kept x lower but slowed start-up at vin 1.7 V to 0.92 us at ss_cold and ff_hot, because g then has to fall further. The figures for the generator as it now stands:
 
-Every figure is from the schematic, by `signoff sim signoff/bort.toml hold --corner C --at vin=3.6 --schematic`, the startup bench with `--at vin=1.7,3.6`, and the clamp bench with the probe then in the cell. The hold bench was read as it stood, with vin as a DC source. vc peaks at 1.24 V at ff_hot and falls to −0.25 V for a moment when en falls, which MBo then removes. gen_op, gen_hold and the enable bench at tt were rerun and still meet their rows.
+| corner | enable_x_v, vin 3.6 V | gen_settle, vin 1.7 / 3.6 V |
+|---|---|---|
+| tt | 1.746 V | 0.719 / 0.347 us |
+| ss_cold | 1.778 V | 0.785 / 0.474 us |
+| ff_hot | 1.771 V | 0.843 / 0.431 us |
+
+Every figure is from the schematic, by `signoff sim signoff/bort.toml hold --corner C --at vin=3.6 --schematic` and the startup bench with `--at vin=1.7,3.6`. The hold bench was read as it stood, with vin as a DC source. vc peaked at 1.24 V at ff_hot and fell to −0.25 V for a moment when en fell, which MBo then removes. gen_op, gen_hold and the enable bench at tt were rerun after the kick and still met their rows.
 
 ## Attempt taken back
 The cascode gate vc was held at vdd instead of ground while en is low, so that MSC conducts from the first instant and the sink already carries the held g current. The hold bench at vin 3.6 V then gave enable_x_v of 1.98, 1.97 and 2.03 V (tt, ss_cold, ff_hot), down from 2.00, 2.70 and 2.67 V without the change, but startup at ss_cold, vin 1.7 V, went from 0.85 to 1.28 us, past the 1 us of gen_settle.

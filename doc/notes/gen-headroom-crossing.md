@@ -1,0 +1,19 @@
+# Generator headroom at the crossings
+
+At ss, 85 C, vdd 1.62 V, with the resistor and capacitor low (corner ss_hot_low of the crossing configuration) and vin 3.6 V, the resistor carries 3.7 uA, the most of any case. With MS and MC at W 4, L 12, g sat at 1.31 V, MC was 35 mV and MS 38 mV above saturation (the project's limit is 50 mV), and the OTA's load MLDO had 130 mV of drain headroom left under g (limit 150 mV). Both come from the sink's overdrive, which the slow, hot devices need at that current, since the cascode holds s1 and s2 near 0.5 V and g has to rise with the overdrive.
+
+MS, MC and the quarter twin MB were widened by half (W 6, W 6, W 1.5) at the same length. The overdrive falls by about a fifth, and g by 60 mV at that corner. The larger gate area leaves the mismatch unchanged, as a 30-sample gen_op run at tt shows (iramp sigma over mean 2.53 / 1.26% at vin 1.7 / 3.6 V, against 2.56 / 1.25% before).
+
+| case | vin | sat_margin_mv | g_top_mv | g_floor_mv |
+|---|---|---|---|---|
+| ss_hot_low, before | 3.6 V | 34.6 | 130.4 | 893.5 |
+| ss_hot_low | 1.7 / 3.6 V | 85.4 / 128.9 | 524.2 / 254.2 | 500.3 / 770.0 |
+| ff_hot_lowvdd | 1.7 / 3.6 V | 75.7 / 75.1 | 574.9 / 316.4 | 421.6 / 679.7 |
+| ff_cold_high | 1.7 / 3.6 V | 73.0 / 111.3 | 884.5 / 712.2 | 630.0 / 802.1 |
+| tt | 1.7 / 3.6 V | 79.6 / 129.7 | 703.4 / 490.1 | 574.3 / 787.3 |
+| ss_cold | 1.7 / 3.6 V | 78.6 / 117.1 | 479.1 / 299.5 | 705.1 / 884.5 |
+| ff_hot | 1.7 / 3.6 V | 76.2 / 73.7 | 934.5 / 677.2 | 422.1 / 679.2 |
+
+The crossing rows come from `signoff sim signoff/bort_cross.toml gen_op --corner C --at vin=1.7,3.6`, the last three from `signoff sim signoff/bort.toml gen_op --corner C --at vin=1.7,3.6 --schematic`, all on the schematic. The least margin is now the PMOS mirror's input cascode at the fast corners, unaffected by the change.
+
+The wider sink puts more capacitance on g. The clamp bench reads 75.7 / 95.8 deg at tt, 78.9 / 98.4 deg at ss_cold and 69.3 / 87.5 deg at ff_hot (vin 1.7 / 3.6 V). g now works lower, so the hold resistor of the note on the x overshoot at enable was set to 170 kOhm to keep the start-up at vin 1.7 V under 0.85 us.
