@@ -5,8 +5,8 @@
 .param lseg=93.6
 
 * enable, core domain
-XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enb must fall within the kick on vc
+XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
 
 * enable shifter to vin, sw low turns swen on
 * narrow long loads so that 1.62 v on the thick nmos wins at vin 3.6 v
@@ -26,6 +26,8 @@ XMhs swb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * resistor feed and x hold
 XMswen rtop sw vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron far below r
 XMxh x swb vout vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage only
+* x clamp: conducts only while x runs above vout at enable, and leaks picoamperes in operation
+XMxc x x vout vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, x at most vout + 0.6 v
 
 * reference resistor
 * the kit model already puts the body capacitance at both ends of each segment, so no wire load is added here
@@ -41,7 +43,7 @@ XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 * bias input
 * the resistor lifts the g hold level to the middle of its working range (0.6 to 2.9 ua),
 * so that enable moves g by about 0.15 v either way and x swings no more than about 0.5 v
-XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=180 $ about 170 kohm
+XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=95 $ about 90 kohm
 XMib ibd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vdsat for the tail
 
 * tail gate, switched with en
@@ -51,7 +53,7 @@ XMtgo tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * clamp ota, thick pair to keep its tail low
 * the pair is degenerated so that gm of the ota stays well below gm of ms, which the nulling resistor needs
-XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.5 ua
+XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 1 ua, for slew at enable
 XMinp da x sp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XMinn g vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XRsp sp tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
@@ -65,7 +67,7 @@ XMghp g en ibias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.12
 
 * miller compensation with nulling resistor
 XRz g gz vss sky130_fd_pr__res_high_po_0p35 l=450 $ about 420 kohm, above 1/gm of ms
-XCc gz x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 ff, ugf near 1 mhz
+XCc x gz sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 ff, ugf near 1 mhz; x on the top plate, away from the substrate
 
 * sink and twin
 * long devices, so that gm/id and the current mismatch stay low within the g window.
@@ -83,10 +85,10 @@ XMbp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1
 XMbq vc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ copy of the vpc diode
 XMbc vc vc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps ms drain above its vdsat
 * cascodes off while en is low, so that the hold switch carries no current
-XMbo vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
+XMbo vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so it takes little of the kick before enb falls
 * en kicks vc up through this capacitor, so that the cascodes conduct before swen closes.
 * the quarter bias leg alone takes about 150 ns to lift vc, while the resistor current overdrives x
-XCkick vc en sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, vc near 1 v at once; bottom plate on en
+XCkick vc en sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ about 150 ff, vc near 1 v at once with the wiring; bottom plate on en
 
 * wide-swing cascoded mirror to the ramp
 XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, pa pole for start-up
@@ -97,9 +99,5 @@ XMpoc iramp vpc qo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 * comparator bias, off with en
 XMcm icd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as mib
 XMcs icomp en icd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in the drain
-
-* wire
-Cx x vss 3f
-Cg g vss 3f
 
 .ends
