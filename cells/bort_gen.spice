@@ -53,7 +53,7 @@ XMtgo tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * clamp ota, thick pair to keep its tail low
 * the pair is degenerated so that gm of the ota stays well below gm of ms, which the nulling resistor needs
-XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 1 ua, for slew at enable
+XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three quarters of a unit, 0.75 ua, for slew at enable
 XMinp da x sp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XMinn g vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XRsp sp tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm

@@ -55,7 +55,7 @@ set devices {
 
     mib n5 4 2 {ibd ibd vss -}
     mcm n5 4 2 {icd ibd vss -}
-    mtail n5 4 2 {tail tg vss -}
+    mtail n5 3 2 {tail tg vss -}
     mbc n5 1 11 {vc vc vss -}
 
     msd1 n5 1.5 12 {vss vss vss -}
@@ -98,7 +98,7 @@ set devices {
     mpd2 plv 4 8 {vdd vdd vdd -}
     mcd1 plv 4 1 {vdd vdd vdd vdd}
     mpac1 plv 4 1 {pa vpc pm -}
-    mpoc1 plv 4 1 {iramp vpc qo -}
+    mpoc1 plv 4 1 {qo vpc iramp -}
     mpoc2 plv 4 1 {iramp vpc qo -}
     mpac2 plv 4 1 {pa vpc pm -}
     mcd2 plv 4 1 {vdd vdd vdd -}
@@ -193,11 +193,13 @@ set capacitors {
 }
 
 # tracks first, so that the rows can be stacked around their channels
-# x and g take the tracks nearest the rows, since their wiring slows the clamp
+# x and g take the tracks nearest the rows, since their wiring slows the clamp,
+# and iramp, whose wiring adds to the ramp capacitor
 foreach c $channels {
     track x $c
     track g $c
 }
+track iramp c2
 foreach {row start items} $rows {
     foreach item $items {
         if {[string is double $item]} continue
@@ -234,19 +236,20 @@ foreach {row start items} $rows {
     }
 }
 
+# a channel's first track lies next to the row whose drops it takes
 set rowy(n) 0.0
 set base(c0) [expr {-$half(n) - 1.5}]
 set base(c1) [expr {$half(n) + 1.5}]
-set base(c2) [expr {$base(c1) + [span c1] + 1.0}]
-set rowy(p) [expr {$base(c2) + [span c2] + 1.5 + $half(p)}]
+set rowy(p) [expr {$base(c1) + [span c1] + 1.0 + [span c2] + 1.5 + $half(p)}]
+set base(c2) [expr {$rowy(p) - $half(p) - 1.5}]
 set base(c3) [expr {$rowy(p) + $half(p) + 1.5}]
-set base(c4) [expr {$base(c3) + [span c3] + 1.0}]
-set rowr [expr {$base(c4) + [span c4] + 1.5}]
+set rowr [expr {$base(c3) + [span c3] + 1.0 + [span c4] + 1.5}]
+set base(c4) [expr {$rowr - 1.5}]
 
 proc tracky {net chan} {
     set i [lsearch -exact $::tracks($chan) $net]
-    if {$chan eq "c0"} {
-        return [expr {$::base(c0) - $i * $::pitch}]
+    if {$chan in {c0 c2 c4}} {
+        return [expr {$::base($chan) - $i * $::pitch}]
     }
     return [expr {$::base($chan) + $i * $::pitch}]
 }
