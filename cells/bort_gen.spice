@@ -43,7 +43,7 @@ XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 * bias input
 * the resistor lifts the g hold level to the middle of its working range (0.6 to 2.9 ua),
 * so that enable moves g by about 0.15 v either way and x swings no more than about 0.5 v
-XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=95 $ about 90 kohm
+XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=40 $ about 37 kohm
 XMib ibd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vdsat for the tail
 
 * tail gate, switched with en

@@ -129,7 +129,7 @@ set resistors [list \
     rz {75 {g - - - - gz} c0} \
     rmain [list $lseg {rtop - - - - - - x} c0] \
     rsrc {100 {sp tail tail sn} c4} \
-    rhold {47.5 {ibias ibd} c4} \
+    rhold {20 {ibias ibd} c4} \
 ]
 
 # each net gets one metal3 track in every channel that it reaches
