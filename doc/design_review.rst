@@ -119,8 +119,9 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        nanoseconds on the thin-oxide drain of MSC, because vc starts from
        ground and g is held 0.31 V below its working level.
      - device stress
-     - A 100 fF MIM from en kicks vc up before SWEN closes, and the g hold
-       level sits mid-range (x at most 1.75 to 1.78 V at vin 3.6 V).
+     - A 150 fF MIM from en kicks vc up before SWEN closes, MBo is weak
+       enough not to drain the kick, and an lvt diode clamps x at about
+       vout + 0.6 V. x reaches 1.79 to 1.91 V on the extracted cell.
      - ``case_enable_x`` (bench hold) at every corner; gen_settle
    * - R4
      - The clamp bench broke the loop on a 0 V and a 0 A source inside
@@ -139,3 +140,13 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        254.2 mV there.
      - ``cross_sat_margin`` and ``cross_ota_top`` (bench gen_op, crossing
        configuration) at its four corners
+   * - L1
+     - The extracted bort_gen, vin 1.7 V: the generator settles in 1.31 to
+       1.36 us after enable, against 1 us, because the wiring on x, g and
+       vc slows the clamp and dilutes the kick on vc.
+     - blocks gen_settle
+     - Long units upright and the x devices gathered, OTA tail at 0.75 uA,
+       g held near its vin 1.7 V level, x clamp for vin 3.6 V: 0.86 to
+       0.90 us extracted.
+     - gen_settle (bench startup) and ``gen_alone_settle`` in the
+       generator's own configuration, on the extraction

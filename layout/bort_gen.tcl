@@ -399,8 +399,11 @@ foreach {name spec} $resistors {
         set upper [expr {[resistor $name $l $nets $upper $rowr c4] + 2.0}]
     }
 }
-set lower [expr {[capacitor cc 10 {x gz} [expr {$lower + 2.0}] [expr {-$half(n)}] c0] + 2.0}]
-capacitor ckick 8.6 {vc en} [expr {$lower + 4.0}] [expr {-$half(n)}] c0
+# each capacitor keeps 3 um clear on its left for its top-plate via, which the mim rules
+# want well away from any other metal3
+foreach {name w nets chan} $capacitors {
+    set lower [expr {[capacitor $name $w $nets [expr {$lower + 3.0}] [expr {-$half(n)}] $chan] + 3.0}]
+}
 
 # drops to the tracks
 foreach item $drops {

@@ -23,3 +23,6 @@ The bench now puts an ac source on vout and reads the closed-loop response H = v
 | ff_hot, 3.6 V | 86.7 deg, 1.59 MHz | 88.2 deg, 1.56 MHz | +1.5 deg |
 
 Both columns are from the schematic with the kicked cascode bias, in one deck that ran both methods while the probe was still in the cell (`signoff sim signoff/bort.toml clamp --corner C --at vin=1.7,3.6 --schematic`, with that deck in place of the clamp bench). The least margin, 70.4 degrees at ff_hot with vin 1.7 V, leaves about 19 degrees above the specification's 50 degrees even after the largest difference seen is taken off.
+
+## Later changes
+The OTA tail went to 0.75 uA for start-up on the extracted layout, which raises the crossing to 1.0 to 2.3 MHz. The clamp bench now reads 69.6 / 89.3 deg at tt, 73.0 / 86.1 deg at ss_cold and 63.5 / 81.7 deg at ff_hot (vin 1.7 / 3.6 V) on the extracted bort_gen, and 74.1 / 94.7, 75.3 / 77.3 and 67.3 / 87.2 deg on the schematic (`signoff sim signoff/bort.toml clamp --corner C --at vin=1.7,3.6`, with `--schematic` for the second set). The extracted least margin, 63.5 deg, is 13.5 deg above the specification's 50 deg, more than twice the largest difference between the two methods seen above.

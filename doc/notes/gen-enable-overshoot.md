@@ -11,19 +11,22 @@ The cascode gate vc starts from ground and is lifted only by the quarter bias le
 g was held at the level of MS at about 1 uA (0.94 V at tt), while at vin 3.6 V it works at 1.25 V. Through the Miller capacitor, x has to move about (Cg + Cc)/Cc, roughly 2.5 times, as far as g does, so the 0.31 V step costs about 0.8 V on x even with the cascodes on.
 
 ## Fix
-A 7 um square MIM (about 100 fF) from en to vc kicks vc to about 1.2 V with the en edge, so MSC and MCC conduct before SWEN closes. The bias leg then settles vc to its level, and MBo still grounds it while en is low. The resistor between the ibias pin and MIB went from 90 to 230 kOhm, which put the g hold level near the middle of its working range, so enable moves g by about 0.15 V in either direction. At vin 1.7 V x now dips below vout at enable instead, which stresses nothing.
+A MIM from en to vc kicks vc up with the en edge, so MSC and MCC conduct before SWEN closes. The bias leg then settles vc to its level, and MBo still grounds it while en is low. On the schematic a 7 um square (about 100 fF) was enough. The kick alone gave 1.90 V at tt and vin 3.6 V, and together with a hold level of g moved to the middle of its range (230 kOhm between the ibias pin and MIB) 1.68 V.
 
-Each change alone, at tt and vin 3.6 V with the W 4 sink of that time and a 230 kOhm resistor: the kick gave 1.90 V, the hold level 2.57 V, both 1.68 V.
+The extracted layout took most of that back. Its wiring puts about 60 fF on vc, and enb, which carries 44 fF, fell about 0.7 ns after en, so MBo was still on while the kick arrived and drained it. vc then rose only to 0.46 V, and x reached 2.67 V at tt. Three changes followed:
+- The enable inverter was doubled (W 1 and 2 um) and MBo lengthened to L 1 um, so it takes little of the kick before enb falls.
+- The kick capacitor grew to 8.6 um square (about 150 fF).
+- An nfet_01v8_lvt diode (W 4, L 0.5) from x to vout clamps x at about vout + 0.6 V. It leaks nothing that gen_op can see in operation (the mirror ratio at ff_hot, vin 1.7 V, stays 1.0044).
 
-The sink and its twin were later widened to W 6 for headroom (see the note on the generator's headroom at the crossings), which lowers g, so the resistor was set to 170 kOhm. A larger one kept x lower but slowed start-up at vin 1.7 V to 0.92 us at ss_cold and ff_hot, because g then has to fall further. The figures for the generator as it now stands:
+With the clamp taking the overshoot at vin 3.6 V, the g hold level could go back towards the low-vin end, which start-up at vin 1.7 V needs (see the layout note of the generator for the start-up side). The hold resistor is now 37 kOhm.
 
-| corner | enable_x_v, vin 3.6 V | gen_settle, vin 1.7 / 3.6 V |
+| corner | enable_x_v, schematic | enable_x_v, extracted |
 |---|---|---|
-| tt | 1.746 V | 0.719 / 0.347 us |
-| ss_cold | 1.778 V | 0.785 / 0.474 us |
-| ff_hot | 1.771 V | 0.843 / 0.431 us |
+| tt | 1.800 V | 1.844 V |
+| ss_cold | 1.858 V | 1.906 V |
+| ff_hot | 1.763 V | 1.787 V |
 
-Every figure is from the schematic, by `signoff sim signoff/bort.toml hold --corner C --at vin=3.6 --schematic` and the startup bench with `--at vin=1.7,3.6`. The hold bench was read as it stood, with vin as a DC source. vc peaked at 1.24 V at ff_hot and fell to −0.25 V for a moment when en fell, which MBo then removes. gen_op, gen_hold and the enable bench at tt were rerun after the kick and still met their rows.
+Both columns come from `signoff sim signoff/bort.toml hold --corner C --at vin=3.6`, with `--schematic` for the first. The hold bench was read as it stood, with vin as a DC source. Its rows print "on the schematic" in both cases, because the bench includes the top cell, but the second run simulated the extracted bort_gen, as its cells file shows. gen_hold (case_gen_hold, extracted) reads 1.249, 1.337 and 1.209 V at tt, ss_cold and ff_hot.
 
 ## Attempt taken back
 The cascode gate vc was held at vdd instead of ground while en is low, so that MSC conducts from the first instant and the sink already carries the held g current. The hold bench at vin 3.6 V then gave enable_x_v of 1.98, 1.97 and 2.03 V (tt, ss_cold, ff_hot), down from 2.00, 2.70 and 2.67 V without the change, but startup at ss_cold, vin 1.7 V, went from 0.85 to 1.28 us, past the 1 us of gen_settle.
