@@ -26,7 +26,7 @@ XMhs swb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * resistor feed and x hold
 XMswen rtop sw vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron far below r
 XMxh x swb vout vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage only
-* x clamp: conducts only while x runs above vout at enable, and leaks picoamperes in operation
+* x clamp, on only while x runs above vout after enable
 XMxc x x vout vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, x at most vout + 0.6 v
 
 * reference resistor
@@ -41,8 +41,8 @@ XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 XR8 r7 x vss sky130_fd_pr__res_high_po_0p35 l={lseg} $ body on vss
 
 * bias input
-* the resistor lifts the g hold level to the middle of its working range (0.6 to 2.9 ua),
-* so that enable moves g by about 0.15 v either way and x swings no more than about 0.5 v
+* the resistor sets the g hold level a little above the diode, so that g starts near its
+* working level at vin 1.7 v once the enable edge has kicked it up; the x clamp takes the overshoot at 3.6 v
 XRhold ibias ibd vss sky130_fd_pr__res_high_po_0p35 l=40 $ about 37 kohm
 XMib ibd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vdsat for the tail
 
@@ -61,7 +61,7 @@ XRsn sn tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
 XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
 XMldo g da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
 
-* g held at the 1 ua level while en is low
+* g held at the bias input while en is low
 XMghn g enb ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 XMghp g en ibias vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 
