@@ -169,3 +169,39 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - The stop time is rounded up to a whole nanosecond.
      - ``case_trim_between`` (ton_trim at vin 1.8 V) at every corner;
        tests/oneshot.test
+   * - R3
+     - vin 3.6 V, en rising: x reaches 2.76 to 2.78 V for tens of
+       nanoseconds on the thin-oxide drain of MSC, because vc starts from
+       ground and g is held 0.31 V below its working level.
+     - device stress
+     - A 150 fF MIM from en kicks vc up before SWEN closes, MBo is weak
+       enough not to drain the kick, and an lvt diode clamps x at about
+       vout + 0.6 V. x reaches 1.79 to 1.91 V on the extracted cell.
+     - ``case_enable_x`` (bench hold) at every corner; gen_settle
+   * - R4
+     - The clamp bench broke the loop on a 0 V and a 0 A source inside
+       bort_gen, which LVS refuses and an extracted cell does not have.
+     - sign-off gap
+     - The probe is gone. The bench reads H = v(x)/v(vout) with an ac
+       source on vout and reports H/(1 - H), which reads 1.4 to 6.0 deg
+       above the probe's figure at the three corners.
+     - clamp_pm (bench clamp) on the extracted bort_gen
+   * - R5
+     - ss, 85 C, vdd 1.62 V, resistor and capacitor low, vin 3.6 V: MC is
+       35 mV above saturation and g 130 mV under the top of the OTA's
+       window at 3.7 uA.
+     - mirror ratio, clamp gain
+     - MS, MC and MB widened by half at the same length: 128.9 mV and
+       254.2 mV there.
+     - ``cross_sat_margin`` and ``cross_ota_top`` (bench gen_op, crossing
+       configuration) at its four corners
+   * - L1
+     - The extracted bort_gen, vin 1.7 V: the generator settles in 1.31 to
+       1.36 us after enable, against 1 us, because the wiring on x, g and
+       vc slows the clamp and dilutes the kick on vc.
+     - blocks gen_settle
+     - Long units upright and the x devices gathered, OTA tail at 0.75 uA,
+       g held near its vin 1.7 V level, x clamp for vin 3.6 V: 0.86 to
+       0.90 us extracted.
+     - gen_settle (bench startup) and ``gen_alone_settle`` in the
+       generator's own configuration, on the extraction
