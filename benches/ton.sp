@@ -8,7 +8,7 @@ Ven en_src 0 {vdd}
 Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)
 
 .tran 20p {tstop}
-.save v(out) v(vin) v(vdd) v(vout_src) v(xdut.ramp) v(xdut.rst)
+.save v(out) v(vin) v(vdd) v(vout_src) v(vref_src) v(xdut.ramp) v(xdut.rst)
 
 .control
 run
@@ -32,5 +32,20 @@ meas tran v_0 find v(xdut.ramp) at=$&t_rel
 let slope = (v_b - v_a)/5n
 let ramp_dev_mv = 1000*(v_a - v_0 - slope*1n)
 echo "ramp_dev_mv = $&ramp_dev_mv"
+
+* least-squares line through the ramp between 30 and 70% of vref, extrapolated back to the release
+let v_lo = 0.3*v(vref_src)[0]
+let v_hi = 0.7*v(vref_src)[0]
+meas tran t_lo when v(xdut.ramp)=$&v_lo rise=1 from=$&t_rel
+meas tran t_hi when v(xdut.ramp)=$&v_hi rise=1 from=$&t_rel
+let tv = time*v(xdut.ramp)
+meas tran s_v integ v(xdut.ramp) from=$&t_lo to=$&t_hi
+meas tran s_tv integ tv from=$&t_lo to=$&t_hi
+let span = t_hi - t_lo
+let t_mean = (t_lo + t_hi)/2
+let fit_slope = 12*(s_tv - t_mean*s_v)/(span*span*span)
+let fit_start = s_v/span + fit_slope*(t_rel - t_mean)
+let ramp_kick_mv = 1000*(fit_start - v_0)
+echo "ramp_kick_mv = $&ramp_kick_mv"
 .endc
 .end

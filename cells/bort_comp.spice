@@ -5,8 +5,29 @@
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
+* input connect, about 3 ns after en
+* The pair's gate is held at ground while the comparator turns on and joins the ramp only once the
+* tail and loads have settled. Turn-on then draws its gate charge from ground, not from the released ramp.
+XMd1n ed1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall sets the delay
+XMd1p ed1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset
+XMdc vss ed1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timing load
+XMd2n ed2 ed1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMd2p ed2 ed1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
+XMk1p connb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en low disconnects at once
+XMk2p connb ed2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xmk1p
+XMk1n connb en kn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+XMk2n kn ed2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+XMk3n conn connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMk3p conn connb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
+XMis gate conn inp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.1 ns of rc with the pair at ss_cold
+XMid inp connb inp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, takes back the switch's channel charge
+XMih gate connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * bias diode and switched tail, 32:1
 XMb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit for 1 ua
+XMbyp vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate bypass, see below
+* The switch lifts top by about 0.4 V, which reaches ibias through the tail source's gate. The bypass
+* holds ibias, so that the tail settles within the connect delay at ff_hot instead of about 10 ns.
 XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mv drop at 34 ua
 XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, 32 ua
 
@@ -15,7 +36,7 @@ XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd
 * reached the ramp through the gate-to-well capacitance after the ramp was released. The body effect
 * lifts the tail to about 1.14 V at ss_cold, which the tail source still tolerates, and keeps the pair
 * out of triode at ff_hot.
-XM1 d1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5.6 um2 for offset, weak inversion for cin
+XM1 d1 gate tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5.6 um2 for offset, weak inversion for cin
 XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm1
 
 * diode loads
@@ -62,6 +83,7 @@ XMo8 out enb nor vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 
 * wire
 Cwinp inp vss 1f
+Cwgate gate vss 1f
 Cwinn inn vss 1f
 Cwd1 d1 vss 1f
 Cwd2 d2 vss 1f
