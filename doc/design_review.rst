@@ -114,3 +114,24 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        and its extracted netlists replace the schematics in ton, ton_trim
        and model.
      - listed on ``signoff/pending``
+   * - C4
+     - tt, ff_hot and ss_cold, vin 1.7 and 3.6 V: the comparator's turn-on
+       charge reaches the ramp after release. A line through the middle of
+       the ramp lies 13 to 51 mV above it at the release, and Ton loses
+       about 8% at ff_hot against 1% at ss_cold.
+     - ton_corners
+     - The pair's gate is held at ground and cut off from the ramp for
+       about 3 ns after en, and joins it through a switch with a dummy once
+       the tail has settled. A gate capacitor on ibias speeds the tail.
+       The figure left (-5 to -17 mV) is the static fall of the input
+       capacitance, which trims out like the ramp capacitor.
+     - ``review_ramp_kick`` (bench ton), open and on ``signoff/pending``;
+       comp_ready, ``review_comp_delay``
+   * - C5
+     - ff_hot: the comparator trips 0.5 ns early on the 4.5 mV/ns ramp, and
+       a maximum alone on the delay passes it.
+     - ton_corners
+     - Lower bounds: the fast-ramp delay is at least 0 ns, and the
+       slow-ramp delay at least -1 ns, a systematic offset of at most
+       4.5 mV.
+     - ``review_comp_delay``, ``review_comp_early`` (bench comp_delay)
