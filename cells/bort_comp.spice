@@ -81,14 +81,4 @@ XMo6 out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMo7 nor y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, rising edge
 XMo8 out enb nor vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, rising edge
 
-* wire
-Cwinp inp vss 1f
-Cwgate gate vss 1f
-Cwinn inn vss 1f
-Cwd1 d1 vss 1f
-Cwd2 d2 vss 1f
-Cwbias bias vss 1f
-Cwo o vss 1f
-Cwout out vss 2f
-
 .ends

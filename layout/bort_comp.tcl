@@ -1,0 +1,333 @@
+load bort_comp -force
+snap internal
+drc off
+
+# start from an empty cell, since make reruns the script over its own last output
+box -1000um -1000um 1000um 1000um
+select area
+delete
+erase labels
+
+proc um {v} {return [format %.3fum $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# generator, polarity, and the generator's margins beyond w/2 and l/2 and to the gate contact
+set kind {
+    n18 {sky130_fd_pr__nfet_01v8 n 0.785 0.715 0.275}
+    nlv {sky130_fd_pr__nfet_01v8_lvt n 0.785 0.715 0.275}
+    p18 {sky130_fd_pr__pfet_01v8 p 0.83 0.715 0.32}
+    plv {sky130_fd_pr__pfet_01v8_lvt p 0.83 0.715 0.32}
+}
+
+# name, kind, w, l, and the nets of drain, gate, source and guard ring
+# a ring net of "-" leaves the ring to its row's substrate or well
+# the pair, the loads and the tail source are drawn as halves that the tracks join
+set devices {
+    men1 n18 0.42 0.15 {enb en vss -}
+    md1n n18 0.42 4 {ed1 en vss -}
+    mdc n18 2 2 {vss ed1 vss vss}
+    md2n n18 0.42 0.15 {ed2 ed1 vss -}
+    mk1n n18 0.84 0.15 {connb en kn -}
+    mk2n n18 0.84 0.15 {kn ed2 vss -}
+    mk3n n18 0.42 0.15 {conn connb vss -}
+    mid n18 0.84 0.15 {inp connb inp -}
+    mis n18 0.84 0.15 {gate conn inp -}
+    mih n18 0.42 0.15 {gate connb vss -}
+    mc1 n18 0.42 0.15 {d1 enb vss -}
+    mc2 n18 0.42 0.15 {d2 enb vss -}
+
+    mld1 nlv 1.2 1.2 {vss vss vss -}
+    ml1a nlv 1.2 1.2 {d1 d1 vss -}
+    ml2a nlv 1.2 1.2 {d2 d2 vss -}
+    ml2b nlv 1.2 1.2 {d2 d2 vss -}
+    ml1b nlv 1.2 1.2 {d1 d1 vss -}
+    mld2 nlv 1.2 1.2 {vss vss vss -}
+
+    mn4 nlv 6 0.5 {bias d1 ns -}
+    mn3 nlv 4 0.35 {ns bias vss -}
+    mn5 nlv 6 0.5 {o d2 ns -}
+    mcb n18 0.42 0.15 {bias enb vss -}
+    mo1 n18 0.42 0.15 {x o vss -}
+    mo3 n18 0.42 0.15 {y x vss -}
+    mo5 n18 0.42 0.15 {out y vss -}
+    mo6 n18 0.42 0.15 {out enb vss -}
+
+    men2 p18 0.84 0.15 {enb en vdd -}
+    md1p p18 0.42 0.15 {ed1 en vdd -}
+    md2p p18 0.84 0.15 {ed2 ed1 vdd -}
+    mk1p p18 0.84 0.15 {connb en vdd -}
+    mk2p p18 0.84 0.15 {connb ed2 vdd -}
+    mk3p p18 0.84 0.15 {conn connb vdd -}
+    mb0 plv 0.5 0.5 {ibias ibias vdd -}
+    mbyp plv 6 6 {vdd ibias vdd vdd}
+    msw p18 4 0.15 {top enb vdd -}
+    mta plv 8 0.5 {tail ibias top -}
+    mtb plv 8 0.5 {tail ibias top -}
+    mbl1 plv 0.5 0.5 {d1 ibias top -}
+
+    mpd1 plv 8 0.35 {vdd vdd vdd -}
+    m1a plv 8 0.35 {d1 gate tail -}
+    m2a plv 8 0.35 {d2 inn tail -}
+    m2b plv 8 0.35 {d2 inn tail -}
+    m1b plv 8 0.35 {d1 gate tail -}
+    mpd2 plv 8 0.35 {vdd vdd vdd -}
+
+    mbl2 plv 0.5 0.5 {d2 ibias top -}
+    mp4 plv 0.42 0.35 {bias d1 ps4 -}
+    ms4 p18 1.68 0.15 {ps4 enb ps -}
+    mp3 plv 0.84 0.35 {ps bias vdd -}
+    ms5 p18 1.68 0.15 {ps5 enb ps -}
+    mp5 plv 0.42 0.35 {o d2 ps5 -}
+    mco p18 0.42 0.15 {o en vdd -}
+    mo2 p18 0.84 0.15 {x o vdd -}
+    mo4 p18 0.84 0.15 {y x vdd -}
+    mo7 p18 1.26 0.15 {nor y vdd -}
+    mo8 p18 1.26 0.15 {out enb nor -}
+}
+
+# rows, left to right; a number is a gap in um
+set rows {
+    n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih 1
+       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mn4 mn3 mn5 mcb mo1 mo3 mo5 mo6}
+    p {men2 md1p md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mbl1
+       mpd1 m1a m2a m2b m1b mpd2 mbl2 mp4 ms4 mp3 ms5 mp5 mco mo2 mo4 mo7 mo8}
+}
+
+foreach {name type w l nets} $devices {
+    set dev($name) [list $type $w $l $nets]
+}
+
+# via stacks
+proc via1 {x y} {
+    square via1 $x $y 0.26
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.28
+    square metal2 $x $y 0.38
+    square metal3 $x $y 0.38
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.32
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.19}] [expr {$x + 0.22}] [expr {$y + 0.19}]
+    square metal4 $x $y 0.36
+}
+
+proc mcon {x y} {
+    square mcon $x $y 0.17
+    square metal1 $x $y 0.32
+}
+
+# Every terminal drops on metal2 into the channel between the two rows: c1 above the nmos
+# row, c2 below the pmos row. Gate contacts therefore face the channel. A net in both
+# channels is joined by a metal4 spine.
+set chan(n) c1
+set chan(p) c2
+
+# pads of one device: net, x, and height above its row's centre line (nmos; pmos mirrored)
+# short devices move their drain and source pads out by 0.3 um to clear the gate pad
+proc pads {item cx} {
+    global dev kind
+    lassign $dev($item) type w l nets
+    lassign [dict get $kind $type] gen pol hyoff hxoff gdy
+    lassign $nets d g s b
+    set sdx [expr {$l / 2.0 + 0.145}]
+    set jog [expr {$l < 1 ? 0.3 : 0.0}]
+    set list [list $d [expr {$cx - $sdx - $jog}] 0.0 $s [expr {$cx + $sdx + $jog}] 0.0 \
+                   $g $cx [expr {$w / 2.0 + $gdy}]]
+    if {$b ne "-"} {
+        # the ring tap leaves between the gate and the source drop
+        lappend list $b [expr {$cx + ($sdx + $jog) / 2.0}] [expr {$w / 2.0 + $hyoff}]
+    }
+    return $list
+}
+
+proc halfx {item} {
+    global dev kind
+    lassign $dev($item) type w l
+    return [expr {$l / 2.0 + [lindex [dict get $kind $type] 3]}]
+}
+
+proc halfy {item} {
+    global dev kind
+    lassign $dev($item) type w l
+    return [expr {$w / 2.0 + [lindex [dict get $kind $type] 2]}]
+}
+
+# device centres along each row
+foreach {row items} $rows {
+    set x 0.0
+    set half($row) 0.0
+    foreach item $items {
+        if {[string is double $item]} {
+            set x [expr {$x + $item}]
+            continue
+        }
+        set hx [halfx $item]
+        set centre($item) [expr {$x + $hx}]
+        set x [expr {$x + 2 * $hx}]
+        set half($row) [expr {max($half($row), [halfy $item])}]
+    }
+    set right($row) $x
+}
+
+# x extent of each net, over both rows, so that its tracks and spine fit inside it
+foreach {row items} $rows {
+    foreach item $items {
+        if {[string is double $item]} continue
+        foreach {net px dy} [pads $item $centre($item)] {
+            lappend xs($net) $px
+            set in($net,$chan($row)) 1
+        }
+    }
+}
+foreach net [array names xs] {
+    set lo [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.3}]
+    set hi [expr {max([tcl::mathfunc::max {*}$xs($net)] + 0.3, $lo + 2.0)}]
+    set extent($net) [list $lo $hi]
+}
+
+# left-edge track assignment in each channel: a track is reused once the previous net on it
+# has ended 1 um before the next begins
+# the ramp's nets are placed first, on the tracks nearest the rows
+set pitch 0.8
+foreach c {c1 c2} {
+    set order {}
+    foreach net [array names xs] {
+        if {[info exists in($net,$c)]} {lappend order [list $net {*}$extent($net)]}
+    }
+    set order [lsort -real -index 1 $order]
+    set first {}
+    foreach name {inp gate} {
+        set k [lsearch -exact -index 0 $order $name]
+        if {$k >= 0} {
+            lappend first [lindex $order $k]
+            set order [lreplace $order $k $k]
+        }
+    }
+    set ends {}
+    foreach entry [concat $first $order] {
+        lassign $entry net lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 1.0} {incr t}
+        if {$t == [llength $ends]} {lappend ends $hi} else {lset ends $t $hi}
+        set track($net,$c) $t
+    }
+    set count($c) [llength $ends]
+}
+
+# a channel's first track lies next to the row whose drops it takes
+set rowy(n) 0.0
+set base(c1) [expr {$half(n) + 1.5}]
+set rowy(p) [expr {$base(c1) + ($count(c1) - 1) * $pitch + 1.2 + ($count(c2) - 1) * $pitch + 1.5 + $half(p)}]
+set base(c2) [expr {$rowy(p) - $half(p) - 1.5}]
+
+proc tracky {net c} {
+    set t $::track($net,$c)
+    if {$c eq "c2"} {return [expr {$::base(c2) - $t * $::pitch}]}
+    return [expr {$::base(c1) + $t * $::pitch}]
+}
+
+# transistors, with their pads and drops
+foreach {row items} $rows {
+    set cy $rowy($row)
+    set sign [expr {$row eq "n" ? 1.0 : -1.0}]
+    foreach item $items {
+        if {[string is double $item]} continue
+        lassign $dev($item) type w l
+        set gen [lindex [dict get $kind $type] 0]
+        set cx $centre($item)
+        set hx [halfx $item]
+        set hy [halfy $item]
+        box [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]] [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]]
+        magic::gencell sky130::$gen $item w $w l $l nf 1
+
+        set sdx [expr {$l / 2.0 + 0.145}]
+        foreach {net px dy} [pads $item $cx] {
+            set py [expr {$cy + $sign * $dy}]
+            if {$dy == 0.0 && abs($px - $cx) > $sdx + 0.01} {
+                # jog from the source or drain strip out to the pad
+                set strip [expr {$px < $cx ? $cx - $sdx : $cx + $sdx}]
+                rect metal1 $strip [expr {$py - 0.13}] $px [expr {$py + 0.13}]
+            }
+            if {$dy > [expr {$w / 2.0 + 0.5}]} {mcon $px $py}
+            via1 $px $py
+            lappend drops [list $net $chan($row) $px $py]
+        }
+        # the gate contact away from the channel gets enough metal1 for the area rule
+        set gy [expr {$cy - $sign * ($w / 2.0 + [lindex [dict get $kind $type] 4])}]
+        rect metal1 [expr {$cx - 0.18}] [expr {$gy - 0.13}] [expr {$cx + 0.18}] [expr {$gy + 0.13}]
+    }
+}
+
+# one well under the whole pmos row, since wells of unequal height leave notches
+rect nwell 0 [expr {$rowy(p) - $half(p)}] $right(p) [expr {$rowy(p) + $half(p)}]
+
+# drops to the tracks
+foreach item $drops {
+    lassign $item net c x y
+    set ty [tracky $net $c]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+    via2 $x $ty
+    lappend tx($net,$c) $x
+}
+
+# spines, at least 1 um apart, inside the net's extent
+set spines {}
+proc clear {x} {
+    foreach s $::spines {
+        if {abs($s - $x) < 1.0} {return 0}
+    }
+    return 1
+}
+foreach net [lsort [array names xs]] {
+    set chans {}
+    foreach c {c1 c2} {
+        if {[info exists in($net,$c)]} {lappend chans $c}
+    }
+    if {[llength $chans] == 2} {
+        set all [lsort -real [concat $tx($net,c1) $tx($net,c2)]]
+        set x [lindex $all [expr {[llength $all] / 2}]]
+        lassign $extent($net) lo hi
+        set step 0.6
+        while {![clear $x]} {
+            set x [expr {$x + $step}]
+            set step [expr {$step > 0 ? -$step - 0.6 : -$step + 0.6}]
+        }
+        lappend spines $x
+        set y1 [tracky $net c1]
+        set y2 [tracky $net c2]
+        via3 $x $y1
+        via3 $x $y2
+        rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        lappend tx($net,c1) $x
+        lappend tx($net,c2) $x
+    }
+    foreach c $chans {
+        set ty [tracky $net $c]
+        set lo [expr {[tcl::mathfunc::min {*}$tx($net,$c)] - 0.3}]
+        set hi [expr {max([tcl::mathfunc::max {*}$tx($net,$c)] + 0.3, $lo + 2.0)}]
+        rect metal3 $lo [expr {$ty - 0.2}] $hi [expr {$ty + 0.2}]
+        if {![info exists labelled($net)]} {
+            box [um [expr {$lo + 0.2}]] [um $ty] [um [expr {$lo + 0.2}]] [um $ty]
+            label $net c metal3
+            set labelled($net) 1
+        }
+    }
+}
+
+save bort_comp
+gds write bort_comp.gds
+quit -noprompt
