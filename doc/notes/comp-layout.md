@@ -38,7 +38,7 @@ From `signoff sim signoff/bort.toml BENCH --corner C` with bort_comp's layout ke
 | ramp_kick_mv, vin 1.7 / 3.6 V | −12.4 / −19.9 | −6.5 / −10.9 | −7.1 / −18.0 | −14.2 / −16.6, −5.0 / −6.1, −8.8 / −12.8 |
 | ramp_dev_mv, vin 1.7 / 3.6 V | −1.6 / 3.4 | −0.2 / −0.1 | −4.2 / 4.4 | |
 
-The trigger-to-out delay does not involve the comparator and is unchanged (2.76 / 3.49 / 2.28 ns at vin 1.7 V). The DC trip point of the extracted cell at tt is 5.25 mV below vref, the same as the schematic's, so the slower decisions are dynamic, not an offset from the layout.
+With the extraction, pulses still counts 4 at every corner and both vin (solved codes 2 at tt, 0 at ss_cold and 9 at ff_hot, where the pulse at vin 3.6 V is 29.0% long against the bench's 30% window), iavg is 33.4 uA (28.4 uA with the schematic), iidle 13.6 uA and review_retrigger 0 at every corner. The trigger-to-out delay does not involve the comparator and is unchanged (2.76 / 3.49 / 2.28 ns at vin 1.7 V). The DC trip point of the extracted cell at tt is 5.25 mV below vref, the same as the schematic's, so the slower decisions are dynamic, not an offset from the layout.
 
 ## Open
 The extracted comparator misses comp_ready at tt and ss_cold and review_comp_delay at every corner but ff_hot, and its extra delay lengthens Ton most at vin 3.6 V (the spread between 1.7 and 3.6 V at tt grew from 5.3 to 11.4 points). The schematic had been sized against 1 fF estimates with little margin. Scaling the devices of the extracted netlist in a local run (the wiring unchanged) shows how far sizing alone goes at tt:

@@ -57,7 +57,7 @@ The pair's gate is a node of its own (gate). While en is low and for about 3 ns 
 
 The difference between ff_hot and ss_cold at vin 1.7 V fell from 54.3 to 48.0 points, and the pulses bench now solves code 13 at ff_hot (15 before) and code 0 at ss_cold. Ton is about 10% longer at tt, because the turn-on charge no longer advances the crossing. Re-centring the resistor in a local run (lseg 85.2 instead of 93.6) gave ton_err_pct of −2.03, −0.36 and 3.19% at vin 1.7, 2.4 and 3.6 V, tt. The switch and dummy add about 4 fF of fixed capacitance to the ramp.
 
-The whole-circuit rows still hold at every corner with the new cell: delay 2.76 / 3.50 / 2.28 ns at vin 1.7 V, iavg 28.4 uA and iidle 13.6 uA (tt, vin 3.6 V), review_retrigger 0, function_typ and function_corners 4 at both vin.
+The whole-circuit rows still held at every corner with the new cell's schematic (before the cell was drawn): delay 2.76 / 3.50 / 2.28 ns at vin 1.7 V, iavg 28.4 uA and iidle 13.6 uA (tt, vin 3.6 V), review_retrigger 0, function_typ and function_corners 4 at both vin. The drawn cell's extraction is slower, and its figures are in the note on the comparator layout.
 
 ## Open
 The remaining figure is negative, so it is not charge from the turn-on. It is the input capacitance's fall as XM1 leaves triode, with the ramp's own release (−1 to −5 mV). A static input capacitance adds to the ramp capacitor in Ton exactly as a capacitor does, with the same 1/(vin − vout), so the trim removes it. Flattening it needs the pair out of triode at a 0 V input, that is load diodes near 0.5 V at 30 uA or a pair of higher threshold, and neither fits the second stage's input level or the headroom at ss_cold. review_ramp_kick stays open at tt, ss_cold and ff_hot. review_ramp_start at ff_hot, 1.7 V sits at −5.0 mV, which is the release dip of the ramp that the turn-on charge had been hiding.
