@@ -50,3 +50,15 @@ The extracted comparator misses comp_ready at tt and ss_cold and review_comp_del
 | as above, second stage and inverters ×2 | 2.45 | 65.9 |
 
 Meeting 1.5 ns therefore needs a second stage that does not hang its high-impedance outputs on long tracks (o, bias and the inverter chain drawn as one local group with metal1 links instead of channel tracks) as well as more current, and the gate net's 11 fF of wiring belongs next to the pair. That work is not done.
+
+Further attempts on ready_ns, none kept:
+
+| attempt | ready_ns tt | ready_ns ss_cold |
+|---|---|---|
+| as drawn | 12.46 | 19.28 |
+| input switches moved to the centre of the loads | 12.6 | 19.86 |
+| second stage and inverters as a group of their own, with a pmos row close above them (DRC not cleaned) | 12.3 | 19.41 |
+| load bleeds ×4, scaled in the extracted netlist | 11.60 | |
+| timing capacitor halved, scaled in the extracted netlist | 11.49 | |
+
+A waveform of the extracted tt run shows where the time goes: en to connect 5.1 ns (3 ns in the schematic, because ed1 carries 14 fF of wiring), then 4 ns for d2 to rise from about 0.1 V, since the held gate gives M1 the whole tail until the connect, and 3 ns for the second stage and inverters.
