@@ -38,8 +38,8 @@ XMTP trip tp vaux vaux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMTN trip tp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * blocks under test
-Xctl trig en vref trip q qb comp_en rst run vdd 0 bort_ctl
-Xdrv q qb vin vdd 0 out bort_drv
+Xctl trig en vref trip q qb comp_en rst run vok vdd 0 bort_ctl
+Xdrv q qb vok vin vdd 0 out bort_drv
 
 * loads: comparator enable, ramp reset switches, pre-driver
 Ccomp comp_en 0 20f

@@ -9,8 +9,8 @@ Rvref vref_src vref 1k
 * case 1: vin rises while vdd stays at 0
 Vin1 vin1 0 pwl(0 0 100n 0 1.1u {vin})
 Vdd1 vdd1 0 0
-Xctl1 trig1 en1 vref trip1 q1 qb1 comp_en1 rst1 run1 vdd1 0 bort_ctl
-Xdrv1 q1 qb1 vin1 vdd1 0 out1 bort_drv
+Xctl1 trig1 en1 vref trip1 q1 qb1 comp_en1 rst1 run1 vok1 vdd1 0 bort_ctl
+Xdrv1 q1 qb1 vok1 vin1 vdd1 0 out1 bort_drv
 Rtrig1 trig1 0 1k
 Ren1 en1 0 1k
 XMT1N trip1 vdd1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -25,8 +25,8 @@ Ven2 en_src 0 pwl(0 0 100n 0 {100n+tr} {vdd} {tdrop} {vdd} {tdrop+1u} 0)
 Ren2 en_src en2 1k
 Vtrig2 trig_src 0 pwl(0 0 {tfire} 0 {tfire+tr} {vdd} {tfire+10n} {vdd} {tfire+10n+tr} 0)
 Rtrig2 trig_src trig2 1k
-Xctl2 trig2 en2 vref trip2 q2 qb2 comp_en2 rst2 run2 vdd2 0 bort_ctl
-Xdrv2 q2 qb2 vin2 vdd2 0 out2 bort_drv
+Xctl2 trig2 en2 vref trip2 q2 qb2 comp_en2 rst2 run2 vok2 vdd2 0 bort_ctl
+Xdrv2 q2 qb2 vok2 vin2 vdd2 0 out2 bort_drv
 * comparator output held low, so the pulse only ends when vdd is gone
 XMT2N trip2 vdd2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cout2 out2 0 200f

@@ -9,7 +9,7 @@ Ren vdd en 1k
 Rtrig trig 0 1k
 Rtrip trip 0 1k
 
-Xctl trig en vref trip q qb comp_en rst run vdd 0 bort_ctl
+Xctl trig en vref trip q qb comp_en rst run vok vdd 0 bort_ctl
 Ccomp comp_en 0 20f
 Crun run 0 0.5p
 Crst rst 0 20f

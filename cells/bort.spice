@@ -4,8 +4,8 @@
 Xgen vin vout vdd vss run ibias ramp icomp bort_gen
 Xramp ramp rst t0 t1 t2 t3 vdd vss bort_ramp
 Xcomp ramp vref comp_en icomp trip vdd vss bort_comp
-Xctl trig en vref trip q qb comp_en rst run vdd vss bort_ctl
-Xdrv q qb vin vdd vss out bort_drv
+Xctl trig en vref trip q qb comp_en rst run vok vdd vss bort_ctl
+Xdrv q qb vok vin vdd vss out bort_drv
 
 * wire loads between blocks
 Cramp ramp vss 3f

@@ -1,5 +1,5 @@
 * bort_ctl
-.subckt bort_ctl trig en vref trip q qb comp_en rst run vdd vss
+.subckt bort_ctl trig en vref trip q qb comp_en rst run vok vdd vss
 
 * supply detector
 * three equal lvt diodes, each in its own well tied to its source, divide vdd by three whatever their current,
@@ -26,6 +26,8 @@ XMVI1P vokb vo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 XMVI1N vokb vo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVI2P vok vokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMVI2N vok vokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wire to bort_drv
+Cvok vok vss 5f
 
 * run latch
 * Any en low or vdd out of range clears run at once. run is set again only once the

@@ -1,5 +1,5 @@
 * bort_drv
-.subckt bort_drv in inb vin vdd vss out
+.subckt bort_drv in inb vok vin vdd vss out
 
 * level shifter
 * pull-downs four times the loads, to win at vdd 1.62 against vin 3.6
@@ -18,12 +18,14 @@ XMP3 out o1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12
 XMN3 out o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vdd-absent hold
-* the load is gated by vdd, so it conducts only when vin exceeds vdd by a threshold
-* two long devices hold that current near 0.15 uA at vin 3.6
-XMPS1 ps1 vdd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS2 sense vdd ps1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* strong against the load whenever vdd is above about 0.8 v
-XMNS sense vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The load and the pull-down are gated by vok, the supply detector's output, which sits at vdd
+* while vdd is in range and at ground while vdd is absent or below about 1.4 v. The hold
+* therefore also takes over when vdd sags too low for the shifter's pull-downs to flip.
+* two long devices hold the load's current near 0.15 uA at vin 3.6
+XMPS1 ps1 vok vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPS2 sense vok ps1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong against the load whenever vok is high
+XMNS sense vok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the load it overrides
 XMNH b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -226,3 +226,46 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        slow-ramp delay at least -1 ns, a systematic offset of at most
        4.5 mV.
      - ``review_comp_delay``, ``review_comp_early`` (bench comp_delay)
+   * - V1
+     - vdd sagging to 0.8 to 1.1 V 5 ns into a pulse at vin 1.7 V leaves
+       out latched high (tt, 0.9 V: still high 5 us later), because the
+       shifter cannot flip and the hold stays off.
+     - inductor peak current, outside the vdd range
+     - The hold's load and pull-down are gated by the supply detector's
+       vok instead of vdd. The pulse is now bounded (tt at most 189 ns,
+       ss_cold 376 to 862 ns and over 1 us at 0.8 V).
+     - ``case_vdd_sag`` (bench sag), missed at ss_cold and listed
+   * - V2
+     - The supply detector's threshold has a mismatch sigma of 36.7 mV
+       about 1.491 V, 3.5 sigma from the 1.62 V minimum.
+     - yield
+     - Larger pair and loads, threshold moved down to 1.45 V. 30 samples
+       at tt: 1.377 to 1.492 V, sigma 27.4 mV.
+     - ``case_vok``, ``case_vok_mismatch`` (bench vok)
+   * - V3
+     - vref ramping with vdd lets vok rise at vdd 0.90 V, and pulses of up
+       to 83 times the settled width follow at ff_hot.
+     - inductor peak current
+     - Not mended: vref must be at its level before vdd reaches 1 V, a
+       rule of the pin in the README.
+     - none; the case is recorded in doc/notes/ctl-supply-detector.md
+   * - V4
+     - The detector's diode wells sat on their drains, forward-biasing each
+       source junction by vdd/3 (a vertical pnp in silicon).
+     - detector threshold, supply current
+     - Each well is tied to its diode's source.
+     - ``case_vok``
+   * - V5
+     - gen_settle reads 1.113 and 1.123 us at 85 C with resistor and
+       capacitor high, vdd 1.62 V, vin 1.7 V (ss and ff), on the extracted
+       bort_gen.
+     - gen_settle at a crossing
+     - Not mended; the hold-off of at least 1.8 us keeps triggers out
+       meanwhile.
+     - ``cross_gen_settle`` (signoff/bort_cross_drawn.toml), listed
+   * - V6
+     - The enable bench's 100 ps print step bounds ngspice's time step,
+       about 15 CPU-minutes for one row.
+     - CI time
+     - 200 ps, which leaves every width within 0.5 % (500 ps did not).
+     - ``case_enable``

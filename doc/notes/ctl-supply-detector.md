@@ -12,12 +12,15 @@ bort_ctl holds run low until vdd is within its range. Three equal pfet_01v8_lvt 
 3. With a 0.1 uA tail the comparator took about 300 ns to swing, and vok fell only at vdd 1.0 V on a 1 us fall of vdd. A 0.5 uA tail and a first inverter with its threshold above mid-rail now release the pulse at 1.25 V (ss_cold) to 1.42 V (ff_hot) on that fall (bench drv_hold). The detector adds 1.7 uA to the idle current at tt (15.3 uA against 13.6 uA).
 
 ## Runs
-`signoff sim signoff/bort.toml powerup --corner C`, schematic, the corner's vin:
+`signoff sim signoff/bort.toml powerup --corner C`, the corner's vin, with the detector as reviewed below (schematic bort_ctl and bort_drv, extracted bort_gen):
 
 | corner | vdd at vok | pulses | enable_bad | longest against settled | highest x |
 |---|---|---|---|---|---|
-| tt | 1.51 V | 6 | 0 | +0.01 % | 1.79 V |
-| ss_cold | 1.46 V | 4 | 0 | +0.3 % | 1.40 V |
-| ff_hot | 1.51 V | 8 | 0 | +0.12 % | 2.54 V |
+| tt | 1.44 V | 7 | 0 | 0 % | 1.39 V |
+| ss_cold | 1.43 V | 5 | 0 | 0 % | 1.25 V |
+| ff_hot | 1.50 V | 8 | 0 | +0.09 % | 1.77 V |
 
-x reaches 2.54 V at ff_hot as the generator is enabled; that is the overshoot at enable that case_enable_x also reads.
+## Review of the detector
+A review of the change ran 30 mismatch samples of the first detector at tt and found vok rising at 1.491 V with a sigma of 36.7 mV (1.401 to 1.547 V), 3.5 sigma under the 1.62 V minimum. It also found each diode's well tied to its drain, which forward-biases every source-to-well junction by vdd/3, and in silicon makes each of them the emitter of a vertical pnp. The wells are now on the diodes' sources, the pair is 4/1 um and the mirror loads 1/4 um, and the tap capacitors 100 fF. Bench vok (`signoff sim signoff/bort.toml vok --corner C`, vdd ramped over 20 us, schematic) gives 1.453 V at tt, 1.411 V at ss_cold and 1.502 V at ff_hot, and 30 mismatch samples at tt give 1.377 to 1.492 V with a sigma of 27.4 mV. Rows case_vok and case_vok_mismatch hold it between 1.3 and 1.58 V.
+
+The detector compares vdd/3 with vref, so vref must be at its level before vdd reaches about 1 V. With vref ramping together with vdd, the review saw vok rise at vdd 0.90 V at tt and pulses of up to 83 times the settled width at ff_hot. This is stated as a rule of the vref pin and is not mended.

@@ -18,3 +18,16 @@ hold_lost_ns, from vdd crossing 90 % of its value to out crossing vin/2 (`signof
 | 100 fF coupling, 4 um device, pull-down l 4 um | 7.0 ns | 9.7 ns | 6.4 ns |
 
 The hold bench now ramps vin over 10 us with vdd at 0. With both the gate capacitor and the new pull-up removed, out rises to 1.22 V during that ramp (tt), and with the pull-up alone it stays at 17 mV.
+
+## vdd sagging below its range
+A review of the change found that vdd sagging to 0.8 to 1.1 V during a pulse at vin 1.7 V, with en following it, left out latched high: the latch was reset, but the shifter's pull-downs could not flip on 0.8 to 1.1 V of gate drive, and the hold stayed off because vin − vdd was below the thick pfet's threshold and its pull-down was still gated on by vdd. At tt with vdd at 0.9 V, out was still high 5 us later.
+
+The hold's load and pull-down are now gated by vok, the supply detector's output, instead of vdd. vok equals vdd while vdd is in range and is at ground when vdd is absent, so nothing changes there, but it also falls as vdd sags below about 1.4 V, which turns the hold on. The hold's load then passes only tens of nanoamperes at vin 1.7 V, so the pulse is bounded rather than short (bench sag, `signoff sim signoff/bort.toml sag --corner C --at vsag=0.8,0.9,1.0,1.1`, schematic ctl and drv):
+
+| corner | 0.8 V | 0.9 V | 1.0 V | 1.1 V |
+|---|---|---|---|---|
+| tt | 158 ns | 189 ns | 149 ns | 84 ns |
+| ss_cold | over 1 us | 862 ns | 521 ns | 376 ns |
+| ff_hot | 14 ns | 15 ns | 22 ns | 36 ns |
+
+The row case_vdd_sag (at most 250 ns) is met at tt and ff_hot and missed at ss_cold, where it stands on the pending list. A stronger load would need more than 0.15 uA from vin while vdd is in range.
