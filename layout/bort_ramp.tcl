@@ -1,0 +1,180 @@
+load bort_ramp -force
+snap internal
+
+# a rerun in the same folder starts from the last saved cell, so clear it first
+box -1000um -1000um 1000um 1000um
+select area
+delete
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a cut with its landing pads
+proc via {cut below above x y {half 0.15} {pad 0.2}} {
+    rect $below [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $above [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.1}] [expr {$x2 - 0.15}] [expr {$y2 - 0.1}]
+    rect li $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+    rect mcon [expr {$x1 + 0.15}] [expr {$y1 + 0.1}] [expr {$x2 - 0.15}] [expr {$y2 - 0.1}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# nfet, gate contact below: gate down to its line, source out and down to the rail,
+# drain up to the plate above; returns the drain's x
+proc nfet {name x y l line rail drain_top} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 0.42 l $l nf 1 guard 0 topc 0 botc 1
+    set drain [expr {$x + 0.585 + ($l - 0.15)}]
+    set gate [expr {$x + 0.365 + ($l - 0.15)/2.0}]
+    rect m1 [expr {$gate - 0.145}] [expr {$line - 0.17}] [expr {$gate + 0.145}] [expr {$y + 0.28}]
+    via via1 m1 m2 $gate $line 0.13 0.17
+    rect m1 [expr {$x - 0.35}] [expr {$y + 0.44}] [expr {$x + 0.26}] [expr {$y + 0.86}]
+    rect m1 [expr {$x - 0.35}] $rail [expr {$x - 0.12}] [expr {$y + 0.86}]
+    rect m1 [expr {$drain - 0.115}] [expr {$y + 0.44}] [expr {$drain + 0.115}] $drain_top
+    return $drain
+}
+
+# mim array
+# One row of fifteen pairs in a ring of dummies, so that every middle node has only
+# dummies and its own pair beside it. A pair is an upper unit (ramp to m) left of a lower
+# unit (m to n). The reset of m sits under the upper unit and the bit's switch (n to vss)
+# under the lower one. The bits are mirrored about bit 0 in the centre.
+set unit 2.4
+set half_x [expr {$unit/2 + 0.93}]
+set half_y [expr {$unit/2 + 0.2}]
+set plate_left [expr {-$unit/2 - 0.535}]
+set strip [expr {$half_x - 0.26}]
+set slots {3 3 2 3 2 3 1 0 1 3 2 3 2 3 3}
+
+# column positions: 1.2 um inside a pair, 1.9 um between pairs with a vss shield on m3
+# that keeps each bottom plate from coupling to the next cell's; the shield stays 1.34 um
+# from the upper unit's capm
+set cell [expr {2*$half_x}]
+set column_x {0.0}
+set shields {}
+set x [expr {$cell + 1.9}]
+lappend shields [expr {$cell + 0.35}]
+foreach bit $slots {
+    lappend column_x $x [expr {$x + $cell + 1.2}]
+    set x [expr {$x + 2*$cell + 1.2 + 1.9}]
+    lappend shields [expr {$x - 1.9 + 0.35}]
+}
+lappend column_x $x
+set columns [llength $column_x]
+set right [expr {$x + $cell}]
+
+# rows: dummies, fet band, pairs, ramp join, dummies
+set row_y [list 0.0 6.8 [expr {6.8 + 2*$half_y + 1.6}]]
+set core_y [expr {[lindex $row_y 1] + $half_y}]
+set rail_low 1.8
+set rails [list $rail_low [expr {[lindex $row_y 2] + 0.2}]]
+set lines {rst 4.5 t0 4.05 t1 3.6 t2 3.15 t3 2.7}
+set fet_y [expr {[lindex $row_y 1] - 2.0}]
+set via_y [expr {[lindex $row_y 1] + 0.3}]
+set join_low [expr {[lindex $row_y 1] + 2*$half_y + 0.6}]
+
+foreach rail $rails {
+    tap -5.2 $rail [expr {$right + 8.0}] [expr {$rail + 0.4}]
+}
+rect m1 -1.5 $rail_low -1.0 [expr {[lindex $rails 1] + 0.4}]
+tag vss m1 -1.5 $rail_low -1.0 [expr {$rail_low + 0.4}]
+
+foreach {net y} $lines {
+    rect m2 -5.2 [expr {$y - 0.1}] [expr {$right - 2.0}] [expr {$y + 0.1}]
+    tag $net m2 -5.2 [expr {$y - 0.1}] -4.8 [expr {$y + 0.1}]
+}
+
+for {set row 0} {$row < 3} {incr row} {
+    set bottom [lindex $row_y $row]
+    set y [expr {$bottom + $half_y}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set left [lindex $column_x $column]
+        box ${left}um ${bottom}um ${left}um ${bottom}um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_${row}_$column w $unit l $unit
+        set x [expr {$left + $half_x}]
+
+        if {$row != 1 || $column == 0 || $column == $columns - 1} {
+            # dummy, both plates on vss
+            rect m4 [expr {$x + $plate_left}] [expr {$y - $unit/2 + 0.195}] [expr {$x + $half_x - 0.02}] [expr {$y + $unit/2 - 0.195}]
+            if {$row == 1} {
+                via via2 m2 m3 [expr {$x + $strip}] $via_y
+                via via1 m1 m2 [expr {$x + $strip}] $via_y 0.13 0.17
+                rect m1 [expr {$x + $strip - 0.115}] $rail_low [expr {$x + $strip + 0.115}] $via_y
+            } else {
+                set rail [lindex $rails [expr {$row/2}]]
+                via via2 m2 m3 [expr {$x + $strip}] [expr {$rail + 0.2}]
+                via via1 m1 m2 [expr {$x + $strip}] [expr {$rail + 0.2}] 0.13 0.17
+            }
+            continue
+        }
+
+        # bottom plate down to its fet
+        via via2 m2 m3 [expr {$x + $strip}] $via_y
+        via via1 m1 m2 [expr {$x + $strip}] $via_y 0.13 0.17
+        set fet_x [expr {$x + $strip - 0.585}]
+        set pair [expr {($column - 1)/2}]
+        set bit [lindex $slots $pair]
+        if {($column - 1) % 2 == 0} {
+            nfet xmr_$pair $fet_x $fet_y 0.15 [dict get $lines rst] $rail_low [expr {$via_y + 0.17}]
+
+            # bridge to the lower unit's plate, stub up to the ramp join
+            rect m4 [expr {$x + $strip - 0.24}] [expr {$y - 0.5}] [expr {$x + $cell + 1.2 + $plate_left + 0.4}] [expr {$y + 0.5}]
+            rect m4 [expr {$x - 1.2}] [expr {$y + 0.5}] [expr {$x - 0.6}] [expr {$join_low + 0.4}]
+        } else {
+            nfet xms_$pair $fet_x $fet_y 0.15 [dict get $lines t$bit] $rail_low [expr {$via_y + 0.17}]
+        }
+    }
+}
+
+# shields, tied to vss through an m2 line above the fets
+set shield_y [expr {[lindex $row_y 1] - 0.6}]
+foreach shield_x $shields {
+    rect m3 $shield_x [expr {$shield_y - 0.2}] [expr {$shield_x + 0.3}] [expr {[lindex $row_y 1] + 2*$half_y}]
+    via via2 m2 m3 [expr {$shield_x + 0.15}] $shield_y 0.15 0.2
+}
+rect m2 -1.5 [expr {$shield_y - 0.15}] [expr {$right - 0.5}] [expr {$shield_y + 0.15}]
+via via1 m1 m2 -1.25 $shield_y 0.13 0.17
+
+# ramp join, out to the base plate and to the reset
+rect m4 -4.0 $join_low [expr {$right + 3.0}] [expr {$join_low + 0.4}]
+tag ramp m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
+
+# base plate, larger than a unit for its smaller spread over the corners
+set base 2.1
+set base_x [expr {$right + 1.5}]
+set base_half [expr {$base/2 + 0.93}]
+box ${base_x}um [expr {$core_y - $base/2 - 0.2}]um ${base_x}um [expr {$core_y - $base/2 - 0.2}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_base w $base l $base
+set x [expr {$base_x + $base_half}]
+rect m4 [expr {$x - 1.0}] [expr {$core_y}] [expr {$x}] [expr {$join_low + 0.4}]
+via via2 m2 m3 [expr {$x + $base_half - 0.26}] [expr {$core_y - $base/2}]
+via via1 m1 m2 [expr {$x + $base_half - 0.26}] [expr {$core_y - $base/2}] 0.13 0.17
+rect m1 [expr {$x + $base_half - 0.375}] $rail_low [expr {$x + $base_half - 0.145}] [expr {$core_y - $base/2}]
+
+# ramp reset left of the array, its m3 landing well clear of every capm
+set drain [nfet xmreset -4.5 $fet_y 0.35 [dict get $lines rst] $rail_low $via_y]
+via via1 m1 m2 $drain $via_y 0.13 0.17
+via via2 m2 m3 $drain $via_y 0.15 0.25
+via via3 m3 m4 $drain $via_y 0.16 0.25
+rect m4 [expr {$drain - 0.25}] $via_y [expr {$drain + 0.25}] [expr {$join_low + 0.4}]
+
+# vdd has no device here
+rect m1 -3.0 0.5 -2.5 1.0
+tag vdd m1 -3.0 0.5 -2.5 1.0
+
+select top cell
+save bort_ramp
+gds write bort_ramp.gds
+quit -noprompt
