@@ -51,7 +51,7 @@ proc nfet {name x y l line rail drain_top} {
 # dummies and its own pair beside it. A pair is an upper unit (ramp to m) left of a lower
 # unit (m to n). The reset of m sits under the upper unit and the bit's switch (n to vss)
 # under the lower one. The bits are mirrored about bit 0 in the centre.
-set unit 2.4
+set unit 2.43
 set half_x [expr {$unit/2 + 0.93}]
 set half_y [expr {$unit/2 + 0.2}]
 set plate_left [expr {-$unit/2 - 0.535}]
@@ -151,7 +151,7 @@ via via1 m1 m2 -1.25 $shield_y 0.13 0.17
 rect m4 -4.0 $join_low [expr {$right + 3.0}] [expr {$join_low + 0.4}]
 tag ramp m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
 
-# base plate, larger than a unit for its smaller spread over the corners
+# base plate beside the ring, on the ramp join
 set base 2.1
 set base_x [expr {$right + 1.5}]
 set base_half [expr {$base/2 + 0.93}]
