@@ -2,7 +2,7 @@
 .subckt bort_gen vin vout vdd vss en ibias iramp icomp
 
 * segment length of the resistor, about 95 kohm each, eight in series
-.param lseg=95.9
+.param lseg=92.3
 
 * enable, core domain
 XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

@@ -31,15 +31,19 @@ proc tap {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
-# nfet, gate contact below: gate down to its line, source out and down to the rail,
-# drain up to the plate above; returns the drain's x
+# nfet, gate contact below: gate down to its line (or to the rail, for a keeper held off),
+# source out and down to the rail, drain up to the plate above; returns the drain's x
 proc nfet {name x y l line rail drain_top} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w 0.42 l $l nf 1 guard 0 topc 0 botc 1
     set drain [expr {$x + 0.585 + ($l - 0.15)}]
     set gate [expr {$x + 0.365 + ($l - 0.15)/2.0}]
-    rect m1 [expr {$gate - 0.145}] [expr {$line - 0.17}] [expr {$gate + 0.145}] [expr {$y + 0.28}]
-    via via1 m1 m2 $gate $line 0.13 0.17
+    if {$line eq ""} {
+        rect m1 [expr {$gate - 0.145}] $rail [expr {$gate + 0.145}] [expr {$y + 0.28}]
+    } else {
+        rect m1 [expr {$gate - 0.145}] [expr {$line - 0.17}] [expr {$gate + 0.145}] [expr {$y + 0.28}]
+        via via1 m1 m2 $gate $line 0.13 0.17
+    }
     rect m1 [expr {$x - 0.35}] [expr {$y + 0.44}] [expr {$x + 0.26}] [expr {$y + 0.86}]
     rect m1 [expr {$x - 0.35}] $rail [expr {$x - 0.12}] [expr {$y + 0.86}]
     rect m1 [expr {$drain - 0.115}] [expr {$y + 0.44}] [expr {$drain + 0.115}] $drain_top
@@ -49,9 +53,9 @@ proc nfet {name x y l line rail drain_top} {
 # mim array
 # One row of fifteen pairs in a ring of dummies, so that every middle node has only
 # dummies and its own pair beside it. A pair is an upper unit (ramp to m) left of a lower
-# unit (m to n). The reset of m sits under the upper unit and the bit's switch (n to vss)
+# unit (m to n). The keeper of m sits under the upper unit and the bit's switch (n to vss)
 # under the lower one. The bits are mirrored about bit 0 in the centre.
-set unit 2.43
+set unit 2.45
 set half_x [expr {$unit/2 + 0.93}]
 set half_y [expr {$unit/2 + 0.2}]
 set plate_left [expr {-$unit/2 - 0.535}]
@@ -127,7 +131,7 @@ for {set row 0} {$row < 3} {incr row} {
         set pair [expr {($column - 1)/2}]
         set bit [lindex $slots $pair]
         if {($column - 1) % 2 == 0} {
-            nfet xmr_$pair $fet_x $fet_y 0.15 [dict get $lines rst] $rail_low [expr {$via_y + 0.17}]
+            nfet xmk_$pair $fet_x $fet_y 0.15 "" $rail_low [expr {$via_y + 0.17}]
 
             # bridge to the lower unit's plate, stub up to the ramp join
             rect m4 [expr {$x + $strip - 0.24}] [expr {$y - 0.5}] [expr {$x + $cell + 1.2 + $plate_left + 0.4}] [expr {$y + 0.5}]
@@ -152,7 +156,7 @@ rect m4 -4.0 $join_low [expr {$right + 3.0}] [expr {$join_low + 0.4}]
 tag ramp m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
 
 # base plate beside the ring, on the ramp join
-set base 2.1
+set base 2.84
 set base_x [expr {$right + 1.5}]
 set base_half [expr {$base/2 + 0.93}]
 box ${base_x}um [expr {$core_y - $base/2 - 0.2}]um ${base_x}um [expr {$core_y - $base/2 - 0.2}]um
