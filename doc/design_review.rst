@@ -114,3 +114,20 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        and its extracted netlists replace the schematics in ton, ton_trim
        and model.
      - listed on ``signoff/pending``
+   * - R2
+     - ff_hot, and the crossing ss, 85 C with the passives low: code 15 of
+       the series-pair array gave -10.24 % and -12.1 % at vin 1.7 V. Drawn
+       and extracted, the same array stepped by only 2.35 %, because its
+       middle nodes carry the drawn parasitics in series with every off
+       bit.
+     - blocks ton_corners and the trim rows
+     - Floating-bottom unit pairs (an off bit leaves a small junction
+       residue) in one row inside a ring of dummies, with m3 shields
+       between cells, an off keeper on each middle node, and a base plate
+       that sets the step. Most of the untrimmed ramp is then transistor
+       and wiring capacitance, which does not follow the MIM corner. The
+       resistor is re-centred for code 8.
+     - ``ton_corners`` (bench ton_trim), the trim rows and
+       ``review_ramp_start`` on the extracted bort_ramp;
+       ``ramp_cap_code8`` in the bort_ramp configuration; planted fault
+       ``ramp_shield_on_ramp``
