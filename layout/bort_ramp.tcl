@@ -51,8 +51,8 @@ proc nfet {name x y l line rail drain_top} {
 }
 
 # mim array
-# One row of fifteen pairs in a ring of dummies, so that every middle node has only
-# dummies and its own pair beside it. A pair is an upper unit (ramp to m) left of a lower
+# One row of fifteen pairs in a ring of dummies, so that no cell has another above or
+# below it whose middle nodes could couple to its own. A pair is an upper unit (ramp to m) left of a lower
 # unit (m to n). The keeper of m sits under the upper unit and the bit's switch (n to vss)
 # under the lower one. The bits are mirrored about bit 0 in the centre.
 set unit 2.45

@@ -11,6 +11,14 @@ The nets that set the trim, from `signoff extract signoff/bort_ramp.toml bort_ra
 | n, each cell | 2.72 fF | 0.21 fF | 1.45 fF | none |
 | ramp wiring in the cell | 42.0 fF | | 21.8 fF | 3 fF in the top cell |
 
+The ramp at code 8, from the 2 uA charge of bench ramp_cap on the cell alone (`signoff sim signoff/bort_ramp.toml ramp_cap`, with and without `--schematic`):
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 77.9 fF | 123.7 fF |
+| ss_cold | 92.5 fF | 138.9 fF |
+| ff_hot | 65.0 fF | 110.1 fF |
+
 m also couples 0.98 fF to its own n. The m and n figures are equal within 0.04 fF from cell to cell, apart from the two end cells (0.08 fF less from n to the ramp in the last one). Coupling from one cell's m to the next cell's n is 0.03 fF. With a 2.4 um unit and a switched reset on m, the cell alone, charged with 2 uA at tt (a local run of the extracted netlist), stepped by 4.85 to 4.92 fF per code, except 4.72 fF from code 7 to 8, which is the two end cells of bit 3.
 
 ## Failures on the way
@@ -20,3 +28,16 @@ In that array the off state of a cell, two units in series, stays on the ramp, s
 
 ## Sizing
 The comparator's turn-on kick shortens every pulse by about 1.7 ns at tt, vin 2.4 V (see the note on Ton at ff_hot), so removing it lowers every relative step by about 4 %. The window between trim_step (at most 3.5 %) and trim_up (at least 25 %, that is 7.5 steps of 3.33 %) is 5 % wide, and the steps differ by about 2 % from one code to the next, so no array meets both rows with the kick and without it. The unit (2.45 um) and the base (2.84 um) are set for the comparator without the kick. The base is the fine adjustment once the comparator is final: 1 fF on it moves every relative step by about 0.7 %, and lseg then re-centres code 8.
+
+The trim bench (`signoff sim signoff/bort.toml trim --corner C --at vin=2.4`) on the extracted cell, with the kick present:
+
+| corner | range_down_pct | range_up_pct | step_max_pct |
+|---|---|---|---|
+| tt | 26.46 | 26.29 | 3.56 |
+| ss_cold | 28.97 | 28.74 | 3.89 |
+| ff_hot | 23.53 | 23.39 | 3.17 |
+
+Scaled by the kick's share of Ton at tt, the tt figures become about 25.5, 25.3 and 3.43 % without the kick. The rows hold at tt only; the other corners are printed by the review_trim rows.
+
+## Planted fault
+The fault ramp_shield_on_ramp ties the shields' m2 line to the ramp reset's drain instead of the vss bar. The netlist still matches, and the bench ton at tt on the patched copy, run once by hand after `make layout`, gave ton_typ of +21.5 to +26.6 % against -4.2 to +1.2 % clean. The fault check of `signoff run signoff/bort.toml --only faults` was started but stopped before it reached this fault, because its clean pass runs every bench of the specification.
