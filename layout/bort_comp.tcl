@@ -145,7 +145,8 @@ proc pads {item cx} {
     lassign $nets d g s b
     set sdx [expr {$l / 2.0 + 0.145}]
     set jog [expr {$l < 1 ? 0.3 : 0.0}]
-    set list [list $d [expr {$cx - $sdx - $jog}] 0.0 $s [expr {$cx + $sdx + $jog}] 0.0 \
+    set sdy [expr {max(0.0, $w / 2.0 - 0.3)}]
+    set list [list $d [expr {$cx - $sdx - $jog}] $sdy $s [expr {$cx + $sdx + $jog}] $sdy \
                    $g $cx [expr {$w / 2.0 + $gdy}]]
     if {$b ne "-"} {
         # the ring tap leaves between the gate and the source drop
@@ -170,11 +171,16 @@ proc halfy {item} {
 foreach {row items} $rows {
     set x 0.0
     set half($row) 0.0
+    set last 0.0
     foreach item $items {
         if {[string is double $item]} {
             set x [expr {$x + $item}]
+            set last 0.0
             continue
         }
+        # rings of unequal height do not abut, since their tap contacts would not line up
+        if {$last > 0 && abs([halfy $item] - $last) > 0.001} {set x [expr {$x + 0.6}]}
+        set last [halfy $item]
         set hx [halfx $item]
         set centre($item) [expr {$x + $hx}]
         set x [expr {$x + 2 * $hx}]
@@ -242,7 +248,6 @@ proc tracky {net c} {
 
 # transistors, with their pads and drops
 foreach {row items} $rows {
-    set cy $rowy($row)
     set sign [expr {$row eq "n" ? 1.0 : -1.0}]
     foreach item $items {
         if {[string is double $item]} continue
@@ -251,13 +256,14 @@ foreach {row items} $rows {
         set cx $centre($item)
         set hx [halfx $item]
         set hy [halfy $item]
+        set cy [expr {$rowy($row) + $sign * ($half($row) - $hy)}]
         box [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]] [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]]
         magic::gencell sky130::$gen $item w $w l $l nf 1
 
         set sdx [expr {$l / 2.0 + 0.145}]
         foreach {net px dy} [pads $item $cx] {
             set py [expr {$cy + $sign * $dy}]
-            if {$dy == 0.0 && abs($px - $cx) > $sdx + 0.01} {
+            if {$dy < $w / 2.0 && abs($px - $cx) > $sdx + 0.01} {
                 # jog from the source or drain strip out to the pad
                 set strip [expr {$px < $cx ? $cx - $sdx : $cx + $sdx}]
                 rect metal1 $strip [expr {$py - 0.13}] $px [expr {$py + 0.13}]
@@ -273,7 +279,7 @@ foreach {row items} $rows {
 }
 
 # one well under the whole pmos row, since wells of unequal height leave notches
-rect nwell 0 [expr {$rowy(p) - $half(p)}] $right(p) [expr {$rowy(p) + $half(p)}]
+rect nwell 0 [expr {$rowy(p) - $half(p) - 0.3}] $right(p) [expr {$rowy(p) + $half(p)}]
 
 # drops to the tracks
 foreach item $drops {
