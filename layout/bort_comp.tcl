@@ -34,7 +34,7 @@ set kind {
 set devices {
     men1 n18 0.42 0.15 {enb en vss -}
     md1n n18 0.42 4 {ed1 en vss -}
-    mdc n18 2 2 {vss ed1 vss vss}
+    mdc n18 1 2 {vss ed1 vss vss}
     md2n n18 0.42 0.15 {ed2 ed1 vss -}
     mk1n n18 0.84 0.15 {connb en kn -}
     mk2n n18 0.84 0.15 {kn ed2 vss -}
@@ -57,7 +57,7 @@ set devices {
     mn5 nlv 6 0.5 {o d2 ns -}
     mcb n18 0.42 0.15 {bias enb vss -}
     mo1 n18 0.42 0.15 {x o vss -}
-    mo3 n18 0.42 0.15 {y x vss -}
+    mo3 n18 1.26 0.15 {y x vss -}
     mo5 n18 0.42 0.15 {out y vss -}
     mo6 n18 0.42 0.15 {out enb vss -}
 
@@ -82,16 +82,16 @@ set devices {
     mpd2 plv 8 0.35 {vdd vdd vdd -}
 
     mbl2 plv 0.5 0.5 {d2 ibias top -}
-    mp4 plv 0.42 0.35 {bias d1 ps4 -}
-    ms4 p18 1.68 0.15 {ps4 enb ps -}
-    mp3 plv 0.84 0.35 {ps bias vdd -}
-    ms5 p18 1.68 0.15 {ps5 enb ps -}
-    mp5 plv 0.42 0.35 {o d2 ps5 -}
+    mp4 plv 0.84 0.35 {bias d1 ps4 -}
+    ms4 p18 3.36 0.15 {ps4 enb ps -}
+    mp3 plv 1.68 0.35 {ps bias vdd -}
+    ms5 p18 3.36 0.15 {ps5 enb ps -}
+    mp5 plv 0.84 0.35 {o d2 ps5 -}
     mco p18 0.42 0.15 {o en vdd -}
-    mo2 p18 0.84 0.15 {x o vdd -}
+    mo2 p18 2.52 0.15 {x o vdd -}
     mo4 p18 0.84 0.15 {y x vdd -}
-    mo7 p18 1.26 0.15 {nor y vdd -}
-    mo8 p18 1.26 0.15 {out enb nor -}
+    mo7 p18 2.52 0.15 {nor y vdd -}
+    mo8 p18 2.52 0.15 {out enb nor -}
 }
 
 # rows, left to right; a number is a gap in um
