@@ -34,7 +34,7 @@ set kind {
 set devices {
     men1 n18 0.42 0.15 {enb en vss -}
     md1n n18 0.42 4 {ed1 en vss -}
-    mdc n18 1 2 {vss ed1 vss vss}
+    mdc n18 0.6 2 {vss ed1 vss vss}
     md2n n18 0.42 0.15 {ed2 ed1 vss -}
     mk1n n18 0.84 0.15 {connb en kn -}
     mk2n n18 0.84 0.15 {kn ed2 vss -}
@@ -42,6 +42,7 @@ set devices {
     mid n18 0.84 0.15 {inp connb inp -}
     mis n18 0.84 0.15 {gate conn inp -}
     mih n18 0.42 0.15 {gate connb vss -}
+    meq n18 0.42 0.5 {d1 connb d2 -}
     mc1 n18 0.42 0.15 {d1 enb vss -}
     mc2 n18 0.42 0.15 {d2 enb vss -}
 
@@ -96,7 +97,7 @@ set devices {
 
 # rows, left to right; a number is a gap in um
 set rows {
-    n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih 1
+    n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih meq 1
        mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mn4 mn3 mn5 mcb mo1 mo3 mo5 mo6}
     p {men2 md1p md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mbl1
        mpd1 m1a m2a m2b m1b mpd2 mbl2 mp4 ms4 mp3 ms5 mp5 mco mo2 mo4 mo7 mo8}
