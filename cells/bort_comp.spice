@@ -10,7 +10,7 @@ XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * tail and loads have settled. Turn-on then draws its gate charge from ground, not from the released ramp.
 XMd1n ed1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall sets the delay
 XMd1p ed1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset
-XMdc vss ed1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ timing load, with the drawn wiring on ed1
+XMdc vss ed1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timing load
 XMd2n ed2 ed1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd2p ed2 ed1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 XMk1p connb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en low disconnects at once
@@ -46,15 +46,10 @@ XMl1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=
 XMl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches xml1
 
 * load bleeds
-* 1 uA into each load keeps the starved diode near threshold, so that it recovers quickly as the ramp nears vref
-XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit
-XMbl2 d2 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit
-
-* load equaliser until the connect
-* While the pair's gate is held, xm1 carries the whole tail and d2 starts from ground on its 1 ua bleed.
-* Tying d2 to d1 through a weak switch until the connect lifts d2 to a few tens of mv below d1, close
-* to its working level, while d1 stays high enough that the second stage holds o up.
-XMeq d1 connb d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps d1 above d2
+* 4 uA into each load keeps the starved diode near threshold, so that it recovers quickly as the ramp nears vref.
+* It also lifts d2 from ground during the connect delay, which is most of the decision time after turn-on.
+XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units
+XMbl2 d2 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units
 
 * preamplifier off clamps
 XMc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -34,7 +34,7 @@ set kind {
 set devices {
     men1 n18 0.42 0.15 {enb en vss -}
     md1n n18 0.42 4 {ed1 en vss -}
-    mdc n18 0.6 2 {vss ed1 vss vss}
+    mdc n18 2 2 {vss ed1 vss vss}
     md2n n18 0.42 0.15 {ed2 ed1 vss -}
     mk1n n18 0.84 0.15 {connb en kn -}
     mk2n n18 0.84 0.15 {kn ed2 vss -}
@@ -42,7 +42,6 @@ set devices {
     mid n18 0.84 0.15 {inp connb inp -}
     mis n18 0.84 0.15 {gate conn inp -}
     mih n18 0.42 0.15 {gate connb vss -}
-    meq n18 0.42 0.5 {d1 connb d2 -}
     mc1 n18 0.42 0.15 {d1 enb vss -}
     mc2 n18 0.42 0.15 {d2 enb vss -}
 
@@ -73,7 +72,7 @@ set devices {
     msw p18 4 0.15 {top enb vdd -}
     mta plv 8 0.5 {tail ibias top -}
     mtb plv 8 0.5 {tail ibias top -}
-    mbl1 plv 0.5 0.5 {d1 ibias top -}
+    mbl1 plv 2 0.5 {d1 ibias top -}
 
     mpd1 plv 8 0.35 {vdd vdd vdd -}
     m1a plv 8 0.35 {d1 gate tail -}
@@ -82,7 +81,7 @@ set devices {
     m1b plv 8 0.35 {d1 gate tail -}
     mpd2 plv 8 0.35 {vdd vdd vdd -}
 
-    mbl2 plv 0.5 0.5 {d2 ibias top -}
+    mbl2 plv 2 0.5 {d2 ibias top -}
     mp4 plv 0.84 0.35 {bias d1 ps4 -}
     ms4 p18 3.36 0.15 {ps4 enb ps -}
     mp3 plv 1.68 0.35 {ps bias vdd -}
@@ -97,7 +96,7 @@ set devices {
 
 # rows, left to right; a number is a gap in um
 set rows {
-    n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih meq 1
+    n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih 1
        mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mn4 mn3 mn5 mcb mo1 mo3 mo5 mo6}
     p {men2 md1p md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mbl1
        mpd1 m1a m2a m2b m1b mpd2 mbl2 mp4 ms4 mp3 ms5 mp5 mco mo2 mo4 mo7 mo8}
