@@ -46,10 +46,10 @@ XMl1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=
 XMl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches xml1
 
 * load bleeds
-* 4 uA into each load keeps the starved diode near threshold, so that it recovers quickly as the ramp nears vref.
+* 3 uA into each load keeps the starved diode near threshold, so that it recovers quickly as the ramp nears vref.
 * It also lifts d2 from ground during the connect delay, which is most of the decision time after turn-on.
-XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units
-XMbl2 d2 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units
+XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units, more lets the trip run early at ff_hot
+XMbl2 d2 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units
 
 * preamplifier off clamps
 XMc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

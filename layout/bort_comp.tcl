@@ -72,7 +72,7 @@ set devices {
     msw p18 4 0.15 {top enb vdd -}
     mta plv 8 0.5 {tail ibias top -}
     mtb plv 8 0.5 {tail ibias top -}
-    mbl1 plv 2 0.5 {d1 ibias top -}
+    mbl1 plv 1.5 0.5 {d1 ibias top -}
 
     mpd1 plv 8 0.35 {vdd vdd vdd -}
     m1a plv 8 0.35 {d1 gate tail -}
@@ -81,7 +81,7 @@ set devices {
     m1b plv 8 0.35 {d1 gate tail -}
     mpd2 plv 8 0.35 {vdd vdd vdd -}
 
-    mbl2 plv 2 0.5 {d2 ibias top -}
+    mbl2 plv 1.5 0.5 {d2 ibias top -}
     mp4 plv 0.84 0.35 {bias d1 ps4 -}
     ms4 p18 3.36 0.15 {ps4 enb ps -}
     mp3 plv 1.68 0.35 {ps bias vdd -}
