@@ -48,7 +48,7 @@ XMl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=
 * load bleeds
 * 3 uA into each load keeps the starved diode near threshold, so that it recovers quickly as the ramp nears vref.
 * It also lifts d2 from ground during the connect delay, which is most of the decision time after turn-on.
-XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units, more lets the trip run early at ff_hot
+XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units, four trip early at ff_hot
 XMbl2 d2 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units
 
 * preamplifier off clamps

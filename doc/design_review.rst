@@ -226,3 +226,18 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        slow-ramp delay at least -1 ns, a systematic offset of at most
        4.5 mV.
      - ``review_comp_delay``, ``review_comp_early`` (bench comp_delay)
+   * - L2
+     - The extracted bort_comp: its wiring (10 fF on o, 7 to 8 fF on x and
+       y, 23 to 26 fF on d1 and d2) makes it about 2.4 times slower than
+       its schematic. delay_fast_ns 3.25 / 5.07 / 2.40 ns and ready_ns
+       12.46 / 19.28 / 9.98 ns at tt / ss_cold / ff_hot.
+     - blocks comp_ready, ton_typ
+     - Devices stand on the channel edge with their pads at its end, the
+       second stage's pmos side and the output inverters are wider and
+       skewed toward the decision, and the load bleeds carry 3 uA.
+       2.28 / 3.62 / 1.36 ns and 9.91 / 14.17 / 8.18 ns. ss_cold and the
+       1.5 ns at tt are still missed and on ``signoff/pending``.
+     - comp_ready (bench comp_start) and ``comp_alone_ready`` in the
+       comparator's own configuration, ``review_comp_delay``,
+       ``review_comp_delay_typ``, ``review_comp_early`` (bench comp_delay),
+       all on the extraction

@@ -3,62 +3,96 @@
 ## Layout
 layout/bort_comp.tcl places the kit's MOS generators in two rows, nmos below and pmos above, each device in its own guard ring and the rings abutted. One n-well is painted under the whole pmos row. The input pair is drawn as four 8/0.35 halves in the order dummy, M1, M2, M2, M1, dummy, and the load diodes as four 1.2/1.2 halves in the same order with their own dummies, so each device's centroid sits at the centre of its group. The tail source is two 8/0.5 halves. The second stage's halves stand side by side (mn4, mn3, mn5 and mp4, ms4, mp3, ms5, mp5). Every terminal drops on metal2 into the channel between the rows, gates included, and each net has a metal3 track there, the nmos drops in the lower half of the channel and the pmos drops in the upper half, joined by a metal4 spine. Tracks are shared along the channel by nets whose extents do not overlap, which took the cell from 5519 to 2040 um² and cut the wiring on o from 22 to 13 fF. Every net carries a label on its track.
 
+Each device stands on the channel edge of its row rather than on the row's centre line, and its source and drain pads sit at the channel end of their strips, so a short device's drops are about 1.5 um plus its track's offset instead of half the tallest device's width more. Rings of unequal height are set 0.6 um apart, because abutted rings of unequal height put their tap contacts too close. The n-well reaches 0.3 um below the pmos row to cover the generators' own wells. The cell is now 2377 um².
+
 `signoff run signoff/bort_comp.toml` passes DRC (KLayout and Magic) and LVS, and extracts capacitance only. The estimated wire loads were taken out of cells/bort_comp.spice.
 
 ## Extracted capacitance
-Totals of the capacitors that Magic extracts on each net (wiring and the metal over the devices, not the junctions, which stay in ad and as), from `signoff extract signoff/bort_comp.toml bort_comp`, against the schematic's estimates:
+Totals of the capacitors that Magic extracts on each net (wiring and the metal over the devices, not the junctions, which stay in ad and as), from `signoff extract signoff/bort_comp.toml bort_comp`, against the schematic's estimates. The first drawing is the channel placement above before its devices were set on the channel edge.
 
-| net | estimate, fF | extracted, fF |
+| net | estimate, fF | first drawing, fF | now, fF |
+|---|---|---|---|
+| inp | 1 | 4.2 | 2.7 |
+| gate | 1 | 10.9 | 10.1 |
+| inn | 1 | 5.6 | 5.5 |
+| d1 / d2 | 1 / 1 | 26.3 / 29.3 | 23.3 / 26.4 |
+| tail | | 27.3 | 23.8 |
+| bias | 1 | 12.1 | 10.1 |
+| o | 1 | 13.4 | 10.2 |
+| x / y | | 10.2 / 9.4 | 8.4 / 7.1 |
+| out | 2 | 7.0 | 6.8 |
+| enb | | 39.8 | 37.8 |
+| ed1 | | 13.6 | 11.2 |
+
+Most of this is wiring, not the generators. A lone 6/0.5 nfet from the generator extracts 0.6 fF from drain to substrate and 0.2 fF from gate to drain. Of o's 10.2 fF, 2.8 fF are to the substrate and the rest couples to x, vdd, d2, ns and ps5 along the drops and the spine.
+
+## Speed of the drawn cell
+The preamplifier has a gain of about 1.2 at balance (a DC sweep of the extraction at tt), so the second stage sees the ramp's own slope and o falls as the integral of a small current. Its time to the decision therefore grows with the square root of o's capacitance and barely with the ramp's slope. A local experiment that deleted the wiring capacitors of single nets from the first drawing's extraction showed where the time went at tt:
+
+| capacitors deleted | delay_fast_ns | ready_ns |
 |---|---|---|
-| inp | 1 | 4.2 |
-| gate | 1 | 10.9 |
-| inn | 1 | 5.6 |
-| d1 / d2 | 1 / 1 | 26.3 / 29.3 |
-| tail | | 27.3 |
-| bias | 1 | 12.1 |
-| o | 1 | 13.4 |
-| x / y | | 10.2 / 9.4 |
-| out | 2 | 7.0 |
-| enb | | 39.8 |
-| ed1 | | 13.6 |
+| none | 3.25 | 12.46 |
+| o | 2.15 | 10.56 |
+| x, y | 2.50 | 11.40 |
+| d1, d2 | 2.73 | 9.87 |
+| ed1 | | 11.35 |
+| o, bias, x, y, ns, ps, ps4, ps5 | 1.62 | 9.91 |
+| as above, and d1, d2 | 1.36 | |
 
-Of d1's 26 fF, 7 fF are to vss and 5 fF to tail, most of it between the drain and source strips of the 8 um pair halves. A run of comp_delay on the extraction with the capacitors of o, x, y and bias deleted gave delay_fast_ns of 1.75 ns against 4.38 ns for the first placement at tt, so the second stage and the inverter chain carry most of the loss.
+The repair keeps the topology and the turn-on sequence and changes these sizes, with the layout edits described above:
+
+| device | was | now | reason |
+|---|---|---|---|
+| xmp4, xmp5 | 0.42/0.35 | 0.84/0.35 | more second-stage current into o |
+| xmp3 | 0.84/0.35 | 1.68/0.35 | keeps the pmos tail ahead of the halves |
+| xms4, xms5 | 1.68/0.15 | 3.36/0.15 | low drop at the larger current |
+| xmo2 | 0.84/0.15 | 2.52/0.15 | x rises early in o's fall |
+| xmo3 | 0.42/0.15 | 1.26/0.15 | y falls early in x's rise |
+| xmo7, xmo8 | 1.26/0.15 | 2.52/0.15 | out rises into the latch load |
+| xmbl1, xmbl2 | 0.5/0.5 (1 uA) | 1.5/0.5 (3 uA) | d2 leaves ground during the connect delay |
+
+The inverter chain is skewed toward the decision's edge only. The reset edge comes from en through xmo6 and xmo8 and is not slowed.
 
 ## Figures on the extraction
-From `signoff sim signoff/bort.toml BENCH --corner C` with bort_comp's layout key set (the other blocks stay schematic), and `signoff sim signoff/bort_comp.toml comp_start --corner C`:
+From `signoff sim signoff/bort.toml BENCH --corner C` with bort_comp's layout key set (the other blocks stay schematic), and `signoff run signoff/bort_comp.toml` for comp_alone_ready, which gave the same ready_ns. Every figure is from the extracted comparator.
 
-| figure | tt | ss_cold | ff_hot | schematic tt / ss_cold / ff_hot |
+| figure | tt | ss_cold | ff_hot | first drawing tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| delay_fast_ns (limit 2.5, 1.5 at tt) | 3.25 | 5.07 | 2.40 | 1.37 / 2.43 / 0.85 |
-| delay_slow_ns | 3.92 | 8.21 | 1.70 | 0.99 / 3.40 / −0.48 |
-| cin_ff | 27.8 | 27.7 | 29.0 | 17.2 / 17.1 / 18.3 |
-| ready_ns (limit 10) | 12.46 | 19.28 | 9.98 | 5.87 / 8.30 / 4.98 |
-| glitch_mv | 9.3 | 7.0 | 12.1 | 17.4 / 16.0 / 18.8 |
-| ton_err_pct, vin 1.7 / 3.6 V | 17.1 / 28.5 | 47.7 / 65.4 | −5.5 / 3.7 | 7.2 / 12.5, 34.3 / 43.7, −13.7 / −9.6 |
-| ramp_kick_mv, vin 1.7 / 3.6 V | −12.4 / −19.9 | −6.5 / −10.9 | −7.1 / −18.0 | −14.2 / −16.6, −5.0 / −6.1, −8.8 / −12.8 |
-| ramp_dev_mv, vin 1.7 / 3.6 V | −1.6 / 3.4 | −0.2 / −0.1 | −4.2 / 4.4 | |
+| delay_fast_ns (limit 0 to 2.5, 1.5 at tt) | 2.28 | 3.62 | 1.36 | 3.25 / 5.07 / 2.40 |
+| delay_slow_ns (at least −1) | 2.19 | 5.39 | −0.96 | 3.92 / 8.21 / 1.70 |
+| ready_ns (limit 10) | 9.91 | 14.17 | 8.18 | 12.46 / 19.28 / 9.98 |
+| glitch_mv | 14.0 | 11.9 | 16.2 | 9.3 / 7.0 / 12.1 |
+| o_min_below_mv | 1227 | 1246 | 1192 | 1245 / 1312 / 1164 |
+| icomp_on_ua | 48.0 | 29.7 | 79.7 | 34.4 / 23.6 / 53.1 |
+| cin_ff | 26.8 | 26.7 | 28.1 | 27.8 / 27.7 / 29.0 |
+| ramp_kick_mv, vin 1.7 / 3.6 V | −10.7 / −17.6 | −5.7 / −9.1 | −3.9 / −13.9 | −12.4 / −19.9, −6.5 / −10.9, −7.1 / −18.0 |
+| ramp_dev_mv, vin 1.7 / 3.6 V | −2.1 / 2.8 | 0.0 / 2.3 | −4.9 / 3.4 | −1.6 / 3.4, −0.2 / −0.1, −4.2 / 4.4 |
+| ton_err_pct, vin 1.7 / 3.6 V | 16.1 / 24.6 | 45.5 / 58.6 | −7.2 / −0.1 | |
 
-With the extraction, pulses still counts 4 at every corner and both vin (solved codes 2 at tt, 0 at ss_cold and 9 at ff_hot, where the pulse at vin 3.6 V is 29.0% long against the bench's 30% window), iavg is 33.4 uA (28.4 uA with the schematic), iidle 13.6 uA and review_retrigger 0 at every corner. The trigger-to-out delay does not involve the comparator and is unchanged (2.76 / 3.49 / 2.28 ns at vin 1.7 V). The DC trip point of the extracted cell at tt is 5.25 mV below vref, the same as the schematic's, so the slower decisions are dynamic, not an offset from the layout.
+ton_err_pct at tt is 19.0% at vin 2.4 V, so the spread between 1.7 and 3.6 V is 8.5 points (11.4 with the first drawing). The pulses bench (`--samples 0`) counts 4 at every corner and both vin, with solved codes 2, 0 and 10 and width errors of −4.1 / 5.4%, 9.4 / 23.0% and −2.4 / 4.9% at vin 1.7 / 3.6 V. retrig at tt, vin 3.6 V gives retrig_bad 0 and a second pulse 1.07% off a lone one. The power bench at tt, vin 3.6 V gives iavg 39.27 uA and iidle 15.77 uA. The same power deck rerun locally with the first drawing's extraction gives 35.84 and 15.77 uA, so the idle current has not moved and the comparator's extra current while on costs 3.4 uA on average. While off, the comparator leaks 1.3 nA at tt and 278 nA at ff_hot (1.0 and 166 nA before), from the larger devices at 85 C.
+
+## Attempts
+Unless a figure names a signoff run, it comes from a local run of the stored comp_delay (fast ramp only, 60 ns) or comp_start deck on a copy of the extracted netlist with devices scaled or capacitors removed, at tt.
+
+| attempt | delay_fast_ns | ready_ns | outcome |
+|---|---|---|---|
+| tail and loads ×1.5 | 3.10 | 11.65 | little gain for 7 uA |
+| load diodes at half width, or at 1.2/0.6 | 3.32, 3.18 | 12.43, 12.07 | gain barely moves, offset area lost |
+| second-stage nmos halves ×2, or at half width | 3.45, 3.52 | 13.52, 12.44 | more capacitance on d1 and d2, or less current |
+| second-stage pmos and switches ×2 | 3.01 | 12.10 | kept |
+| xmo2 ×3, xmo3 ×3, output pair ×2 | 2.83 | 11.86 | kept |
+| xmo1 at l 0.45 to raise its trip | | | false trip at ff_hot (glitch 1.98 V) |
+| nmos fed back from x to o | | | latches at turn-on |
+| tracks nearest the rows for o, x, y and bias | 2.87 | 11.68 | o 8.7 fF, but d1 and d2 28 fF, not kept |
+| devices on the channel edge, pads at the channel end | 2.92 | 11.36 | kept (ss_cold 4.60 / 17.29, ff_hot 2.13 / 9.17) |
+| second stage and inverters as a block of their own with its own channel, joined by metal4 links | 2.88 | 11.13 | its channel still needs 14 tracks, so o only fell to 9.9 fF; DRC not cleaned, not kept |
+| weak switch from d1 to d2 until the connect (0.42/0.5), timing load at 0.6/2 | 2.30 | 7.66 | ready 11.52 at ss_cold, but ramp_kick_mv +12.6 at tt and +36 / +25 mV at ff_hot, vin 1.7 / 3.6 V (`signoff sim ... ton`), not kept |
+| timing load at half width, connect 3.5 ns after en | 2.34 | 9.63 | ramp_kick_mv +12.0 and ramp_dev_mv −8.0 at ff_hot, vin 1.7 V, not kept |
+| bleeds at 4 uA | 2.27 | 9.72 | delay_slow_ns −1.14 at ff_hot (`signoff sim ... comp_delay`), 3 uA kept |
+
+Two bounds show how far the remaining wiring stands from the limits. They were run with the kept second-stage and inverter sizes, 1 uA bleeds and the timing load at half width. On the first drawing's extraction with every wiring capacitor of o, bias, x, y, ns, ps, ps4, ps5 and nor deleted, delay_fast_ns is 1.45 at tt and 2.27 at ss_cold, and ready_ns 8.85 and 11.85. On the edge-aligned drawing with those capacitors halved instead, delay_fast_ns is 1.92 and 2.95. The schematic, with 1 fF estimates, had only 0.13 ns of margin at tt and 0.07 ns at ss_cold.
 
 ## Open
-The extracted comparator misses comp_ready at tt and ss_cold and review_comp_delay at every corner but ff_hot, and its extra delay lengthens Ton most at vin 3.6 V (the spread between 1.7 and 3.6 V at tt grew from 5.3 to 11.4 points). The schematic had been sized against 1 fF estimates with little margin. Scaling the devices of the extracted netlist in a local run (the wiring unchanged) shows how far sizing alone goes at tt:
+The extracted comparator meets comp_ready at tt and ff_hot, review_comp_delay at tt and ff_hot, review_comp_delay_typ at ff_hot and review_comp_early at every corner. It misses review_comp_delay_typ at tt (2.28 ns against 1.5 ns), review_comp_delay at ss_cold (3.62 ns against 2.5 ns), and comp_ready and comp_alone_ready at ss_cold (14.17 ns against 10 ns). ready_ns at tt and delay_slow_ns at ff_hot sit within 0.1 ns of their limits.
 
-| change | delay_fast_ns | icomp_on_ua |
-|---|---|---|
-| as drawn | 3.25 | 34.4 |
-| tail and loads ×2 | 2.96 | 52.6 |
-| as above, second stage and inverters ×2 | 2.45 | 65.9 |
-
-Meeting 1.5 ns therefore needs a second stage that does not hang its high-impedance outputs on long tracks (o, bias and the inverter chain drawn as one local group with metal1 links instead of channel tracks) as well as more current, and the gate net's 11 fF of wiring belongs next to the pair. That work is not done.
-
-Further attempts on ready_ns, none kept:
-
-| attempt | ready_ns tt | ready_ns ss_cold |
-|---|---|---|
-| as drawn | 12.46 | 19.28 |
-| input switches moved to the centre of the loads | 12.6 | 19.86 |
-| second stage and inverters as a group of their own, with a pmos row close above them (DRC not cleaned) | 12.3 | 19.41 |
-| load bleeds ×4, scaled in the extracted netlist | 11.60 | |
-| timing capacitor halved, scaled in the extracted netlist | 11.49 | |
-
-A waveform of the extracted tt run shows where the time goes: en to connect 5.1 ns (3 ns in the schematic, because ed1 carries 14 fF of wiring), then 4 ns for d2 to rise from about 0.1 V, since the held gate gives M1 the whole tail until the connect, and 3 ns for the second stage and inverters.
+A channel shared by every net cannot bring the second stage's nodes near the bounds above, because each of them spans both rows and crosses the whole channel. They need a local group with direct metal1 and metal2 links between facing nmos and pmos devices. The connect delay is held at its first value because a shorter one, or an equaliser on the loads, pushes the ramp kick positive at ff_hot. At ss_cold the waveforms of comp_start's first case show 6.5 ns from en to the connect, 3 ns for the loads to settle after it, and 4.5 ns for o to fall and the inverters to follow with only 15 mV across d1 and d2. That corner therefore also needs more preamplifier gain than the diode loads give.
