@@ -136,7 +136,8 @@ proc mcon {x y} {
 set chan(n) c1
 set chan(p) c2
 
-# pads of one device: net, x, and height above its row's centre line (nmos; pmos mirrored)
+# pads of one device: net, x, and height above the device's centre (nmos; pmos mirrored)
+# drain and source pads sit 0.3 um from the channel end of their strips
 # short devices move their drain and source pads out by 0.3 um to clear the gate pad
 proc pads {item cx} {
     global dev kind
@@ -256,6 +257,7 @@ foreach {row items} $rows {
         set cx $centre($item)
         set hx [halfx $item]
         set hy [halfy $item]
+        # each device stands on its row's channel edge
         set cy [expr {$rowy($row) + $sign * ($half($row) - $hy)}]
         box [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]] [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]]
         magic::gencell sky130::$gen $item w $w l $l nf 1
