@@ -51,7 +51,7 @@ The repair keeps the topology and the turn-on sequence and changes these sizes, 
 | xmo7, xmo8 | 1.26/0.15 | 2.52/0.15 | out rises into the latch load |
 | xmbl1, xmbl2 | 0.5/0.5 (1 uA) | 1.5/0.5 (3 uA) | d2 leaves ground during the connect delay |
 
-The inverter chain is skewed toward the decision's edge only. The reset edge comes from en through xmo6 and xmo8 and is not slowed.
+The inverter chain is skewed toward the decision's edge only. The reset edge of out comes from enb through xmo6 and xmo8 and is not slowed.
 
 ## Figures on the extraction
 From `signoff sim signoff/bort.toml BENCH --corner C` with bort_comp's layout key set (the other blocks stay schematic), and `signoff run signoff/bort_comp.toml` for comp_alone_ready, which gave the same ready_ns. Every figure is from the extracted comparator.
@@ -69,7 +69,7 @@ From `signoff sim signoff/bort.toml BENCH --corner C` with bort_comp's layout ke
 | ramp_dev_mv, vin 1.7 / 3.6 V | −2.1 / 2.8 | 0.0 / 2.3 | −4.9 / 3.4 | −1.6 / 3.4, −0.2 / −0.1, −4.2 / 4.4 |
 | ton_err_pct, vin 1.7 / 3.6 V | 16.1 / 24.6 | 45.5 / 58.6 | −7.2 / −0.1 | |
 
-ton_err_pct at tt is 19.0% at vin 2.4 V, so the spread between 1.7 and 3.6 V is 8.5 points (11.4 with the first drawing). The pulses bench (`--samples 0`) counts 4 at every corner and both vin, with solved codes 2, 0 and 10 and width errors of −4.1 / 5.4%, 9.4 / 23.0% and −2.4 / 4.9% at vin 1.7 / 3.6 V. retrig at tt, vin 3.6 V gives retrig_bad 0 and a second pulse 1.07% off a lone one. The power bench at tt, vin 3.6 V gives iavg 39.27 uA and iidle 15.77 uA. The same power deck rerun locally with the first drawing's extraction gives 35.84 and 15.77 uA, so the idle current has not moved and the comparator's extra current while on costs 3.4 uA on average. While off, the comparator leaks 1.3 nA at tt and 278 nA at ff_hot (1.0 and 166 nA before), from the larger devices at 85 C.
+ton_err_pct at tt is 19.0% at vin 2.4 V, and the spread between 1.7 and 3.6 V is 8.5 points. The pulses bench (`--samples 0`) counts 4 at every corner and both vin, with solved codes 2, 0 and 10 and width errors of −4.1 / 5.4%, 9.4 / 23.0% and −2.4 / 4.9% at vin 1.7 / 3.6 V. retrig at tt, vin 3.6 V gives retrig_bad 0 and a second pulse 1.07% off a lone one. The power bench at tt, vin 3.6 V gives iavg 39.27 uA and iidle 15.77 uA. The same power deck rerun locally with the first drawing's extraction gives 35.84 and 15.77 uA, so the idle current has not moved and the comparator's extra current while on costs 3.4 uA on average. While off, the comparator leaks 1.3 nA at tt and 278 nA at ff_hot (1.0 and 166 nA before), from the larger devices at 85 C.
 
 ## Attempts
 Unless a figure names a signoff run, it comes from a local run of the stored comp_delay (fast ramp only, 60 ns) or comp_start deck on a copy of the extracted netlist with devices scaled or capacitors removed, at tt.
@@ -93,6 +93,6 @@ Unless a figure names a signoff run, it comes from a local run of the stored com
 Two bounds show how far the remaining wiring stands from the limits. They were run with the kept second-stage and inverter sizes, 1 uA bleeds and the timing load at half width. On the first drawing's extraction with every wiring capacitor of o, bias, x, y, ns, ps, ps4, ps5 and nor deleted, delay_fast_ns is 1.45 at tt and 2.27 at ss_cold, and ready_ns 8.85 and 11.85. On the edge-aligned drawing with those capacitors halved instead, delay_fast_ns is 1.92 and 2.95. The schematic, with 1 fF estimates, had only 0.13 ns of margin at tt and 0.07 ns at ss_cold.
 
 ## Open
-The extracted comparator meets comp_ready at tt and ff_hot, review_comp_delay at tt and ff_hot, review_comp_delay_typ at ff_hot and review_comp_early at every corner. It misses review_comp_delay_typ at tt (2.28 ns against 1.5 ns), review_comp_delay at ss_cold (3.62 ns against 2.5 ns), and comp_ready and comp_alone_ready at ss_cold (14.17 ns against 10 ns). ready_ns at tt and delay_slow_ns at ff_hot sit within 0.1 ns of their limits.
+The extracted comparator meets comp_ready at tt and ff_hot, review_comp_delay at tt and ff_hot, and review_comp_early at every corner. It misses review_comp_delay_typ at tt (2.28 ns against 1.5 ns), review_comp_delay at ss_cold (3.62 ns against 2.5 ns), and comp_ready and comp_alone_ready at ss_cold (14.17 ns against 10 ns). ready_ns at tt and delay_slow_ns at ff_hot sit within 0.1 ns of their limits, and iavg 0.73 uA under its own.
 
 A channel shared by every net cannot bring the second stage's nodes near the bounds above, because each of them spans both rows and crosses the whole channel. They need a local group with direct metal1 and metal2 links between facing nmos and pmos devices. The connect delay is held at its first value because a shorter one, or an equaliser on the loads, pushes the ramp kick positive at ff_hot. At ss_cold the waveforms of comp_start's first case show 6.5 ns from en to the connect, 3 ns for the loads to settle after it, and 4.5 ns for o to fall and the inverters to follow with only 15 mV across d1 and d2. That corner therefore also needs more preamplifier gain than the diode loads give.
