@@ -57,7 +57,7 @@ set devices {
     mn5 nlv 6 0.5 {o d2 ns -}
     mcb n18 0.42 0.15 {bias enb vss -}
     mo1 n18 0.42 0.15 {x o vss -}
-    mo3 n18 0.42 0.15 {y x vss -}
+    mo3 n18 1.26 0.15 {y x vss -}
     mo5 n18 0.42 0.15 {out y vss -}
     mo6 n18 0.42 0.15 {out enb vss -}
 
@@ -72,7 +72,7 @@ set devices {
     msw p18 4 0.15 {top enb vdd -}
     mta plv 8 0.5 {tail ibias top -}
     mtb plv 8 0.5 {tail ibias top -}
-    mbl1 plv 0.5 0.5 {d1 ibias top -}
+    mbl1 plv 1.5 0.5 {d1 ibias top -}
 
     mpd1 plv 8 0.35 {vdd vdd vdd -}
     m1a plv 8 0.35 {d1 gate tail -}
@@ -81,17 +81,17 @@ set devices {
     m1b plv 8 0.35 {d1 gate tail -}
     mpd2 plv 8 0.35 {vdd vdd vdd -}
 
-    mbl2 plv 0.5 0.5 {d2 ibias top -}
-    mp4 plv 0.42 0.35 {bias d1 ps4 -}
-    ms4 p18 1.68 0.15 {ps4 enb ps -}
-    mp3 plv 0.84 0.35 {ps bias vdd -}
-    ms5 p18 1.68 0.15 {ps5 enb ps -}
-    mp5 plv 0.42 0.35 {o d2 ps5 -}
+    mbl2 plv 1.5 0.5 {d2 ibias top -}
+    mp4 plv 0.84 0.35 {bias d1 ps4 -}
+    ms4 p18 3.36 0.15 {ps4 enb ps -}
+    mp3 plv 1.68 0.35 {ps bias vdd -}
+    ms5 p18 3.36 0.15 {ps5 enb ps -}
+    mp5 plv 0.84 0.35 {o d2 ps5 -}
     mco p18 0.42 0.15 {o en vdd -}
-    mo2 p18 0.84 0.15 {x o vdd -}
+    mo2 p18 2.52 0.15 {x o vdd -}
     mo4 p18 0.84 0.15 {y x vdd -}
-    mo7 p18 1.26 0.15 {nor y vdd -}
-    mo8 p18 1.26 0.15 {out enb nor -}
+    mo7 p18 2.52 0.15 {nor y vdd -}
+    mo8 p18 2.52 0.15 {out enb nor -}
 }
 
 # rows, left to right; a number is a gap in um
@@ -136,7 +136,8 @@ proc mcon {x y} {
 set chan(n) c1
 set chan(p) c2
 
-# pads of one device: net, x, and height above its row's centre line (nmos; pmos mirrored)
+# pads of one device: net, x, and height above the device's centre (nmos; pmos mirrored)
+# drain and source pads sit 0.3 um from the channel end of their strips
 # short devices move their drain and source pads out by 0.3 um to clear the gate pad
 proc pads {item cx} {
     global dev kind
@@ -145,7 +146,8 @@ proc pads {item cx} {
     lassign $nets d g s b
     set sdx [expr {$l / 2.0 + 0.145}]
     set jog [expr {$l < 1 ? 0.3 : 0.0}]
-    set list [list $d [expr {$cx - $sdx - $jog}] 0.0 $s [expr {$cx + $sdx + $jog}] 0.0 \
+    set sdy [expr {max(0.0, $w / 2.0 - 0.3)}]
+    set list [list $d [expr {$cx - $sdx - $jog}] $sdy $s [expr {$cx + $sdx + $jog}] $sdy \
                    $g $cx [expr {$w / 2.0 + $gdy}]]
     if {$b ne "-"} {
         # the ring tap leaves between the gate and the source drop
@@ -170,11 +172,16 @@ proc halfy {item} {
 foreach {row items} $rows {
     set x 0.0
     set half($row) 0.0
+    set last 0.0
     foreach item $items {
         if {[string is double $item]} {
             set x [expr {$x + $item}]
+            set last 0.0
             continue
         }
+        # rings of unequal height do not abut, since their tap contacts would not line up
+        if {$last > 0 && abs([halfy $item] - $last) > 0.001} {set x [expr {$x + 0.6}]}
+        set last [halfy $item]
         set hx [halfx $item]
         set centre($item) [expr {$x + $hx}]
         set x [expr {$x + 2 * $hx}]
@@ -242,7 +249,6 @@ proc tracky {net c} {
 
 # transistors, with their pads and drops
 foreach {row items} $rows {
-    set cy $rowy($row)
     set sign [expr {$row eq "n" ? 1.0 : -1.0}]
     foreach item $items {
         if {[string is double $item]} continue
@@ -251,13 +257,15 @@ foreach {row items} $rows {
         set cx $centre($item)
         set hx [halfx $item]
         set hy [halfy $item]
+        # each device stands on its row's channel edge
+        set cy [expr {$rowy($row) + $sign * ($half($row) - $hy)}]
         box [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]] [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]]
         magic::gencell sky130::$gen $item w $w l $l nf 1
 
         set sdx [expr {$l / 2.0 + 0.145}]
         foreach {net px dy} [pads $item $cx] {
             set py [expr {$cy + $sign * $dy}]
-            if {$dy == 0.0 && abs($px - $cx) > $sdx + 0.01} {
+            if {$dy < $w / 2.0 && abs($px - $cx) > $sdx + 0.01} {
                 # jog from the source or drain strip out to the pad
                 set strip [expr {$px < $cx ? $cx - $sdx : $cx + $sdx}]
                 rect metal1 $strip [expr {$py - 0.13}] $px [expr {$py + 0.13}]
@@ -273,7 +281,7 @@ foreach {row items} $rows {
 }
 
 # one well under the whole pmos row, since wells of unequal height leave notches
-rect nwell 0 [expr {$rowy(p) - $half(p)}] $right(p) [expr {$rowy(p) + $half(p)}]
+rect nwell 0 [expr {$rowy(p) - $half(p) - 0.3}] $right(p) [expr {$rowy(p) + $half(p)}]
 
 # drops to the tracks
 foreach item $drops {
