@@ -18,7 +18,7 @@ typical:
 # one magic batch run per drawn cell, in its own folder so the .mag files stay out of the tree
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl cells/%.spice
 	@mkdir -p build/layout/$*
 	@rm -f $@ build/layout/$*/$*.gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -1,6 +1,5 @@
 # writes cells/bort_ramp.spice: tclsh cells/bort_ramp_netlist.tcl > cells/bort_ramp.spice
-set unit 2.45
-set base 2.84
+set unit 2.52
 set nfet "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
 
@@ -35,9 +34,6 @@ for {set bit 0} {$bit < 4} {incr bit} {
     }
 }
 
-puts ""
-puts "* base"
-puts "XCbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=$base l=$base \$ sets the step near 3.4 % of the centre"
 puts ""
 puts "* reset switch, ron*c near 0.7 ns advances the crossing against the end-path delay"
 puts "XM0 ramp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \$ longer injects more charge at release"

@@ -55,7 +55,7 @@ proc nfet {name x y l line rail drain_top} {
 # below it whose middle nodes could couple to its own. A pair is an upper unit (ramp to m) left of a lower
 # unit (m to n). The keeper of m sits under the upper unit and the bit's switch (n to vss)
 # under the lower one. The bits are mirrored about bit 0 in the centre.
-set unit 2.45
+set unit 2.52
 set half_x [expr {$unit/2 + 0.93}]
 set half_y [expr {$unit/2 + 0.2}]
 set plate_left [expr {-$unit/2 - 0.535}]
@@ -151,21 +151,9 @@ foreach shield_x $shields {
 rect m2 -1.5 [expr {$shield_y - 0.15}] [expr {$right - 0.5}] [expr {$shield_y + 0.15}]
 via via1 m1 m2 -1.25 $shield_y 0.13 0.17
 
-# ramp join, out to the base plate and to the reset
+# ramp join, out to the reset
 rect m4 -4.0 $join_low [expr {$right + 3.0}] [expr {$join_low + 0.4}]
 tag ramp m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
-
-# base plate beside the ring, on the ramp join
-set base 2.84
-set base_x [expr {$right + 1.5}]
-set base_half [expr {$base/2 + 0.93}]
-box ${base_x}um [expr {$core_y - $base/2 - 0.2}]um ${base_x}um [expr {$core_y - $base/2 - 0.2}]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_base w $base l $base
-set x [expr {$base_x + $base_half}]
-rect m4 [expr {$x - 1.0}] [expr {$core_y}] [expr {$x}] [expr {$join_low + 0.4}]
-via via2 m2 m3 [expr {$x + $base_half - 0.26}] [expr {$core_y - $base/2}]
-via via1 m1 m2 [expr {$x + $base_half - 0.26}] [expr {$core_y - $base/2}] 0.13 0.17
-rect m1 [expr {$x + $base_half - 0.375}] $rail_low [expr {$x + $base_half - 0.145}] [expr {$core_y - $base/2}]
 
 # ramp reset left of the array, its m3 landing well clear of every capm
 set drain [nfet xmreset -4.5 $fet_y 0.35 [dict get $lines rst] $rail_low $via_y]
