@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any design work by reading it against the
 specification, the kit's model files and the sign-off command's help. The
 findings and the fix taken for each are listed below, with the row or run
-that shows the fault absent. Rows named ``review_*`` and ``case_*`` are the
+that shows the fault absent. Rows 1 to 9 and C1 to C3 come from the plan's
+reviews. R2 to R13 come from a review of the first landed circuit, C4 and C5
+and L1 and L2 from the repairs of the comparator and the layouts, and V1 to V6
+from a review of the changed control, driver and generator. Rows named ``review_*`` and ``case_*`` are the
 project's own, in ``signoff/bort.toml``. A row that is still missed is on
 ``signoff/pending`` with its figure.
 
@@ -110,10 +113,54 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
    * - C3
      - The rows that require extracted transistors can pass on schematics.
      - sign-off gap
-     - Not built yet. The drawn core gets a configuration of kind analog,
-       and its extracted netlists replace the schematics in ton, ton_trim
-       and model.
-     - listed on ``signoff/pending``
+     - bort_gen, bort_ramp and bort_comp are drawn in Magic, each with a
+       configuration of kind analog (DRC, LVS, extraction), and every bench
+       that includes them simulates their extractions.
+     - ``signoff/bort_gen.toml``, ``bort_ramp.toml``, ``bort_comp.toml``;
+       ton_typ, ton_corners and ton_sigma on the extracted core
+   * - R2
+     - ff_hot, and the crossing ss, 85 C with the passives low: code 15 of
+       the series-pair array gave -10.24 % and -12.1 % at vin 1.7 V. Drawn
+       and extracted, the same array stepped by only 2.35 %, because its
+       middle nodes carry the drawn parasitics in series with every off
+       bit.
+     - blocks ton_corners and the trim rows
+     - Floating-bottom unit pairs (an off bit leaves a small junction
+       residue) in one row inside a ring of dummies, with m3 shields
+       between cells, an off keeper on each middle node, and a base plate
+       that sets the step. Most of the untrimmed ramp is then transistor
+       and wiring capacitance, which does not follow the MIM corner. The
+       resistor is re-centred for code 8.
+     - ``ton_corners`` (bench ton_trim), the trim rows and
+       ``review_ramp_start`` on the extracted bort_ramp;
+       ``ramp_cap_code8`` in the bort_ramp configuration; planted fault
+       ``ramp_shield_on_ramp``
+   * - R3
+     - vin 3.6 V, en rising: x reaches 2.76 to 2.78 V for tens of
+       nanoseconds on the thin-oxide drain of MSC, because vc starts from
+       ground and g is held 0.31 V below its working level.
+     - device stress
+     - A 150 fF MIM from en kicks vc up before SWEN closes, MBo is weak
+       enough not to drain the kick, and an lvt diode clamps x at about
+       vout + 0.6 V. x reaches 1.79 to 1.91 V on the extracted cell.
+     - ``case_enable_x`` (bench hold) at every corner; gen_settle
+   * - R4
+     - The clamp bench broke the loop on a 0 V and a 0 A source inside
+       bort_gen, which LVS refuses and an extracted cell does not have.
+     - sign-off gap
+     - The probe is gone. The bench reads H = v(x)/v(vout) with an ac
+       source on vout and reports H/(1 - H), which reads 1.4 to 6.0 deg
+       above the probe's figure at the three corners.
+     - clamp_pm (bench clamp) on the extracted bort_gen
+   * - R5
+     - ss, 85 C, vdd 1.62 V, resistor and capacitor low, vin 3.6 V: MC is
+       35 mV above saturation and g 130 mV under the top of the OTA's
+       window at 3.7 uA.
+     - mirror ratio, clamp gain
+     - MS, MC and MB widened by half at the same length: 128.9 mV and
+       254.2 mV there.
+     - ``cross_sat_margin`` and ``cross_ota_top`` (bench gen_op, crossing
+       configuration) at its four corners
    * - R6
      - The README gave trim ranges and a trim step at ff_hot and ss_cold
        that no run had made.
@@ -169,42 +216,6 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - The stop time is rounded up to a whole nanosecond.
      - ``case_trim_between`` (ton_trim at vin 1.8 V) at every corner;
        tests/oneshot.test
-   * - R3
-     - vin 3.6 V, en rising: x reaches 2.76 to 2.78 V for tens of
-       nanoseconds on the thin-oxide drain of MSC, because vc starts from
-       ground and g is held 0.31 V below its working level.
-     - device stress
-     - A 150 fF MIM from en kicks vc up before SWEN closes, MBo is weak
-       enough not to drain the kick, and an lvt diode clamps x at about
-       vout + 0.6 V. x reaches 1.79 to 1.91 V on the extracted cell.
-     - ``case_enable_x`` (bench hold) at every corner; gen_settle
-   * - R4
-     - The clamp bench broke the loop on a 0 V and a 0 A source inside
-       bort_gen, which LVS refuses and an extracted cell does not have.
-     - sign-off gap
-     - The probe is gone. The bench reads H = v(x)/v(vout) with an ac
-       source on vout and reports H/(1 - H), which reads 1.4 to 6.0 deg
-       above the probe's figure at the three corners.
-     - clamp_pm (bench clamp) on the extracted bort_gen
-   * - R5
-     - ss, 85 C, vdd 1.62 V, resistor and capacitor low, vin 3.6 V: MC is
-       35 mV above saturation and g 130 mV under the top of the OTA's
-       window at 3.7 uA.
-     - mirror ratio, clamp gain
-     - MS, MC and MB widened by half at the same length: 128.9 mV and
-       254.2 mV there.
-     - ``cross_sat_margin`` and ``cross_ota_top`` (bench gen_op, crossing
-       configuration) at its four corners
-   * - L1
-     - The extracted bort_gen, vin 1.7 V: the generator settles in 1.31 to
-       1.36 us after enable, against 1 us, because the wiring on x, g and
-       vc slows the clamp and dilutes the kick on vc.
-     - blocks gen_settle
-     - Long units upright and the x devices gathered, OTA tail at 0.75 uA,
-       g held near its vin 1.7 V level, x clamp for vin 3.6 V: 0.86 to
-       0.90 us extracted.
-     - gen_settle (bench startup) and ``gen_alone_settle`` in the
-       generator's own configuration, on the extraction
    * - C4
      - tt, ff_hot and ss_cold, vin 1.7 and 3.6 V: the comparator's turn-on
        charge reaches the ramp after release. A line through the middle of
@@ -226,6 +237,31 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        slow-ramp delay at least -1 ns, a systematic offset of at most
        4.5 mV.
      - ``review_comp_delay``, ``review_comp_early`` (bench comp_delay)
+   * - L1
+     - The extracted bort_gen, vin 1.7 V: the generator settles in 1.31 to
+       1.36 us after enable, against 1 us, because the wiring on x, g and
+       vc slows the clamp and dilutes the kick on vc.
+     - blocks gen_settle
+     - Long units upright and the x devices gathered, OTA tail at 0.75 uA,
+       g held near its vin 1.7 V level, x clamp for vin 3.6 V: 0.86 to
+       0.90 us extracted.
+     - gen_settle (bench startup) and ``gen_alone_settle`` in the
+       generator's own configuration, on the extraction
+   * - L2
+     - The extracted bort_comp: its wiring (10 fF on o, 7 to 8 fF on x and
+       y, 23 to 26 fF on d1 and d2) makes it about 2.4 times slower than
+       its schematic. delay_fast_ns 3.25 / 5.07 / 2.40 ns and ready_ns
+       12.46 / 19.28 / 9.98 ns at tt / ss_cold / ff_hot.
+     - blocks comp_ready, ton_typ
+     - Devices stand on the channel edge with their pads at its end, the
+       second stage's pmos side and the output inverters are wider and
+       skewed toward the decision, and the load bleeds carry 3 uA.
+       2.28 / 3.62 / 1.36 ns and 9.91 / 14.17 / 8.18 ns. ss_cold and the
+       1.5 ns at tt are still missed and on ``signoff/pending``.
+     - comp_ready (bench comp_start) and ``comp_alone_ready`` in the
+       comparator's own configuration, ``review_comp_delay``,
+       ``review_comp_delay_typ``, ``review_comp_early`` (bench comp_delay),
+       all on the extraction
    * - V1
      - vdd sagging to 0.8 to 1.1 V 5 ns into a pulse at vin 1.7 V leaves
        out latched high (tt, 0.9 V: still high 5 us later), because the
@@ -269,35 +305,3 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - CI time
      - 200 ps, which leaves every width within 0.5 % (500 ps did not).
      - ``case_enable``
-   * - R2
-     - ff_hot, and the crossing ss, 85 C with the passives low: code 15 of
-       the series-pair array gave -10.24 % and -12.1 % at vin 1.7 V. Drawn
-       and extracted, the same array stepped by only 2.35 %, because its
-       middle nodes carry the drawn parasitics in series with every off
-       bit.
-     - blocks ton_corners and the trim rows
-     - Floating-bottom unit pairs (an off bit leaves a small junction
-       residue) in one row inside a ring of dummies, with m3 shields
-       between cells, an off keeper on each middle node, and a base plate
-       that sets the step. Most of the untrimmed ramp is then transistor
-       and wiring capacitance, which does not follow the MIM corner. The
-       resistor is re-centred for code 8.
-     - ``ton_corners`` (bench ton_trim), the trim rows and
-       ``review_ramp_start`` on the extracted bort_ramp;
-       ``ramp_cap_code8`` in the bort_ramp configuration; planted fault
-       ``ramp_shield_on_ramp``
-   * - L2
-     - The extracted bort_comp: its wiring (10 fF on o, 7 to 8 fF on x and
-       y, 23 to 26 fF on d1 and d2) makes it about 2.4 times slower than
-       its schematic. delay_fast_ns 3.25 / 5.07 / 2.40 ns and ready_ns
-       12.46 / 19.28 / 9.98 ns at tt / ss_cold / ff_hot.
-     - blocks comp_ready, ton_typ
-     - Devices stand on the channel edge with their pads at its end, the
-       second stage's pmos side and the output inverters are wider and
-       skewed toward the decision, and the load bleeds carry 3 uA.
-       2.28 / 3.62 / 1.36 ns and 9.91 / 14.17 / 8.18 ns. ss_cold and the
-       1.5 ns at tt are still missed and on ``signoff/pending``.
-     - comp_ready (bench comp_start) and ``comp_alone_ready`` in the
-       comparator's own configuration, ``review_comp_delay``,
-       ``review_comp_delay_typ``, ``review_comp_early`` (bench comp_delay),
-       all on the extraction
