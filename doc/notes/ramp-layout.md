@@ -41,3 +41,16 @@ Scaled by the kick's share of Ton at tt, the tt figures become about 25.5, 25.3 
 
 ## Planted fault
 The fault ramp_shield_on_ramp ties the shields' m2 line to the ramp reset's drain instead of the vss bar. The netlist still matches, and the bench ton at tt on the patched copy, run once by hand after `make layout`, gave ton_typ of +21.5 to +26.6 % against -4.2 to +1.2 % clean. The fault check of `signoff run signoff/bort.toml --only faults` was started but stopped before it reached this fault, because its clean pass runs every bench of the specification.
+
+## Retune on the final comparator
+With the extracted comparator of its second drawing merged, the unit of 2.45 um and the 2.84 um base gave 21.5 % of range at tt, because the comparator's input (27 fF extracted against 17 fF) and the ramp's wiring (42 fF) add to the fixed capacitance. The unit cannot grow past about 2.6 um, where the plate's metal3 becomes wider than 3 um and takes the wide-metal spacing rule (2.62 and 2.7 um failed DRC). The trim bench at tt, vin 2.4 V, extracted core, with lseg re-centred after each step:
+
+| unit | base | range_down_pct | range_up_pct | step_max_pct |
+|---|---|---|---|---|
+| 2.45 um | 2.84 um | 21.53 | 21.38 | 2.90 |
+| 2.58 um | 2.0 um | 24.80 | 24.65 | 3.34 |
+| 2.6 um | 2.0 um | 25.07 | 24.92 | 3.37 |
+| 2.55 um | none | 25.93 | 25.77 | 3.49 |
+| 2.52 um | none | 25.51 | 25.34 | 3.43 |
+
+The base plate was removed and the unit set to 2.52 um. The resistor's segments went to 84.4 um, which gives ton_typ of -4.41 / -1.39 / +4.40 % at vin 1.7 / 2.4 / 3.6 V (`signoff sim signoff/bort.toml ton --corner tt`). The cell's own row ramp_cap_code8 was moved to 90 to 145 fF with the base plate's removal (98.9 to 122.6 fF over the corners). ton_corners, from `signoff sim signoff/bort.toml ton_trim --corner C --samples 0` on the extracted core, is met at every corner: code 8 at tt (-4.41 to +4.40 %), code 4 at ss_cold (-5.72 to +7.86 %), code 15 at ff_hot (-1.66 to +5.07 %). The margin at ss_cold, vin 3.6 V, is thin because the extracted comparator's delay is longest there.
