@@ -23,7 +23,7 @@ Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out 0 200f
 
 .tran 1n {tramp + 3.5u}
-.save v(trig) v(out) v(en) v(vin) v(vdd) v(vout_src) v(xdut.xgen.x) v(xdut.xctl.vok)
+.save v(trig) v(out) v(en) v(vin) v(vdd) v(vout_src) v(xdut.xgen.x) v(xdut.vok)
 
 .control
 set wr_singlescale
@@ -31,7 +31,7 @@ set wr_vecnames
 run
 let vmid = v(vdd)[length(time)-1]/2
 meas tran x_max max v(xdut.xgen.x)
-meas tran t_ok when v(xdut.xctl.vok)=$&vmid rise=1
+meas tran t_ok when v(xdut.vok)=$&vmid rise=1
 meas tran vdd_ok find v(vdd) at=t_ok
 echo "powerup_x_v = $&x_max"
 echo "powerup_vdd_ok_v = $&vdd_ok"

@@ -15,13 +15,13 @@ Crun run 0 0.5p
 Crst rst 0 20f
 
 .tran 2n 22u
-.save v(vdd) v(xctl.vok)
+.save v(vdd) v(vok)
 
 .control
 run
 meas tran vdd_end find v(vdd) at=21u
 let half = vdd_end/2
-meas tran t_ok when v(xctl.vok)=$&half rise=1
+meas tran t_ok when v(vok)=$&half rise=1
 meas tran vok_v find v(vdd) at=t_ok
 echo "vok_v = $&vok_v"
 .endc
