@@ -22,7 +22,7 @@ run
 meas tran vdd_end find v(vdd) at=21u
 let half = vdd_end/2
 meas tran t_ok when v(vok)=$&half rise=1
-meas tran vok_v find v(vdd) at=t_ok
-echo "vok_v = $&vok_v"
+meas tran vdd_ok find v(vdd) at=t_ok
+echo "vok_v = $&vdd_ok"
 .endc
 .end

@@ -114,13 +114,14 @@ proc results::figures {path} {
             error "results: value '$value' of $row is not a number"
         }
         set corner [lindex [split $where " ,"] 0]
-        set vin ""
-        regexp {vin=([0-9.]+)} $where -> vin
+        # the swept parameter of the row, if any, as name=value
+        set point ""
+        regexp {([A-Za-z_]+=[-0-9.eE+]+)} $where -> point
         set pairs {}
         if {[dict exists $figures $row $corner]} {
             set pairs [dict get $figures $row $corner]
         }
-        dict set figures $row $corner [linsert $pairs end [list $vin $value]]
+        dict set figures $row $corner [linsert $pairs end [list $point $value]]
         dict set units $row $unit
         dict lappend netlists $row $netlist
     }
@@ -128,10 +129,29 @@ proc results::figures {path} {
 }
 
 proc results::number {value} {
-    if {abs($value) >= 100} {
+    if {abs($value) >= 100 && abs($value) < 1e5} {
         return [format %.1f $value]
     }
     return [format %.4g $value]
+}
+
+# the figures of one row at one corner: each value with its swept point, or the
+# least and greatest of many (mismatch samples)
+proc results::cell {pairs} {
+    if {[llength $pairs] > 6} {
+        set values [lsort -real [lmap pair $pairs {lindex $pair 1}]]
+        return "[number [lindex $values 0]] to [number [lindex $values end]] ([llength $values] values)"
+    }
+    set points [lmap pair $pairs {lindex $pair 0}]
+    if {[lsearch -exact $points ""] >= 0} {
+        return [join [lmap pair $pairs {number [lindex $pair 1]}] " / "]
+    }
+    set name [lindex [split [lindex $points 0] =] 0]
+    set pairs [lsort -real -index 0 [lmap pair $pairs {
+        list [lindex [split [lindex $pair 0] =] 1] [lindex $pair 1]
+    }]]
+    set text [join [lmap pair $pairs {number [lindex $pair 1]}] " / "]
+    return "$text ($name [join [lmap pair $pairs {lindex $pair 0}] /])"
 }
 
 proc results::table {folder configs} {
@@ -165,16 +185,7 @@ proc results::table {folder configs} {
                 lappend cells ""
                 continue
             }
-            set pairs [lsort -real -index 0 [lmap pair [dict get $byCorner $corner] {
-                lassign $pair vin value
-                list [expr {$vin eq "" ? 0 : $vin}] $value
-            }]]
-            set text [join [lmap pair $pairs {number [lindex $pair 1]}] " / "]
-            set vins [lmap pair $pairs {lindex $pair 0}]
-            if {[llength $pairs] > 1 || [lindex $vins 0] != 0} {
-                append text " (vin [join $vins /])"
-            }
-            lappend cells $text
+            lappend cells [cell [dict get $byCorner $corner]]
         }
         set netlist [lsort -unique [dict get $netlists $row]]
         lappend lines "| $row | $limit | [join $cells { | }] | [dict get $units $row] | [join $netlist {, }] | $status |"

@@ -23,6 +23,14 @@ test table-known {vin sorted within a corner, limits and status from the run} -s
 | ton_typ | at least -5, at most 5 | -2.756 / 2.476 (vin 1.7/3.6) | -4.04 (vin 1.7) | % | schematic | met on the schematic |
 | ton_sigma | at most 0.04 | 0.0259 (vin 1.7) |  |  | extracted | met on the extracted layout |}
 
+test table-swept {another swept parameter is named, many samples give their range} -setup {
+    set folder [run_folder values_swept.csv]
+} -body {
+    lrange [split [results::table $folder [list [file join $cases limits.toml]]] \n] 2 end
+} -cleanup {
+    removeDirectory results_run
+} -result {{| ton_typ | at least -5, at most 5 | 158.4 / 84.5 (vsag 0.8/1.1) | ns | schematic | met on the schematic |} {| ton_sigma | at most 0.04 | 1.41 to 1.49 (7 values) | V | schematic | met on the extracted layout |}}
+
 test splice-known {the old table is replaced, the markers and the rest kept} -body {
     results::splice [file join $cases readme.md] "| new |"
 } -result {# title

@@ -57,9 +57,51 @@ Triggers are ignored until vdd has passed about 1.45 V (the supply detector, 1.3
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` on a fresh clone (RUN), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column says whether the figure was simulated on the schematic or on the extracted layout. signoff labels a row "on the schematic" whenever any block of the run is schematic, and bort_ctl and bort_drv always are: the Ton rows run on the extracted bort_gen, bort_ramp and bort_comp. Nothing here comes from a model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the last run of `bash .ci/run` on a fresh clone with 8 cores (21 min 37 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions. Nothing here comes from a model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
+| row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
+|---|---|---|---|---|---|---|---|
+| ton_typ | at least -5, at most 5 | -4.413 / -1.39 / 4.403 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| ton_corners | at least -8, at most 8 | -4.413 / -3.213 / -1.39 / 1.485 / 4.403 (vin 1.7/2.0/2.4/3.0/3.6) | -5.724 / -3.65 / -0.757 / 3.569 / 7.861 (vin 1.7/2.0/2.4/3.0/3.6) | -1.661 / -0.7831 / 0.5789 / 2.791 / 5.073 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
+| ton_sigma | at most 0.04 | 0.02719 / 0.01762 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| ton_sigma_trimmed | at most 0.025 | 0.01274 / 0.01016 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
+| trim_down | at least 25 | 25.65 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| trim_up | at least 25 | 25.48 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| trim_step | at most 3.5 | 3.448 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| delay | at most 5 | 2.755 / 1.146 (vin 1.7/3.6) | 3.494 / 1.371 (vin 1.7/3.6) | 2.276 / 1.048 (vin 1.7/3.6) | ns | schematic | met on the schematic |
+| out_high | at most 50 | 0.28 / 0 (vin 1.7/3.6) | 0.536 / 0 (vin 1.7/3.6) | 0.186 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| out_low | at most 50 | 0.0001267 / 3.55e-05 (vin 1.7/3.6) | 5.282e-05 / 0.0001386 (vin 1.7/3.6) | 0.0004301 / 2.846e-05 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| iavg | at most 40 | 38.64 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle | at most 24 | 16.96 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle_stretch | at most 12 | 16.96 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
+| clamp_pm | at least 50 | 72.07 / 91.21 (vin 1.7/3.6) | 75.62 / 88.95 (vin 1.7/3.6) | 66.07 / 83.53 (vin 1.7/3.6) | deg | configured | met |
+| gen_settle | at most 1 | 0.8662 / 0.6701 (vin 1.7/3.6) | 0.8192 / 0.705 (vin 1.7/3.6) | 0.8675 / 0.7044 (vin 1.7/3.6) | us | configured | met |
+| comp_ready | at most 10 | 9.907 | 14.17 | 8.184 | ns | configured | missed |
+| function_typ | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| function_corners | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) |  | schematic | met on the schematic |
+| review_hold_out | at most 50 | 16.44 (vin 3.6) | 20.77 (vin 3.6) | 11.51 (vin 3.6) | mV | schematic | met on the schematic |
+| review_hold_x | at most 1.98 | 1.758 (vin 3.6) | 1.728 (vin 3.6) | 1.76 (vin 3.6) | V | schematic | met on the schematic |
+| review_comp_delay | at least 0, at most 2.5 | 2.281 | 3.624 | 1.36 | ns | configured | missed |
+| review_comp_early | at least -1 | 2.186 | 5.394 | -0.956 | ns | configured | met |
+| review_comp_delay_typ | at most 1.5 | 2.281 |  |  | ns | configured | missed |
+| review_retrigger | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
+| review_ramp_start | at least -5, at most 5 | -2.415 / 3.744 (vin 1.7/3.6) | -1.177 / 2.683 (vin 1.7/3.6) | -4.437 / 4.906 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| review_ramp_kick | at least -5, at most 5 | -13.6 / -21.29 (vin 1.7/3.6) | -8.442 / -13.08 (vin 1.7/3.6) | -5.777 / -15.9 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
+| review_trim_down_corners | at least 25 | 25.65 | 31.05 | 19.71 | % | schematic | missed on the schematic (stretch) |
+| review_trim_up_corners | at least 25 | 25.48 | 30.79 | 19.56 | % | schematic | missed on the schematic (stretch) |
+| review_trim_step_corners | at most 3.5 | 3.448 | 4.173 | 2.653 | % | schematic | missed on the schematic (stretch) |
+| case_enable | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
+| case_gen_hold | at most 1.98 | 1.25 | 1.341 | 1.209 | V | configured | met |
+| review_hold_lost | at most 10 | 6.75 (vin 3.6) | 8.51 (vin 3.6) | 5.14 (vin 3.6) | ns | schematic | met on the schematic |
+| case_vdd_sag | at most 250 | 158.4 / 188.6 / 148.9 / 85.29 (vsag 0.8/0.9/1.0/1.1) | 1e+09 / 861.5 / 520.9 / 375.6 (vsag 0.8/0.9/1.0/1.1) | 14.13 / 15.15 / 22.35 / 35.8 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | missed on the schematic |
+| case_vok | at least 1.3, at most 1.58 | 1.454 / 1.454 | 1.412 / 1.412 | 1.502 / 1.502 | V | schematic | met on the schematic |
+| case_vok_mismatch | at least 1.3, at most 1.58 | 1.377 to 1.492 (57 values) |  |  | V | schematic | met on the schematic |
+| case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
+| case_powerup_longest | at most 2 | 0.607 | 0.469 | 0.08 | % | schematic | met on the schematic |
+| case_powerup_x | at most 1.98 | 1.421 | 1.248 | 1.781 | V | schematic | met on the schematic |
+| case_trim_between | at least -8, at most 8 | -4.042 (vin 1.8) | -5.058 (vin 1.8) | -1.388 (vin 1.8) | % | schematic | met on the schematic |
+| case_enable_x | at most 1.98 | 1.844 (vin 3.6) | 1.905 (vin 3.6) | 1.791 (vin 3.6) | V | schematic | met on the schematic |
 <!-- results end -->
 
 The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up and comparator start-up). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
@@ -79,7 +121,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the layouts (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-TIMING
+That run took 21 min 37 s on 8 cores (157 min of CPU), 1186 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on the other three, and the three planted faults caught. The run was not timed on two cores (`taskset -c 0,1`); its CPU time alone is 157 min, so it would take well over an hour there.
 
 The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their own or outside the vdd range; `signoff sim signoff/bort.toml ctl_timing --corner tt --at vin=3.6` runs one by hand.
 
