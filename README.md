@@ -57,7 +57,7 @@ Triggers are ignored until vdd has passed about 1.45 V (the supply detector, 1.3
 
 ## Results
 
-Every figure below is from the last run of `bash .ci/run` on a fresh clone with 8 cores (21 min 37 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions. Nothing here comes from a model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the last run of `bash .ci/run` on a fresh clone with 8 cores (21 min 26 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions. Nothing here comes from a model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
@@ -95,8 +95,8 @@ Every figure below is from the last run of `bash .ci/run` on a fresh clone with 
 | case_gen_hold | at most 1.98 | 1.25 | 1.341 | 1.209 | V | configured | met |
 | review_hold_lost | at most 10 | 6.75 (vin 3.6) | 8.51 (vin 3.6) | 5.14 (vin 3.6) | ns | schematic | met on the schematic |
 | case_vdd_sag | at most 250 | 158.4 / 188.6 / 148.9 / 85.29 (vsag 0.8/0.9/1.0/1.1) | 1e+09 / 861.5 / 520.9 / 375.6 (vsag 0.8/0.9/1.0/1.1) | 14.13 / 15.15 / 22.35 / 35.8 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | missed on the schematic |
-| case_vok | at least 1.3, at most 1.58 | 1.454 / 1.454 | 1.412 / 1.412 | 1.502 / 1.502 | V | schematic | met on the schematic |
-| case_vok_mismatch | at least 1.3, at most 1.58 | 1.377 to 1.492 (57 values) |  |  | V | schematic | met on the schematic |
+| case_vok | at least 1.3, at most 1.58 | 1.454 | 1.412 | 1.502 | V | schematic | met on the schematic |
+| case_vok_mismatch | at least 1.3, at most 1.58 | 1.377 to 1.492 (30 values) |  |  | V | schematic | met on the schematic |
 | case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
 | case_powerup_longest | at most 2 | 0.607 | 0.469 | 0.08 | % | schematic | met on the schematic |
 | case_powerup_x | at most 1.98 | 1.421 | 1.248 | 1.781 | V | schematic | met on the schematic |
@@ -121,7 +121,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the layouts (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-That run took 21 min 37 s on 8 cores (157 min of CPU), 1186 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on the other three, and the three planted faults caught. The run was not timed on two cores (`taskset -c 0,1`); its CPU time alone is 157 min, so it would take well over an hour there.
+That run took 21 min 26 s on 8 cores (157 min of CPU), 1179 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on the other three, and the three planted faults caught. The run was not timed on two cores (`taskset -c 0,1`); its CPU time alone is 157 min, so it would take well over an hour there.
 
 The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their own or outside the vdd range; `signoff sim signoff/bort.toml ctl_timing --corner tt --at vin=3.6` runs one by hand.
 
