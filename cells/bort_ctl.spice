@@ -3,7 +3,7 @@
 
 * supply detector
 * three equal lvt diodes, each in its own well tied to its source, divide vdd by three whatever their current,
-* and tap1 is compared with vref, so vok rises as vdd passes 1.5 v
+* and tap1 is compared with vref, so vok rises as vdd passes about 1.45 v
 XMV1 tap2 tap2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of na
 XMV2 tap1 tap1 tap2 tap2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmv1
 XMV3 vss vss tap1 tap1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmv1
@@ -13,7 +13,7 @@ XCV1 vdd tap2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, well above the 
 XCV2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xcv1
 XCV3 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xcv1
 XMVT vtail vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail near 0.5 ua
-XMVP1 vd1 tap1 vtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for offset, 12 mV sigma of the trip
+XMVP1 vd1 tap1 vtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for offset, 27 mv sigma of the trip in vdd
 XMVP2 vo vref vtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmvp1
 XMVN1 vd1 vd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset
 XMVN2 vo vd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmvn1

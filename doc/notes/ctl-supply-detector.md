@@ -4,7 +4,7 @@
 With vin steady, vdd ramped from 0 over 10 us and en tied to vdd through 1 kOhm, out rose with no trigger as vdd passed about 1 V and stayed high for 3.55 us at tt (vin 2.4 V), 4.10 us at ss_cold (vin 1.7 V) and 1.24 us at ff_hot (vin 3.6 V). The latch woke in a random state, and the generator and ramp were not working yet to end the pulse.
 
 ## Fix
-bort_ctl holds run low until vdd is within its range. Three equal pfet_01v8_lvt diodes, each in its own well, divide vdd by three, and a small comparator sets vok once the lower tap passes vref (vdd near 1.5 V). vok low clears the run latch, so the latch is held reset, the generator is off and ready is low. Once vok rises, the full 2 us hold-off runs before the first trigger is taken.
+bort_ctl holds run low until vdd is within its range. Three equal pfet_01v8_lvt diodes, each in its own well, divide vdd by three, and a small comparator sets vok once the lower tap passes vref (vdd near 1.45 V). vok low clears the run latch, so the latch is held reset, the generator is off and ready is low. Once vok rises, the full 2 us hold-off runs before the first trigger is taken.
 
 ## Attempts
 1. The divider and comparator alone. At ss_cold the comparator's output floated up with vdd below 1 V, because its pair passes picoamperes there and the gate coupling of the following inverter won, so vok rose at vdd 0.83 V. A 20 fF MIM from the output to ground now keeps it low until the pair can decide.
