@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical layout pictures results test check signoff pending clean
+.PHONY: all typical layout pictures results test check signoff pending clean records datasheet datasheet-table
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -32,6 +32,31 @@ pictures: layout
 # results table of the README, from the last sign-off run of signoff/bort.toml
 results:
 	$(TCLSH) scripts/results.tcl build/signoff/bort/spec README.md signoff/bort.limits.toml signoff/bort.toml
+
+# records for the datasheet, minutes of simulation, not part of check
+records:
+	$(TCLSH) scripts/records.tcl noise doc/results/noise.csv
+	$(TCLSH) scripts/records.tcl trim doc/results/trim.csv
+
+# datasheet plots, one gnuplot script each, from the records
+PLOTS := $(patsubst %.gp,%.png,$(wildcard doc/plots/*.gp))
+
+datasheet: $(PLOTS)
+
+doc/plots/ton_vin.png doc/plots/ton_error.png: doc/results/sweep.csv
+doc/plots/ton_trim.png: doc/results/trim.csv
+doc/plots/ilpk_vin.png: doc/results/pfm.csv
+
+doc/plots/%.png: doc/plots/%.gp
+	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not on PATH" >&2; exit 1; }
+	cd doc/plots && gnuplot $*.gp
+
+# characteristics table of the datasheet, from a sign-off run's spec folder
+SPEC ?= build/signoff/bort/spec
+RUN ?= the last sign-off run of signoff/bort.toml in $(SPEC)
+
+datasheet-table:
+	$(TCLSH) scripts/datasheet.tcl $(SPEC) "$(RUN)" doc/datasheet.rst signoff/bort.limits.toml signoff/bort.toml
 
 test:
 	$(TCLSH) tests/all.tcl

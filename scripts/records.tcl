@@ -1,0 +1,156 @@
+# usage: tclsh scripts/records.tcl noise|trim CSV
+source [file join [file dirname [info script]] jitter.tcl]
+
+namespace eval records {
+    variable corners {tt ss_cold ff_hot}
+    variable config signoff/bort.toml
+    variable noise_vins {1.7 3.6}
+    variable trim_vin 2.4
+    variable vout 1.2
+    # ns V, the specification's invariant
+    variable invariant 55.5e-9
+    variable codes 16
+}
+
+proc records::slurp {path} {
+    if {![file readable $path]} {
+        error "records: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# the sixteen values of the trim deck's 'print tons' table, code 0 first
+proc records::tons {log} {
+    set lines [split $log \n]
+    set start [lsearch -regexp $lines {^Index\s+tons\s*$}]
+    if {$start < 0} {
+        error "records: the log holds no table of tons"
+    }
+    variable codes
+    set tons {}
+    foreach line [lrange $lines [expr {$start + 2}] end] {
+        if {![regexp {^\s*(\d+)\s+(\S+)\s*$} $line -> index value]} {
+            break
+        }
+        if {$index != [llength $tons]} {
+            error "records: tons row $index where row [llength $tons] was due"
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+            error "records: ton at code $index is '$value', not a positive number"
+        }
+        lappend tons $value
+    }
+    if {[llength $tons] != $codes} {
+        error "records: the tons table has [llength $tons] rows, not $codes"
+    }
+    return $tons
+}
+
+proc records::trim_lines {corner tons} {
+    variable trim_vin
+    variable vout
+    variable invariant
+    set lines {}
+    set code 0
+    foreach ton $tons {
+        set error [expr {100*($ton*($trim_vin - $vout)/$invariant - 1)}]
+        lappend lines [format "%s,%d,%.4f,%.3f" $corner $code [expr {$ton*1e9}] $error]
+        incr code
+    }
+    return $lines
+}
+
+proc records::noise_line {corner vin log} {
+    set values {}
+    foreach name {ton_ns sigma_gen_ps sigma_comp_ps sigma_total_ps} {
+        lappend values [jitter::value $log $name]
+    }
+    join [list $corner $vin {*}$values] ,
+}
+
+# One signoff sim of a bench at every corner, into a folder of its own so that other
+# runs leave it alone. Two cores at most, each run is one ngspice process.
+proc records::simulate {bench vins} {
+    variable config
+    variable corners
+    set program signoff
+    if {[info exists ::env(SIGNOFF)]} {
+        set program $::env(SIGNOFF)
+    }
+    set out [file join build records $bench]
+    set command [list $program sim $config $bench --corner [join $corners ,] \
+        --at vin=[join $vins ,] -j 2 --out $out]
+    puts [join $command]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "records: [join $command] failed:\n$output"
+    }
+    puts $output
+    set folders [dict create]
+    foreach corner $corners {
+        foreach vin $vins {
+            set folder [file join $out spec $bench ${corner}_vin_$vin]
+            if {![file isdirectory $folder]} {
+                error "records: no run folder $folder"
+            }
+            dict set folders $corner $vin $folder
+        }
+    }
+    return $folders
+}
+
+proc records::write {path comment header lines} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# $comment"
+    puts $handle $header
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc records::main {argv} {
+    variable corners
+    variable noise_vins
+    variable trim_vin
+    variable config
+    if {[llength $argv] != 2} {
+        error "usage: tclsh scripts/records.tcl noise|trim CSV"
+    }
+    lassign $argv kind path
+    set lines {}
+    switch -- $kind {
+        noise {
+            set folders [simulate noise $noise_vins]
+            foreach corner $corners {
+                foreach vin $noise_vins {
+                    set folder [dict get $folders $corner $vin]
+                    lappend lines [noise_line $corner $vin [slurp [file join $folder post.log]]]
+                }
+            }
+            set comment "make records: signoff sim $config noise --corner [join $corners ,] --at vin=[join $noise_vins ,], figures from scripts/jitter.tcl"
+            set header "corner,vin_v,ton_ns,sigma_gen_ps,sigma_comp_ps,sigma_total_ps"
+        }
+        trim {
+            set folders [simulate trim [list $trim_vin]]
+            foreach corner $corners {
+                set folder [dict get $folders $corner $trim_vin]
+                lappend lines {*}[trim_lines $corner [tons [slurp [file join $folder run.log]]]]
+            }
+            set comment "make records: signoff sim $config trim --corner [join $corners ,] --at vin=$trim_vin, Ton of each code from the deck's table"
+            set header "corner,code,ton_ns,err_pct"
+        }
+        default {
+            error "records: unknown record '$kind', not noise or trim"
+        }
+    }
+    write $path $comment $header $lines
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
+    if {[catch {records::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
