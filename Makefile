@@ -42,6 +42,7 @@ records:
 PLOTS := $(patsubst %.gp,%.png,$(wildcard doc/plots/*.gp))
 
 datasheet: $(PLOTS)
+	$(TCLSH) scripts/datasheet.tcl records doc/results/trim.csv doc/results/noise.csv doc/datasheet.rst
 
 doc/plots/ton_vin.png doc/plots/ton_error.png: doc/results/sweep.csv
 doc/plots/ton_trim.png: doc/results/trim.csv

@@ -1,9 +1,8 @@
 # usage: tclsh scripts/datasheet.tcl SPEC_FOLDER RUN_LABEL DOCUMENT CONFIG...
+#        tclsh scripts/datasheet.tcl records TRIM_CSV NOISE_CSV DOCUMENT
 source [file join [file dirname [info script]] results.tcl]
 
 namespace eval datasheet {
-    variable begin ".. characteristics begin"
-    variable end ".. characteristics end"
     variable typical tt
 
     # group titles and rows in the order of the document, with the parameter's name there.
@@ -268,15 +267,14 @@ proc datasheet::table {folder label configs} {
     return [join $lines \n]
 }
 
-# replaces what stands between the markers, keeping both marker lines
-proc datasheet::splice {document table} {
-    variable begin
-    variable end
-    set text [results::slurp $document]
+# replaces what stands between a pair of markers, keeping both marker lines
+proc datasheet::splice {text table {name characteristics}} {
+    set begin ".. $name begin"
+    set end ".. $name end"
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {
-        error "datasheet: $document has no characteristics markers"
+        error "datasheet: the document has no $name markers"
     }
     set close [string first \n $text $first]
     set head [string range $text 0 $close]
@@ -284,12 +282,96 @@ proc datasheet::splice {document table} {
     return "$head\n$table\n\n$tail"
 }
 
-proc datasheet::main {argv} {
-    if {[llength $argv] < 4} {
-        error "usage: tclsh scripts/datasheet.tcl SPEC_FOLDER RUN_LABEL DOCUMENT CONFIG..."
+# a record of doc/results: its comment line, then a header, then rows of as many fields
+proc datasheet::record {path header} {
+    set lines [split [string trim [results::slurp $path]] \n]
+    if {![string match "#*" [lindex $lines 0]]} {
+        error "datasheet: $path does not begin with the comment naming its command"
     }
-    set configs [lassign $argv folder label document]
-    set text [splice $document [table $folder $label $configs]]
+    if {[lindex $lines 1] ne $header} {
+        error "datasheet: $path has no header '$header'"
+    }
+    set columns [llength [split $header ,]]
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != $columns} {
+            error "datasheet: $path line with [llength $fields] fields: $line"
+        }
+        foreach field [lrange $fields 1 end] {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "datasheet: $path: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "datasheet: $path holds no rows"
+    }
+    list [string range [lindex $lines 0] 1 end] $rows
+}
+
+# Ton and its error for each code, a pair of columns for each corner
+proc datasheet::trim_table {path} {
+    lassign [record $path corner,code,ton_ns,err_pct] comment rows
+    set corners {}
+    set cells [dict create]
+    foreach row $rows {
+        lassign $row corner code ton error
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        if {[dict exists $cells $code $corner]} {
+            error "datasheet: $path holds code $code twice at $corner"
+        }
+        dict set cells $code $corner [list [format %.2f $ton] [format %.2f $error]]
+    }
+    set header Code
+    foreach corner $corners {
+        lappend header "$corner (ns)" "$corner (%)"
+    }
+    set table {}
+    foreach code [lsort -integer [dict keys $cells]] {
+        set line [list $code]
+        foreach corner $corners {
+            if {![dict exists $cells $code $corner]} {
+                error "datasheet: $path has no code $code at $corner"
+            }
+            lappend line {*}[dict get $cells $code $corner]
+        }
+        lappend table $line
+    }
+    join [list "Typed from $path ([string trim $comment])." "" {*}[layout $header $table]] \n
+}
+
+proc datasheet::noise_table {path} {
+    lassign [record $path corner,vin_v,ton_ns,sigma_gen_ps,sigma_comp_ps,sigma_total_ps] comment rows
+    set header {Corner "VIN (V)" "Ton (ns)" "Ramp (ps)" "Comparator (ps)" "Total (ps)" "Total (% of Ton)"}
+    set table {}
+    foreach row $rows {
+        lassign $row corner vin ton generator comparator total
+        lappend table [list $corner $vin $ton $generator $comparator $total \
+            [format %.3f [expr {100*$total*1e-3/$ton}]]]
+    }
+    join [list "Typed from $path ([string trim $comment])." "" {*}[layout $header $table]] \n
+}
+
+proc datasheet::main {argv} {
+    if {[lindex $argv 0] eq "records"} {
+        if {[llength $argv] != 4} {
+            error "usage: tclsh scripts/datasheet.tcl records TRIM_CSV NOISE_CSV DOCUMENT"
+        }
+        lassign $argv -> trim noise document
+        set text [results::slurp $document]
+        set text [splice $text [trim_table $trim] trim]
+        set text [splice $text [noise_table $noise] noise]
+    } else {
+        if {[llength $argv] < 4} {
+            error "usage: tclsh scripts/datasheet.tcl SPEC_FOLDER RUN_LABEL DOCUMENT CONFIG..."
+        }
+        set configs [lassign $argv folder label document]
+        set text [splice [results::slurp $document] [table $folder $label $configs]]
+    }
     set handle [open $document w]
     puts -nonewline $handle $text
     close $handle

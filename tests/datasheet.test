@@ -60,7 +60,7 @@ test source-marks {configured is extracted, model rows are model} -body {
 } -result {extracted schematic model}
 
 test splice-known {the old table is replaced, both markers and the rest kept} -body {
-    datasheet::splice [file join $cases document.rst] "| new |"
+    datasheet::splice [results::slurp [file join $cases document.rst]] "| new |"
 } -result {Datasheet
 =========
 
@@ -100,7 +100,36 @@ test values-missing {a run folder without values fails} -setup {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test document-bare {a document without the markers fails} -body {
-    datasheet::splice [file join $cases document_bare.rst] "| new |"
+    datasheet::splice [results::slurp [file join $cases document_bare.rst]] "| new |"
 } -returnCodes error -match glob -result {*no characteristics markers*}
+
+# ff_hot's codes stand in reverse order in the file
+test trim-known {codes in order, a pair of columns for each corner} -body {
+    datasheet::trim_table [file join $cases trim.csv]
+} -result "Typed from [file join $cases trim.csv] (made by hand for the tests).
+
+====  =======  ======  ===========  ==========
+Code  tt (ns)  tt (%)  ff_hot (ns)  ff_hot (%)
+====  =======  ======  ===========  ==========
+0     33.36    -27.88  24.50        -47.03
+1     34.90    -24.55  26.00        -43.78
+====  =======  ======  ===========  =========="
+
+test trim-bare {a record without its comment line fails} -body {
+    datasheet::trim_table [file join $cases trim_bare.csv]
+} -returnCodes error -match glob -result {*does not begin with the comment*}
+
+test trim-gap {a code missing at one corner fails} -body {
+    datasheet::trim_table [file join $cases trim_gap.csv]
+} -returnCodes error -match glob -result {*no code 1 at ff_hot}
+
+# 219.3 ps of 111 ns is 0.198 %
+test noise-known {the estimate with its share of Ton} -body {
+    lindex [split [datasheet::noise_table [file join $cases noise.csv]] \n] 5
+} -result {tt      1.7      111       214.5      45.22            219.3       0.198}
+
+test noise-short {a row short of a field fails} -body {
+    datasheet::noise_table [file join $cases noise_short.csv]
+} -returnCodes error -match glob -result {*line with 5 fields*}
 
 cleanupTests
