@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical layout pictures results test check signoff pending clean records datasheet datasheet-table
+.PHONY: all typical layout pictures results test check signoff pending clean records datasheet datasheet-table have-gnuplot
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -48,9 +48,11 @@ doc/plots/ton_vin.png doc/plots/ton_error.png: doc/results/sweep.csv
 doc/plots/ton_trim.png: doc/results/trim.csv
 doc/plots/ilpk_vin.png: doc/results/pfm.csv
 
-doc/plots/%.png: doc/plots/%.gp
-	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not on PATH" >&2; exit 1; }
+doc/plots/%.png: doc/plots/%.gp | have-gnuplot
 	cd doc/plots && gnuplot $*.gp
+
+have-gnuplot:
+	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not on PATH (Debian's gnuplot-nox)" >&2; exit 1; }
 
 # characteristics table of the datasheet, from a sign-off run's spec folder
 SPEC ?= build/signoff/bort/spec

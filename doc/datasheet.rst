@@ -1,0 +1,344 @@
+BORT adaptive on-time one-shot
+==============================
+
+BORT fires the high-side gate pulse of a light-load PFM buck on SKY130. Each
+rising edge on ``trig`` gives one pulse on ``out``, from ``vin`` to ground,
+whose width holds the inductor peak near 7.5 mA with a 7.4 uH coil. The width
+follows Ton = R·C·VREF/(VIN − VOUT), so that Ton·(VIN − VOUT) stays at
+55.5 ns·V over the battery range (111 ns at 1.7 V, 46.3 ns at 2.4 V, 23.1 ns
+at 3.6 V).
+
+Design
+------
+
+A res_high_po resistor runs from ``vin`` to a node x, which a five-transistor
+OTA holds at ``vout`` through an NMOS sink. The resistor current is therefore
+(VIN − VOUT)/R with no subtraction. A twin of the sink on the same gate and
+cascode bias copies that current into a wide-swing cascoded PMOS mirror, which
+charges the ramp.
+
+The ramp is an array of cap_mim_m3_1 unit pairs with a 4-bit binary trim,
+held at ground by an NMOS reset switch between pulses. A continuous-time
+comparator checks the ramp against ``vref``. It is biased only while a pulse
+runs, and its input joins the ramp about 3 ns after its bias is switched on,
+once its turn-on has settled.
+
+The control block takes ``en`` and a supply detector once, in a run latch that
+starts the generator, releases the pulse latch and times a hold-off. The pulse
+latch is set by the trigger and reset by the comparator. A thick-oxide level
+shifter and output stage drive ``out``, with a hold that keeps it low while
+``vdd`` is absent or too low.
+
+The generator, the ramp array and the comparator form the drawn core. Each is
+drawn in Magic from the kit's device generators and simulated from its
+extraction. The control block and the driver are schematics with estimated
+wire loads.
+
+.. figure:: layout/bort_gen.png
+   :width: 60%
+
+   Generator (bort_gen), drawn.
+
+.. figure:: layout/bort_ramp.png
+   :width: 60%
+
+   Ramp array with trim (bort_ramp), drawn.
+
+.. figure:: layout/bort_comp.png
+   :width: 60%
+
+   Comparator (bort_comp), drawn.
+
+Operation
+---------
+
+With ``en`` high and ``vdd`` in its range, the generator runs and the reset
+switch holds the ramp at ground while it carries the mirror current. A rising
+edge on ``trig`` sets the latch. The comparator is biased at once, and the ramp
+is released as ``out`` rises, so that the ramp starts with the output edge. The
+ramp rises at I/C, and when it crosses ``vref`` the comparator resets the
+latch. ``out`` then falls, the ramp is discharged and the comparator is
+switched off.
+
+A trigger is taken only while the one-shot is ready. It is ignored until
+``vdd`` has passed the supply detector's threshold, then for 1.8 to 2.4 us after
+``en`` rises while the generator settles, and for a few nanoseconds after each
+pulse ends. A trigger that arrives while it is ignored is dropped, never held.
+Any low level on ``en``, however short, restarts the hold-off.
+
+The trim code on ``t0`` to ``t3`` sets the ramp capacitance in fifteen binary
+steps about the centre of the array. Code 8 is the untrimmed setting, and one
+code per part is chosen at VIN = 2.4 V.
+
+While ``vdd`` is absent, or falls below about 1.4 V, the output is held low
+from ``vin``. ``vref`` must be at its level before ``vdd`` reaches 1 V,
+because the supply detector compares ``vdd``/3 with it.
+
+Pins
+----
+
+=========  =========  ==============  ==================================================
+Pin        Direction  Level           Use
+=========  =========  ==============  ==================================================
+vin        supply     1.7 to 3.6 V    battery rail
+vout       input      1.2 V           buck output, the clamp's reference
+vdd        supply     1.62 to 1.98 V  core supply
+vss        ground     0 V
+en         input      vdd             enable, active high, may be tied to vdd
+trig       input      vdd             a rising edge fires one pulse
+vref       input      0.5 V           ramp threshold and supply detector reference
+ibias      input      1 uA            sunk by the cell from a source on vdd
+t0 to t3   input      vdd             trim code, binary, t0 the least significant bit
+out        output     vin             gate drive into 200 fF
+=========  =========  ==============  ==================================================
+
+Operating conditions
+--------------------
+
+===========================  =====  =====  =====  ====
+Parameter                    Min    Typ    Max    Unit
+===========================  =====  =====  =====  ====
+vin                          1.7    2.4    3.6    V
+vout                                1.2           V
+vdd                          1.62   1.8    1.98   V
+vref                                0.5           V
+ibias                               1             uA
+Temperature                  -20    27     85     C
+Load on out                         200           fF
+trig high time               2                    ns
+===========================  =====  =====  =====  ====
+
+Corners
+-------
+
+Every figure below is taken at one or more of three corners. The resistor and
+capacitor corners move with the MOS corner, so that the corners bound the
+spread of Ton.
+
+=======  =======  ====  ===========  ==================  ===================
+Corner   Process  vdd   Temperature  Resistor, MIM       Default vin
+=======  =======  ====  ===========  ==================  ===================
+tt       tt       1.8   27 C         typical             2.4 V
+ss_cold  ss       1.62  -20 C        high                1.7 V
+ff_hot   ff       1.98  85 C         low                 3.6 V
+=======  =======  ====  ===========  ==================  ===================
+
+A row without a vin in its conditions runs at the corner's default vin.
+
+Electrical characteristics
+--------------------------
+
+The table is typed by ``make datasheet-table`` (scripts/datasheet.tcl) from the
+values and the judgement of one sign-off run of signoff/bort.toml, named in its
+first line. Typ is the tt figure. Min and Max are the least and greatest over
+the corners, or over the mismatch samples where the row has them, and stay empty
+where the row is held at one corner only.
+
+The Source column gives the netlist of each figure:
+
+- extracted: every block of the bench is drawn and simulated from its
+  extraction.
+- schematic: the bench holds the control block or the driver, which have no
+  layout. The generator, ramp and comparator in it are still simulated from
+  their extractions, so the whole-circuit rows (Ton among them) fall here.
+- model: the Verilog-A model.
+
+The Limit and Status columns are the sign-off run's own words. Rows marked
+(stretch) gate nothing.
+
+.. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
+
+Typed from the sign-off run of bash .ci/run on a fresh clone of commit c997384 (21 min 26 s on 8 cores), which the README's results table also comes from.
+
+=====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
+Parameter                                              Conditions                         Corners              Min        Typ        Max        Unit  Limit                       Source     Status
+=====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
+**Pulse width**
+Ton error against 55.5 ns V, code 8                    vin 1.7                            tt                              -4.413                %     at least -5, at most 5      schematic  met on the schematic
+Ton error against 55.5 ns V, code 8                    vin 2.4                            tt                              -1.39                 %     at least -5, at most 5      schematic  met on the schematic
+Ton error against 55.5 ns V, code 8                    vin 3.6                            tt                              4.403                 %     at least -5, at most 5      schematic  met on the schematic
+Ton error, code chosen at 2.4 V                        vin 1.7                            tt, ss_cold, ff_hot  -5.724     -4.413     -1.661     %     at least -8, at most 8      schematic  met on the schematic
+Ton error, code chosen at 2.4 V                        vin 2.0                            tt, ss_cold, ff_hot  -3.65      -3.213     -0.7831    %     at least -8, at most 8      schematic  met on the schematic
+Ton error, code chosen at 2.4 V                        vin 2.4                            tt, ss_cold, ff_hot  -1.39      -1.39      0.5789     %     at least -8, at most 8      schematic  met on the schematic
+Ton error, code chosen at 2.4 V                        vin 3.0                            tt, ss_cold, ff_hot  1.485      1.485      3.569      %     at least -8, at most 8      schematic  met on the schematic
+Ton error, code chosen at 2.4 V                        vin 3.6                            tt, ss_cold, ff_hot  4.403      4.403      7.861      %     at least -8, at most 8      schematic  met on the schematic
+Ton error, code chosen at 2.4 V                        vin 1.8                            tt, ss_cold, ff_hot  -5.058     -4.042     -1.388     %     at least -8, at most 8      schematic  met on the schematic
+Ton sigma over mean, mismatch, code 8                  vin 1.7, sigma/mean of 30 samples  tt                              0.02719                     at most 0.04                schematic  met on the schematic
+Ton sigma over mean, mismatch, code 8                  vin 3.6, sigma/mean of 30 samples  tt                              0.01762                     at most 0.04                schematic  met on the schematic
+Ton sigma over mean, each sample trimmed               vin 1.7, sigma/mean of 30 samples  tt                              0.01274                     at most 0.025               schematic  met on the schematic (stretch)
+Ton sigma over mean, each sample trimmed               vin 3.6, sigma/mean of 30 samples  tt                              0.01016                     at most 0.025               schematic  met on the schematic (stretch)
+Model Ton against the extracted transistors                                                                                                           at least -4, at most 4                 not measured
+**Trim**
+Range below the centre, code 0                         vin 2.4                            tt                              25.65                 %     at least 25                 schematic  met on the schematic
+Range above the centre, code 15                        vin 2.4                            tt                              25.48                 %     at least 25                 schematic  met on the schematic
+Largest step                                           vin 2.4                            tt                              3.448                 %     at most 3.5                 schematic  met on the schematic
+Range below the centre, code 0                                                            tt, ss_cold, ff_hot  19.71      25.65      31.05      %     at least 25                 schematic  missed on the schematic (stretch)
+Range above the centre, code 15                                                           tt, ss_cold, ff_hot  19.56      25.48      30.79      %     at least 25                 schematic  missed on the schematic (stretch)
+Largest step                                                                              tt, ss_cold, ff_hot  2.653      3.448      4.173      %     at most 3.5                 schematic  missed on the schematic (stretch)
+**Output**
+Trigger to output rising edge                          vin 1.7                            tt, ss_cold, ff_hot  2.276      2.755      3.494      ns    at most 5                   schematic  met on the schematic
+Trigger to output rising edge                          vin 3.6                            tt, ss_cold, ff_hot  1.048      1.146      1.371      ns    at most 5                   schematic  met on the schematic
+Output high, below vin                                 vin 1.7                            tt, ss_cold, ff_hot  0.186      0.28       0.536      mV    at most 50                  schematic  met on the schematic
+Output high, below vin                                 vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV    at most 50                  schematic  met on the schematic
+Output low, above ground                               vin 1.7                            tt, ss_cold, ff_hot  5.282e-05  0.0001267  0.0004301  mV    at most 50                  schematic  met on the schematic
+Output low, above ground                               vin 3.6                            tt, ss_cold, ff_hot  2.846e-05  3.55e-05   0.0001386  mV    at most 50                  schematic  met on the schematic
+**Supply current**
+Average, retrigger every 100 ns, load charge excluded  vin 3.6                            tt                              38.64                 uA    at most 40                  schematic  met on the schematic
+Idle, en high                                          vin 3.6                            tt                              16.96                 uA    at most 24                  schematic  met on the schematic
+Idle, en high, stretch                                 vin 3.6                            tt                              16.96                 uA    at most 12                  schematic  missed on the schematic (stretch)
+**Stability and start-up**
+Clamp loop phase margin                                vin 1.7                            tt, ss_cold, ff_hot  66.07      72.07      75.62      deg   at least 50                 extracted  met
+Clamp loop phase margin                                vin 3.6                            tt, ss_cold, ff_hot  83.53      91.21      91.21      deg   at least 50                 extracted  met
+Generator within 1 % of final after en                 vin 1.7                            tt, ss_cold, ff_hot  0.8192     0.8662     0.8675     us    at most 1                   extracted  met
+Generator within 1 % of final after en                 vin 3.6                            tt, ss_cold, ff_hot  0.6701     0.6701     0.705      us    at most 1                   extracted  met
+Comparator decision after its bias is switched on                                         tt, ss_cold, ff_hot  8.184      9.907      14.17      ns    at most 10                  extracted  missed
+**Comparator and ramp**
+Comparator delay, 22 mV/ns ramp                                                           tt, ss_cold, ff_hot  1.36       2.281      3.624      ns    at least 0, at most 2.5     extracted  missed
+Comparator delay, 22 mV/ns ramp                                                           tt                              2.281                 ns    at most 1.5                 extracted  missed
+Comparator delay, 4.5 mV/ns ramp                                                          tt, ss_cold, ff_hot  -0.956     2.186      5.394      ns    at least -1                 extracted  met
+Ramp deviation 1 ns after release                      vin 1.7                            tt, ss_cold, ff_hot  -4.437     -2.415     -1.177     mV    at least -5, at most 5      schematic  met on the schematic
+Ramp deviation 1 ns after release                      vin 3.6                            tt, ss_cold, ff_hot  2.683      3.744      4.906      mV    at least -5, at most 5      schematic  met on the schematic
+Ramp intercept at release                              vin 1.7                            tt, ss_cold, ff_hot  -13.6      -13.6      -5.777     mV    at least -5, at most 5      schematic  missed on the schematic
+Ramp intercept at release                              vin 3.6                            tt, ss_cold, ff_hot  -21.29     -21.29     -13.08     mV    at least -5, at most 5      schematic  missed on the schematic
+**Function**
+Correct pulses of four triggers                        vin 1.7                            tt                              4                           at least 4, at most 4       schematic  met on the schematic
+Correct pulses of four triggers                        vin 3.6                            tt                              4                           at least 4, at most 4       schematic  met on the schematic
+Correct pulses of four triggers                        vin 1.7                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic  met on the schematic
+Correct pulses of four triggers                        vin 3.6                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic  met on the schematic
+Wrong pulses, second trigger near the pulse end        vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic  met on the schematic
+Wrong pulses after en rises or glitches                vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic  met on the schematic
+Highest x after en rises                               vin 3.6                            tt, ss_cold, ff_hot  1.791      1.844      1.905      V     at most 1.98                schematic  met on the schematic
+Wrong pulses while vdd ramps, en tied to vdd                                              tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic  met on the schematic
+Longest pulse over the settled width, vdd ramp                                            tt, ss_cold, ff_hot  0.08       0.607      0.607      %     at most 2                   schematic  met on the schematic
+Highest x while vdd ramps                                                                 tt, ss_cold, ff_hot  1.248      1.421      1.781      V     at most 1.98                schematic  met on the schematic
+**Supply loss**
+Output while vdd is absent or lost                     vin 3.6                            tt, ss_cold, ff_hot  11.51      16.44      20.77      mV    at most 50                  schematic  met on the schematic
+Highest x while vdd is absent or lost                  vin 3.6                            tt, ss_cold, ff_hot  1.728      1.758      1.76       V     at most 1.98                schematic  met on the schematic
+vdd falling during a pulse, to out low                 vin 3.6                            tt, ss_cold, ff_hot  5.14       6.75       8.51       ns    at most 10                  schematic  met on the schematic
+Highest x, vdd at 0 V                                                                     tt, ss_cold, ff_hot  1.209      1.25       1.341      V     at most 1.98                extracted  met
+Pulse with vdd sagging below its range                 vsag 0.8                           tt, ss_cold, ff_hot  14.13      158.4      1e+09      ns    at most 250                 schematic  missed on the schematic
+Pulse with vdd sagging below its range                 vsag 0.9                           tt, ss_cold, ff_hot  15.15      188.6      861.5      ns    at most 250                 schematic  missed on the schematic
+Pulse with vdd sagging below its range                 vsag 1.0                           tt, ss_cold, ff_hot  22.35      148.9      520.9      ns    at most 250                 schematic  missed on the schematic
+Pulse with vdd sagging below its range                 vsag 1.1                           tt, ss_cold, ff_hot  35.8       85.29      375.6      ns    at most 250                 schematic  missed on the schematic
+Supply detector threshold                                                                 tt, ss_cold, ff_hot  1.412      1.454      1.502      V     at least 1.3, at most 1.58  schematic  met on the schematic
+Supply detector threshold, mismatch                                                       tt, 30 samples       1.377                 1.492      V     at least 1.3, at most 1.58  schematic  met on the schematic
+**Trim hold logic**
+Testbench failures                                                                                                                                    at most 0                              not measured
+Unknown outputs after reset                                                                                                                           at most 0                              not measured
+Routing, DRC and antenna violations                                                                                                                   at most 0                              not measured
+Worst setup slack, 5 % derate                                                                                                                         at least 0                             not measured
+Worst hold slack, 5 % derate                                                                                                                          at least 0                             not measured
+=====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
+
+.. characteristics end
+
+Pulse width
+~~~~~~~~~~~
+
+Ton is held within the specification's 5 % at typical with code 8, and within
+8 % at every corner once a code has been chosen at 2.4 V (ton_typ, ton_corners).
+The error grows with vin because the delay of the end path, mostly the
+comparator's (review_comp_delay), does not scale with the ramp and is a larger
+share of the short pulse at 3.6 V. The model's sweep below fills in the curve between the
+transistor points.
+
+.. figure:: plots/ton_vin.png
+   :width: 90%
+
+   Ton against VIN at the three corners, each with its trim code. Lines are the
+   model's 40-point sweep, points the transistors (doc/results/sweep.csv,
+   ``make sweep``).
+
+.. figure:: plots/ton_error.png
+   :width: 90%
+
+   Ton·(VIN − VOUT) against 55.5 ns·V, from the same records.
+
+Trim
+~~~~
+
+The trim table is from the trim bench at vin 2.4 V and each corner, written to
+doc/results/trim.csv by ``make records`` and typed here by ``make datasheet``.
+The bench holds the whole circuit, so its source is schematic in the sense
+above, with the drawn core extracted. The error is Ton·(VIN − VOUT) against
+55.5 ns·V. The trim rows of the characteristics table (trim_down, trim_up,
+trim_step) are taken about the centre of the array, midway between codes 7 and
+8, at tt. Their review rows print the same figures at each corner's default vin.
+
+.. trim begin: typed by scripts/datasheet.tcl, do not edit by hand
+
+.. trim end
+
+.. figure:: plots/ton_trim.png
+   :width: 90%
+
+   Ton against the trim code at vin 2.4 V (doc/results/trim.csv).
+
+Inductor peak current
+~~~~~~~~~~~~~~~~~~~~~
+
+The model's PFM loop drives a lumped 7.4 uH coil of Q 20 with the one-shot's
+pulses and records the inductor peak of every pulse (doc/results/pfm.csv,
+``make pfm``). This figure is from the model only.
+
+.. figure:: plots/ilpk_vin.png
+   :width: 90%
+
+   Inductor peak current against VIN, mean with the least and greatest peak of
+   each run.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The idle current is taken from a transient with ``en`` high after the circuit
+has settled, and the average current with a trigger every 100 ns, both at tt
+and vin 3.6 V (iidle, iavg). The charge delivered into the 200 fF load is left
+out of the average. The idle current misses the stretch goal of 12 uA.
+
+Stability and start-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+The clamp loop's phase margin is read from the closed-loop response of x to an
+ac source on ``vout`` on the extracted generator (clamp_pm). The generator
+settles to within 1 % of its final current after ``en`` (gen_settle). The
+comparator's decision after its bias is switched on is shown at every corner
+(comp_ready), and is over its 10 ns bound at ss_cold.
+
+Mismatch
+~~~~~~~~
+
+Mismatch figures come from 30 samples with fixed seeds at tt. ton_sigma is the
+spread of Ton over its mean with code 8, and ton_sigma_trimmed the same after
+each sample has been trimmed at 2.4 V. case_vok_mismatch gives the spread of the
+supply detector's threshold.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. The jitter below is therefore an estimate from ``.noise`` at static
+working points (bench noise, ``signoff sim signoff/bort.toml noise --corner C
+--at vin=1.7,3.6``, extracted generator and comparator), turned into a spread of
+Ton by scripts/jitter.tcl. Three independent terms are added in quadrature.
+
+- The ramp current's noise, with the ramp held at vref/2, integrated over Ton
+  on the ramp. Its density is weighted by the squared magnitude of
+  sin(πf·Ton)/(πf) from 1 kHz to 10 GHz, and the charge is divided by the
+  current.
+- The kT/C that the reset switch leaves on the ramp as it opens, with C taken
+  as I·Ton/VREF. It is added to the ramp column.
+- The comparator held at its trip point by a servo that opens above 1 kHz. Its
+  output noise over 1 kHz to 10 GHz is referred to the input through the
+  low-frequency gain and divided by the ramp's slope at vref, VREF/Ton.
+
+Noise below 1 kHz is slower than a millisecond and counts as drift rather than
+jitter. The bias current, ``vref`` and ``vout`` are ideal sources in the bench,
+and the trigger's own jitter is not included. The table is written by
+``make records`` to doc/results/noise.csv and typed here by ``make datasheet``.
+
+.. noise begin: typed by scripts/datasheet.tcl, do not edit by hand
+
+.. noise end
+
+At vin 1.7 V the ramp's current noise dominates. The mirror and sink
+transistors make about five times the resistor's own noise current there.

@@ -123,6 +123,8 @@ On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from D
 
 That run took 21 min 26 s on 8 cores (157 min of CPU), 1179 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on the other three, and the three planted faults caught. The run was not timed on two cores (`taskset -c 0,1`); its CPU time alone is 157 min, so it would take well over an hour there.
 
+`make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
+
 The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their own or outside the vdd range; `signoff sim signoff/bort.toml ctl_timing --corner tt --at vin=3.6` runs one by hand.
 
 ## Repository
@@ -136,3 +138,4 @@ The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their ow
 | signoff | sign-off configurations, locked limits, pending list |
 | tests | tcltest suites, their cases, and the planted faults |
 | doc | design review table, design notes, layout pictures and their renderer |
+| doc/results, doc/plots | records for the datasheet, and its plots with their gnuplot scripts |
