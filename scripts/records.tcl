@@ -71,6 +71,23 @@ proc records::noise_line {corner vin log} {
     join [list $corner $vin {*}$values] ,
 }
 
+# every run of the bench printed its figures, as 'name=value' pairs after its place
+proc records::check {output bench corners vins} {
+    foreach corner $corners {
+        foreach vin $vins {
+            set place "$bench $corner vin=$vin: "
+            set lines [lsearch -all -inline -glob [split $output \n] "$place*"]
+            if {[llength $lines] != 1} {
+                error "records: [llength $lines] lines for the run '[string trim $place { :}]' in signoff's output"
+            }
+            set figures [string range [lindex $lines 0] [string length $place] end]
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=[-0-9.eE+]+(\.\.[-0-9.eE+]+)?(, [A-Za-z_][A-Za-z0-9_]*=[-0-9.eE+]+(\.\.[-0-9.eE+]+)?)*$} $figures]} {
+                error "records: the run '[string trim $place { :}]' printed no figures: $figures"
+            }
+        }
+    }
+}
+
 # One signoff sim of a bench at every corner, into a folder of its own so that other
 # runs leave it alone. Two cores at most, each run is one ngspice process.
 proc records::simulate {bench vins} {
@@ -84,10 +101,11 @@ proc records::simulate {bench vins} {
     set command [list $program sim $config $bench --corner [join $corners ,] \
         --at vin=[join $vins ,] -j 2 --out $out]
     puts [join $command]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        error "records: [join $command] failed:\n$output"
-    }
+    # signoff sim exits non-zero when a row misses at a corner it was not written for,
+    # so each run's own line of figures is checked instead
+    catch {exec {*}$command 2>@1} output
     puts $output
+    check $output $bench $corners $vins
     set folders [dict create]
     foreach corner $corners {
         foreach vin $vins {

@@ -43,4 +43,16 @@ test main-kind {an unknown record fails} -body {
     records::main {sweep build/x.csv}
 } -returnCodes error -match glob -result {*unknown record 'sweep'*}
 
+test check-good {every run printed its figures} -body {
+    records::check "signoff sim ...\ntrim tt vin=2.4: t_up=1.1694e-08, t_dn=4.5049e-08..6.7987e-08, step_max_pct=3.448\nrow trim_down, missed on the schematic: 21.2\n" trim tt 2.4
+} -result {}
+
+test check-error {a run that printed an error fails} -body {
+    records::check "noise tt vin=1.7: ngspice: Error: no assignment found.; see run.log\nnoise tt vin=3.6: sigma_total_ps=28.17\n" noise tt {1.7 3.6}
+} -returnCodes error -match glob -result {*'noise tt vin=1.7' printed no figures*}
+
+test check-missing {a run that printed nothing fails} -body {
+    records::check "noise tt vin=1.7: sigma_total_ps=219.3\n" noise {tt ss_cold} 1.7
+} -returnCodes error -match glob -result {*0 lines for the run 'noise ss_cold vin=1.7'*}
+
 cleanupTests
