@@ -267,7 +267,33 @@ trim_step) are taken about the centre of the array, midway between codes 7 and
 
 .. trim begin: typed by scripts/datasheet.tcl, do not edit by hand
 
+Typed from doc/results/trim.csv (make records: signoff sim signoff/bort.toml trim --corner tt,ss_cold,ff_hot --at vin=2.4, Ton of each code from the deck's table).
+
+====  =======  ======  ============  ===========  ===========  ==========
+Code  tt (ns)  tt (%)  ss_cold (ns)  ss_cold (%)  ff_hot (ns)  ff_hot (%)
+====  =======  ======  ============  ===========  ===========  ==========
+0     33.36    -27.88  37.49         -18.95       30.30        -34.49
+1     34.90    -24.55  39.59         -14.39       31.39        -32.13
+2     36.44    -21.22  41.70         -9.84        32.48        -29.78
+3     37.97    -17.91  43.79         -5.32        33.56        -27.44
+4     39.51    -14.56  45.90         -0.76        34.66        -25.07
+5     41.05    -11.24  48.00         3.78         35.74        -22.72
+6     42.59    -7.91   50.09         8.31         36.83        -20.36
+7     44.12    -4.61   52.18         12.82        37.91        -18.03
+8     45.61    -1.39   54.21         17.22        38.96        -15.77
+9     47.14    1.93    56.31         21.74        40.04        -13.42
+10    48.67    5.23    58.38         26.24        41.12        -11.08
+11    50.19    8.53    60.46         30.73        42.20        -8.75
+12    51.71    11.81   62.52         35.19        43.27        -6.43
+13    53.25    15.13   64.61         39.70        44.36        -4.09
+14    54.77    18.42   66.68         44.18        45.44        -1.75
+15    56.29    21.72   68.75         48.66        46.52        0.58
+====  =======  ======  ============  ===========  ===========  ==========
+
 .. trim end
+
+At ff_hot only code 15 lies above the target, so the array has no code to
+spare there. ss_cold is met near code 4.
 
 .. figure:: plots/ton_trim.png
    :width: 90%
@@ -337,6 +363,19 @@ and the trigger's own jitter is not included. The table is written by
 ``make records`` to doc/results/noise.csv and typed here by ``make datasheet``.
 
 .. noise begin: typed by scripts/datasheet.tcl, do not edit by hand
+
+Typed from doc/results/noise.csv (make records: signoff sim signoff/bort.toml noise --corner tt,ss_cold,ff_hot --at vin=1.7,3.6, figures from scripts/jitter.tcl).
+
+=======  =======  ========  =========  ===============  ==========  ================
+Corner   VIN (V)  Ton (ns)  Ramp (ps)  Comparator (ps)  Total (ps)  Total (% of Ton)
+=======  =======  ========  =========  ===============  ==========  ================
+tt       1.7      111       214.5      45.22            219.3       0.198
+tt       3.6      23.12     26.54      9.421            28.17       0.122
+ss_cold  1.7      111       233.5      33.39            235.9       0.213
+ss_cold  3.6      23.12     28.03      6.956            28.88       0.125
+ff_hot   1.7      111       200.1      84.18            217.1       0.196
+ff_hot   3.6      23.12     25         17.54            30.54       0.132
+=======  =======  ========  =========  ===============  ==========  ================
 
 .. noise end
 

@@ -103,7 +103,9 @@ proc records::simulate {bench vins} {
     puts [join $command]
     # signoff sim exits non-zero when a row misses at a corner it was not written for,
     # so each run's own line of figures is checked instead
-    catch {exec {*}$command 2>@1} output
+    if {[catch {exec {*}$command 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
     puts $output
     check $output $bench $corners $vins
     set folders [dict create]

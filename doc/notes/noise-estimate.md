@@ -35,5 +35,9 @@ The three terms are independent and are added in quadrature. sigma_gen in doc/re
 
 Read from that run's gen_noise.txt at tt and vin 1.7 V, the ramp current's density is 0.78 to 0.83 pA/√Hz from 100 kHz to 1 MHz and 0.33 to 0.36 pA/√Hz from 10 MHz to 1 GHz, above the clamp loop's bandwidth. The resistor alone gives √(4kT/R) = 0.156 pA/√Hz for its 680 kOhm, so the sink, its twin and the PMOS mirror make most of the noise. Taken alone, the band from 1 to 10 kHz gives 14.9 ps of the 211.5 ps, so the lower bound of 1 kHz hardly matters. The comparator's gain to o is 34.4 at tt and falls past about 30 MHz.
 
+## Failures met on the way
+- The first deck found the comparator's trip point with a dc sweep of inp. Near the trip nearly every point needed gmin stepping, and the sweep at tt had not ended after ten minutes. The servo finds the point in one operating point, and the whole bench now takes about 4 s a run.
+- `signoff sim ... --corner tt,ss_cold,ff_hot` holds the tt-only trim rows at every corner it is given, and exits non-zero when they miss at ff_hot and ss_cold, although every run completed. scripts/records.tcl therefore checks that each run printed its line of figures, and ignores the exit status.
+
 ## Limits
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so these figures are an estimate from static working points. The ramp is taken at its middle, and the comparator at its trip point with its bias settled, although it is switched on 3 ns before it joins the ramp. The bias current, vref and vout are ideal sources in the bench, and the trigger's jitter and the noise of the latch and driver are not included.
