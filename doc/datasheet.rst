@@ -111,9 +111,11 @@ trig high time               2                    ns
 Corners
 -------
 
-Every figure below is taken at one or more of three corners. The resistor and
-capacitor corners move with the MOS corner, so that the corners bound the
-spread of Ton.
+Every figure below is taken at one or more of three corners, each with its
+resistor and capacitor corner. The crossings of these corners (a slow MOS
+corner with hot temperature, a fast one with low vdd, the passives against the
+transistors) are run apart from this datasheet on the generator and the
+comparator.
 
 =======  =======  ====  ===========  ==================  ===================
 Corner   Process  vdd   Temperature  Resistor, MIM       Default vin
@@ -148,7 +150,7 @@ The Limit and Status columns are the sign-off run's own words. Rows marked
 
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the sign-off run of bash .ci/run on a fresh clone of commit c997384 (21 min 26 s on 8 cores), which the README's results table also comes from.
+Typed from the sign-off run of bash .ci/run on a fresh clone of commit c997384 (21 min 26 s on 8 cores).
 
 =====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
 Parameter                                              Conditions                         Corners              Min        Typ        Max        Unit  Limit                       Source     Status
@@ -239,8 +241,8 @@ Ton is held within the specification's 5 % at typical with code 8, and within
 8 % at every corner once a code has been chosen at 2.4 V (ton_typ, ton_corners).
 The error grows with vin because the delay of the end path, mostly the
 comparator's (review_comp_delay), does not scale with the ramp and is a larger
-share of the short pulse at 3.6 V. The model's sweep below fills in the curve between the
-transistor points.
+share of the short pulse at 3.6 V. The model's sweep below fills in the curve
+between the transistor points.
 
 .. figure:: plots/ton_vin.png
    :width: 90%
@@ -293,7 +295,7 @@ Code  tt (ns)  tt (%)  ss_cold (ns)  ss_cold (%)  ff_hot (ns)  ff_hot (%)
 .. trim end
 
 At ff_hot only code 15 lies above the target, so the array has no code to
-spare there. ss_cold is met near code 4.
+spare there. At ss_cold the target lies near code 4.
 
 .. figure:: plots/ton_trim.png
    :width: 90%
