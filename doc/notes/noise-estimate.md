@@ -35,6 +35,8 @@ The three terms are independent and are added in quadrature. sigma_gen in doc/re
 
 Read from that run's gen_noise.txt at tt and vin 1.7 V, the ramp current's density is 0.78 to 0.83 pA/√Hz from 100 kHz to 1 MHz and 0.33 to 0.36 pA/√Hz from 10 MHz to 1 GHz, above the clamp loop's bandwidth. The resistor alone gives √(4kT/R) = 0.156 pA/√Hz for its 680 kOhm, so the sink, its twin and the PMOS mirror make most of the noise. Taken alone, the band from 1 to 10 kHz gives 14.9 ps of the 211.5 ps, so the lower bound of 1 kHz hardly matters. The comparator's gain to o is 34.4 at tt and falls past about 30 MHz.
 
+ngspice's summary by device was read from a hand run of the run.sp that signoff wrote for tt, with the noise line changed to one point at 100 kHz (`noise v(isense) Vvout dec 1 1e5 1e5 1`). That copy lost the vin override at its end and ran at the deck's default of 2.4 V. Of the noise power there, the fingers of the sink and its twin give about 58 %, the PMOS mirror 35 %, the OTA's load 4 %, the OTA's degeneration resistors 3 % and the main resistor 2.5 %. No contribution is negative, so a fully-on nfet_g5v0d10v5, whose thermal noise the kit makes negative, does not bear on the figure.
+
 ## Failures met on the way
 - The first deck found the comparator's trip point with a dc sweep of inp. Near the trip nearly every point needed gmin stepping, and the sweep at tt had not ended after ten minutes. The servo finds the point in one operating point, and the whole bench now takes about 4 s a run.
 - `signoff sim ... --corner tt,ss_cold,ff_hot` holds the tt-only trim rows at every corner it is given, and exits non-zero when they miss at ff_hot and ss_cold, although every run completed. scripts/records.tcl therefore checks that each run printed its line of figures, and ignores the exit status.
