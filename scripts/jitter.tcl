@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval jitter {
     variable boltzmann 1.380649e-23
-    # ns V, the specification's invariant
+    # s V, the invariant Ton (VIN - VOUT)
     variable invariant 55.5e-9
 }
 

@@ -7,7 +7,7 @@ namespace eval records {
     variable noise_vins {1.7 3.6}
     variable trim_vin 2.4
     variable vout 1.2
-    # ns V, the specification's invariant
+    # s V, the invariant Ton (VIN - VOUT)
     variable invariant 55.5e-9
     variable codes 16
 }
