@@ -1,10 +1,11 @@
 res_high_po thermal noise against 4kT/R
 .param vin=2.4 vout=1.2 vref=0.5 vdd=1.8
 
-* one generator segment of the kit resistor, and an ideal resistor near its value
-Ikit 0 a dc 1u ac 1
+* one generator segment of the kit resistor, and an ideal resistor near its value, fed from vdd
+Vdd vdd 0 {vdd}
+Ikit vdd a dc 1u ac 1
 Xkit a 0 0 sky130_fd_pr__res_high_po_0p35 l=84.4
-Iref 0 b dc 1u ac 1
+Iref vdd b dc 1u ac 1
 Rref b 0 94.4k
 
 Btemp tc 0 v=temper
