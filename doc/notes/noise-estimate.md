@@ -14,7 +14,7 @@ The kit resistor makes exactly its thermal noise in the model set that signoff l
 The same deck was also run by hand with `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` in place of signoff's header. That library takes res_high_po_0p35 from libs.ref, where its value is an expression of its own terminal voltage, and ngspice turns such a resistor into a behavioural source without noise. The segment then read 94.44 kOhm and an output noise of exactly zero (onoise_total 0). A hand run of the noise bench must therefore use the run.sp that signoff writes into its run folder, not the older library.
 
 ## Method
-benches/noise.sp holds the generator and the comparator at their working points on ngspice's default sparse solver (KLU breaks `.noise`), and scripts/jitter.tcl turns their output noise into a spread of Ton. Both run as the bench noise, which has no row: `signoff sim signoff/bort.toml noise --corner C --at vin=1.7,3.6`. `signoff validate signoff/bort.toml` accepts the bench. `signoff run` leaves out a bench that no row uses and says so in its report, as the report of the last full run does for ctl_timing and drv_hold, so noise and res_noise add nothing to a sign-off run. The generator and the comparator are the drawn cells, simulated from their extractions.
+benches/noise.sp holds the generator and the comparator at their working points with ngspice's SPARSE solver, as each run log shows (KLU breaks `.noise`), and scripts/jitter.tcl turns their output noise into a spread of Ton. Both run as the bench noise, which has no row: `signoff sim signoff/bort.toml noise --corner C --at vin=1.7,3.6`. `signoff validate signoff/bort.toml` accepts the bench. `signoff run` leaves out a bench that no row uses and says so in its report, as the report of the last full run does for ctl_timing and drv_hold, so noise and res_noise add nothing to a sign-off run. The generator and the comparator are the drawn cells, simulated from their extractions.
 
 - Ramp current. The ramp output is held at vref/2 by a source whose current is copied to a voltage, and `.noise` gives the density S(f) of that current. A current noise integrated over the pulse gives a charge of variance ∫ S(f)·|sin(πf·Ton)/(πf)|² df, taken from 1 kHz to 10 GHz with Ton = 55.5 ns·V/(VIN − VOUT). The spread of Ton is the charge's sigma over the ramp current.
 - Reset. The reset switch leaves kT/C on the ramp as it opens, with C = I·Ton/VREF, divided by the ramp's slope VREF/Ton.
