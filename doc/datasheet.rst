@@ -225,11 +225,11 @@ Pulse with vdd sagging below its range                 vsag 1.1                 
 Supply detector threshold                                                                 tt, ss_cold, ff_hot  1.412      1.454      1.502      V     at least 1.3, at most 1.58  schematic  met on the schematic
 Supply detector threshold, mismatch                                                       tt, 30 samples       1.377                 1.492      V     at least 1.3, at most 1.58  schematic  met on the schematic
 **Trim hold logic**
-Testbench failures                                                                                                                                    at most 0                              not measured
+Self-checking logic testbench failures                                                                                                                at most 0                              not measured
 Unknown outputs after reset                                                                                                                           at most 0                              not measured
-Routing, DRC and antenna violations                                                                                                                   at most 0                              not measured
-Worst setup slack, 5 % derate                                                                                                                         at least 0                             not measured
-Worst hold slack, 5 % derate                                                                                                                          at least 0                             not measured
+Routing, DRC and antenna violations of the logic                                                                                                      at most 0                              not measured
+Worst setup slack, slow and fast, 5% derate                                                                                                           at least 0                             not measured
+Worst hold slack, slow and fast, 5% derate                                                                                                            at least 0                             not measured
 =====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
 
 .. characteristics end

@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] results.tcl]
 namespace eval datasheet {
     variable typical tt
 
-    # group titles and rows in the order of the document, with the parameter's name there.
-    # Rows that no configuration holds yet are left out.
+    # group titles and rows in the order of the document, with the parameter's name there
+    # or, where it is empty, the row's about text. Rows that no configuration holds are left out.
     variable groups {
         "Pulse width" {
             ton_typ "Ton error against 55.5 ns V, code 8"
@@ -14,8 +14,8 @@ namespace eval datasheet {
             case_trim_between "Ton error, code chosen at 2.4 V"
             ton_sigma "Ton sigma over mean, mismatch, code 8"
             ton_sigma_trimmed "Ton sigma over mean, each sample trimmed"
-            model_agree "Model Ton against the extracted transistors"
-            review_model_ton "Model Ton, review case"
+            model_agree ""
+            review_model_ton ""
         }
         "Trim" {
             trim_down "Range below the centre, code 0"
@@ -24,7 +24,7 @@ namespace eval datasheet {
             review_trim_down_corners "Range below the centre, code 0"
             review_trim_up_corners "Range above the centre, code 15"
             review_trim_step_corners "Largest step"
-            case_trim_hold "Trim change during a pulse"
+            case_trim_hold ""
         }
         "Output" {
             delay "Trigger to output rising edge"
@@ -68,11 +68,11 @@ namespace eval datasheet {
             case_vok_mismatch "Supply detector threshold, mismatch"
         }
         "Trim hold logic" {
-            logic_bench "Testbench failures"
-            logic_reset "Unknown outputs after reset"
-            flow_violations "Routing, DRC and antenna violations"
-            flow_setup "Worst setup slack, 5 % derate"
-            flow_hold "Worst hold slack, 5 % derate"
+            logic_bench ""
+            logic_reset ""
+            flow_violations ""
+            flow_setup ""
+            flow_hold ""
         }
     }
 }
@@ -240,6 +240,9 @@ proc datasheet::table {folder label configs} {
                 continue
             }
             set about [dict get $abouts $row]
+            if {$parameter eq ""} {
+                set parameter $about
+            }
             set limit ""
             set status "not in this run"
             if {[dict exists $judged $about]} {

@@ -21,22 +21,22 @@ test table-known {groups, spread over corners and samples, marks and status} -se
     removeDirectory datasheet_run
 } -result {Typed from a test run.
 
-===========================================  =================================  ===================  ====  ======  ====  ====  ============  =========  =======================
-Parameter                                    Conditions                         Corners              Min   Typ     Max   Unit  Limit         Source     Status
-===========================================  =================================  ===================  ====  ======  ====  ====  ============  =========  =======================
+=====================================  =================================  ===================  ====  ======  ====  ====  ============  =========  =======================
+Parameter                              Conditions                         Corners              Min   Typ     Max   Unit  Limit         Source     Status
+=====================================  =================================  ===================  ====  ======  ====  ====  ============  =========  =======================
 **Pulse width**
-Ton sigma over mean, mismatch, code 8        vin 1.7, sigma/mean of 30 samples  tt                         0.0272              at most 0.04  schematic  met on the schematic
-Model Ton against the extracted transistors                                                                                    at most 4                not measured
+Ton sigma over mean, mismatch, code 8  vin 1.7, sigma/mean of 30 samples  tt                         0.0272              at most 0.04  schematic  met on the schematic
+Model against transistors                                                                                                at most 4                not measured
 **Output**
-Trigger to output rising edge                vin 1.7                            tt, ss_cold, ff_hot  2.3   2.7     3.5   ns    at most 5     schematic  met on the schematic
-Trigger to output rising edge                vin 3.6                            tt, ss_cold, ff_hot  1     1.1     1.4   ns    at most 5     schematic  met on the schematic
+Trigger to output rising edge          vin 1.7                            tt, ss_cold, ff_hot  2.3   2.7     3.5   ns    at most 5     schematic  met on the schematic
+Trigger to output rising edge          vin 3.6                            tt, ss_cold, ff_hot  1     1.1     1.4   ns    at most 5     schematic  met on the schematic
 **Stability and start-up**
-Clamp loop phase margin                                                         tt                         72            deg   at least 50   extracted  met
+Clamp loop phase margin                                                   tt                         72            deg   at least 50   extracted  met
 **Supply loss**
-Supply detector threshold, mismatch                                             tt, 3 samples        1.38          1.49  V     at least 1.3  schematic  met on the schematic
+Supply detector threshold, mismatch                                       tt, 3 samples        1.38          1.49  V     at least 1.3  schematic  met on the schematic
 **Other rows**
-A row of no group                                                               tt                         3                   at most 0     schematic  missed on the schematic
-===========================================  =================================  ===================  ====  ======  ====  ====  ============  =========  =======================}
+A row of no group                                                         tt                         3                   at most 0     schematic  missed on the schematic
+=====================================  =================================  ===================  ====  ======  ====  ====  ============  =========  =======================}
 
 test spread-one {a lone value is typical only} -body {
     datasheet::spread {{tt 2.5}}
