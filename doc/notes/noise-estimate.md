@@ -17,7 +17,7 @@ The same deck was also run by hand with `.lib $PDK_ROOT/sky130A/libs.tech/ngspic
 benches/noise.sp holds the generator and the comparator at their working points with ngspice's SPARSE solver, as each run log shows (KLU breaks `.noise`), and scripts/jitter.tcl turns their output noise into a spread of Ton. Both run as the bench noise, which has no row: `signoff sim signoff/bort.toml noise --corner C --at vin=1.7,3.6`. `signoff validate signoff/bort.toml` accepts the bench. `signoff run` leaves out a bench that no row uses and says so in its report, as the report of the last full run does for ctl_timing and drv_hold, so noise and res_noise add nothing to a sign-off run. The generator and the comparator are the drawn cells, simulated from their extractions.
 
 - Ramp current. The ramp output is held at vref/2 by a source whose current is copied to a voltage, and `.noise` gives the density S(f) of that current. A current noise integrated over the pulse gives a charge of variance ∫ S(f)·|sin(πf·Ton)/(πf)|² df, taken from 1 kHz to 10 GHz with Ton = 55.5 ns·V/(VIN − VOUT). The spread of Ton is the charge's sigma over the ramp current.
-- Reset. The reset switch leaves kT/C on the ramp as it opens, with C = I·Ton/VREF, divided by the ramp's slope VREF/Ton.
+- Reset. The reset switch leaves a voltage of variance kT/C on the ramp as it opens, with C taken as I·Ton/VREF. Its sigma is divided by the ramp's slope VREF/Ton.
 - Comparator. A servo on inp holds the first inverter after the second stage at vdd/2. Its pole near 1e-10 Hz leaves it open from 1 kHz up. The output noise at the second stage (o) over 1 kHz to 10 GHz is referred to the input through the gain at 1 kHz and divided by the ramp's slope at vref.
 
 The three terms are independent and are added in quadrature. sigma_gen in doc/results/noise.csv is the ramp current and the reset together.
