@@ -359,8 +359,8 @@ Ton by scripts/jitter.tcl. Three independent terms are added in quadrature.
   output noise over 1 kHz to 10 GHz is referred to the input through the
   low-frequency gain and divided by the ramp's slope at vref, VREF/Ton.
 
-Noise below 1 kHz is slower than a millisecond and counts as drift rather than
-jitter. The bias current, ``vref`` and ``vout`` are ideal sources in the bench,
+Ton is taken as 55.5 ns·V/(VIN − VOUT) in every term. Noise below 1 kHz is
+slower than a millisecond and counts as drift rather than jitter. The bias current, ``vref`` and ``vout`` are ideal sources in the bench,
 and the trigger's own jitter is not included. The table is written by
 ``make records`` to doc/results/noise.csv and typed here by ``make datasheet``.
 
