@@ -4,6 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all typical layout pictures results test check signoff pending clean
+.PHONY: model sweep pfm
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: typical
 
 # whole circuit at typical
-typical:
+typical: model
 	$(SIGNOFF) sim signoff/bort.toml ton --corner tt --at vin=1.7,2.4,3.6
 	$(SIGNOFF) sim signoff/bort.toml pulses --corner tt --at vin=1.7,2.4,3.6
 
@@ -24,6 +25,13 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no gds" >&2; exit 1; }
 	@cp build/layout/$*/$*.gds $@
+
+# verilog-a view, loaded by every simulation of signoff/bort.toml
+model: build/model/bort.osdi
+
+build/model/bort.osdi: model/bort.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # layout pictures for the documents, with the kit's layer colours
 pictures: layout
@@ -46,7 +54,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test layout signoff pending
+check: test model layout signoff pending
 
 clean:
 	rm -rf build
