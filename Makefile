@@ -33,6 +33,24 @@ build/model/bort.osdi: model/bort.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# Ton over 40 vin points from the view and at three from the transistors, each corner at its solved code
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: model layout
+	@mkdir -p doc/results
+	@rm -rf build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+		$(SIGNOFF) sim signoff/bort.toml sweep --corner $$corner --samples 0 --out build/sweep/$$corner || exit 1; \
+	done
+	$(TCLSH) scripts/records.tcl doc/results/sweep.csv "make sweep (signoff sim signoff/bort.toml sweep --corner CORNER, at tt ss_cold ff_hot)" \
+		$(foreach corner,$(SWEEP_CORNERS),$$(find build/sweep/$(corner) -name sweep.csv))
+	$(TCLSH) scripts/records.tcl doc/results/model_params.csv "make sweep (signoff sim signoff/bort.toml sweep --corner CORNER, at tt ss_cold ff_hot)" \
+		$(foreach corner,$(SWEEP_CORNERS),$$(find build/sweep/$(corner) -name model_params.csv))
+
+# behavioural pfm loop around the view, with the parameters of the last sweep
+pfm: model
+	$(TCLSH) scripts/pfm.tcl doc/results/model_params.csv doc/results/pfm.csv
+
 # layout pictures for the documents, with the kit's layer colours
 pictures: layout
 	$(PYTHON_EXE) doc/layout/render.py $(LAYOUTS)

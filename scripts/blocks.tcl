@@ -183,7 +183,7 @@ proc blocks::run_paths {handle folder} {
 }
 
 # ramp and comparator at both ends of vin, charged by the generator
-proc blocks::run_ramp {handle folder resistor paths} {
+proc blocks::run_ramp {handle folder resistor paths code} {
     variable vin_lo
     variable vin_hi
     set vout [oneshot::need SIGNOFF_VOUT]
@@ -195,6 +195,9 @@ proc blocks::run_ramp {handle folder resistor paths} {
     set i_hi [expr {($vin_hi - $vout - $vos)/$r}]
     set values [dict create vin_lo $vin_lo vin_hi $vin_hi \
         lead_lo [dict get $paths lo lead] lead_hi [dict get $paths hi lead]]
+    foreach bit [trim::bits $code] pin {t0 t1 t2 t3} {
+        dict set values $pin [expr {$bit*$vdd}]
+    }
     set stop [oneshot::stop_time $vin_lo $vout]
     set mid [expr {$vdd/2.0}]
     set commands [list "source [deck [file join $folder model_ramp.cir] {bort_ramp and bort_comp for the model} model_ramp.sp $values]" \
@@ -221,11 +224,11 @@ proc blocks::run_ramp {handle folder resistor paths} {
         offset [dict get $comparator offset] comp_delay [dict get $comparator delay]
 }
 
-# every parameter of the view at this corner
-proc blocks::parameters {handle folder} {
+# every parameter of the view at this corner and trim code
+proc blocks::parameters {handle folder code} {
     set resistor [run_resistor $handle $folder]
     set paths [run_paths $handle $folder]
-    set ramp [run_ramp $handle $folder $resistor $paths]
+    set ramp [run_ramp $handle $folder $resistor $paths $code]
     set start [dict get $paths hi start]
     set end [dict get $paths hi end]
     set delay [expr {[dict get $ramp comp_delay] + [dict get $ramp advance] + $start + $end}]

@@ -10,7 +10,7 @@ proc main {} {
     set handle [oneshot::start [file join $folder model_ton.cir] "bort ton at code 8 for the model"]
     set ton_transistors [oneshot::ton $handle $vin $oneshot::mid_code]
 
-    set parameters [blocks::parameters $handle $folder]
+    set parameters [blocks::parameters $handle $folder $oneshot::mid_code]
     set ton_model [blocks::view_ton $handle $folder $parameters $vin]
     spice::stop $handle
 
