@@ -35,6 +35,11 @@ proc spice::send {handle commands} {
         if {[gets $handle line] < 0} {
             error "spice: ngspice ended before answering:\n[join $output \n]"
         }
+        # After a netlist error ngspice asks on stdin whether to go on and takes the next
+        # command as its answer, so the marker never comes. Stop at the question.
+        if {[regexp {Run Spice anyway\?} $line]} {
+            error "spice: ngspice stopped on a netlist error:\n[join $output \n]"
+        }
         if {[string first $marker $line] >= 0 && ![string match "*echo $marker*" $line]} {
             break
         }

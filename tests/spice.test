@@ -65,6 +65,10 @@ test driver-error {a measure that cannot succeed stops the run} -constraints ngs
     list $status [string match {*ngspice reported*} $message]
 } -result {1 1}
 
+test driver-netlist-error {an undefined parameter stops the run instead of waiting at ngspice's question} -constraints ngspice -body {
+    spice::start [file join $cases undefined_param.cir]
+} -returnCodes error -match glob -result {*stopped on a netlist error*rmissing*}
+
 test driver-no-deck {a missing deck fails before ngspice starts} -body {
     spice::start [file join $cases no_such_deck.cir]
 } -returnCodes error -match glob -result {*cannot read deck*}

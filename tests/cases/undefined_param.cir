@@ -1,0 +1,4 @@
+undefined parameter for the ngspice driver
+R1 a 0 {rmissing}
+V1 a 0 1
+.end
