@@ -305,3 +305,18 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - CI time
      - 200 ps, which leaves every width within 0.5 % (500 ps did not).
      - ``case_enable``
+   * - M1
+     - The Verilog-A view's ramp capacitance taken with an ideal current
+       source on bort_ramp reads 144.87 fF at tt and puts the view's Ton
+       2.87 % short of the transistors at vin 2.4 V.
+     - model_agree
+     - bort_gen charges the ramp in the capacitance bench, so that its
+       output capacitance stays on the ramp: 149.89 fF and +0.38 %.
+     - ``model_agree`` (bench model) at every corner
+   * - M2
+     - A deck with an undefined parameter makes ngspice ask whether to go
+       on. The driver's next command is taken as the answer and the
+       command bench waits for ever.
+     - CI time
+     - The driver stops at the question with the netlist error.
+     - ``driver-netlist-error`` in tests/spice.test

@@ -1,0 +1,298 @@
+Verilog-A view
+==============
+
+``model/bort.va`` is an event-free behavioural view of the one-shot, compiled
+by OpenVAF into ``build/model/bort.osdi`` (``make model``). Every simulation
+of ``signoff/bort.toml`` loads it through ``[spice] osdi``. It holds four
+parts, each written as its equation:
+
+- the resistor current, I = (V(vin) - V(vout) - vos)/r;
+- a ramp that integrates I on c while the output is high, with a smooth
+  reset through rreset while the request is low;
+- a tanh threshold of the ramp against V(vref) + offset;
+- an RC delay of time constant delay/ln 2 between the threshold and the
+  output, which drives out to V(vin) through rout.
+
+The request is a level. It must stay high for longer than the longest pulse,
+and its fall resets the ramp. The output follows the request through the RC
+delay, and the ramp is released as out crosses half its swing, as the
+transistors release theirs when out rises. Once the threshold trips, out falls
+one delay later, the ramp stops and holds above vref, and out stays low until
+the request falls. Ton at out's half swing is therefore
+
+    Ton = c (V(vref) + offset)/I + delay
+
+The view contains no ``cross``, ``timer``, ``transition``, ``idtmod`` or
+``absdelay``, because OpenVAF compiles them and then computes them wrongly.
+The trim code enters only through c, and the view draws no current from its
+pins. Its trigger-to-out delay is the delay parameter, not the circuit's own
+start path, which the delay row of the specification holds on the
+transistors.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vin
+     - input
+     - battery rail, sensed; top of the resistor and level of out
+   * - vout
+     - input
+     - buck output, sensed; the clamp's reference
+   * - vref
+     - input
+     - ramp threshold
+   * - req
+     - input
+     - pulse request, a level from 0 to vlogic
+   * - out
+     - output
+     - gate drive from V(vin) to vss through rout
+   * - vss
+     - ground
+     -
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Default
+     - Meaning
+   * - r
+     - Ohm
+     - 825e3
+     - effective resistor, from the generator's current
+   * - vos
+     - V
+     - 0
+     - clamp offset, from the same fit
+   * - c
+     - F
+     - 134e-15
+     - effective ramp capacitance at the trim code
+   * - offset
+     - V
+     - 0
+     - comparator offset, positive for a late trip
+   * - delay
+     - s
+     - 2e-9
+     - every fixed time of the pulse, added to the ramp's
+   * - vlogic
+     - V
+     - 1.8
+     - request level, set to the corner's vdd
+   * - vsharp
+     - V
+     - 1e-3
+     - width of the threshold
+   * - share
+     - 1
+     - 0.05
+     - width of the request and release steps, as a share of their swing
+   * - rreset
+     - Ohm
+     - 3.7e3
+     - reset resistance
+   * - rout
+     - Ohm
+     - 100
+     - output resistance
+
+Parameter extraction
+--------------------
+
+The command bench ``model`` (``scripts/model.tcl``) runs every block through
+the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn
+blocks are their extractions and bort_ctl and bort_drv are schematic. All its
+runs share one ngspice process. The blocks are measured at both ends of vin
+(1.7 and 3.6 V), independently of the row's vin, so a corner has one set of
+parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Parameter
+     - Bench
+     - Measurement
+   * - r, vos
+     - ``benches/model_gen.sp``: bort_gen with its output held at vref/2 and
+       bort_comp on its comparator bias
+     - least-squares line through the output current over a dc sweep of vin
+       from 1.7 to 3.6 V in 50 mV steps
+   * - c
+     - ``benches/model_ramp.sp``: bort_gen at vin 1.7 and 3.6 V charging
+       bort_ramp at the trim code, bort_comp on the ramp and enabled ahead of
+       the release as in the core
+     - time from the release (rst at vdd/2) to the ramp crossing vref, fitted
+       as t = c vref/I + advance over both currents. The generator's output
+       capacitance and the comparator's input stay on the ramp.
+   * - offset
+     - the same runs
+     - delay from the ramp's crossing to trip at vdd/2, fitted as
+       d = offset/slope + comparator delay, with the slope taken over the
+       last 20% of the ramp before vref
+   * - delay
+     - ``benches/model_paths.sp``: bort_ctl and bort_drv loaded by bort_ramp,
+       bort_comp and 200 fF, a trigger and a trip edge 30 ns later
+     - comparator delay + advance + start + end, with start the release less
+       out's rise and end out's fall less the trip, both at vin 3.6 V
+
+The start and end paths are taken at vin 3.6 V, because the fixed times weigh
+most where Ton is shortest. Their sum is about 1 ns lower at vin 1.7 V (the
+level shifter rises later there), which the view misses by about 1% of a
+106 ns pulse.
+
+Agreement with the transistors
+------------------------------
+
+The row model_agree holds 100 (Ton of the view / Ton of the transistors - 1)
+within ±4% at vin 1.7, 2.4 and 3.6 V at every corner, at trim code 8. The
+transistor Ton is the whole bort top at code 8, as in the ton bench. The
+project's row review_model_ton holds the view's own Ton within ±5% of
+55.5 ns V at typical. The figures below come from
+``signoff sim signoff/bort.toml model --corner C --at vin=V --samples 0``,
+which simulates the extracted bort_gen, bort_ramp and bort_comp with bort_ctl
+and bort_drv from their schematics (signoff prints "schematic" for these
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin (V)
+     - Ton, transistors (ns)
+     - Ton, view (ns)
+     - model_err_pct
+     - model_ton_err_pct
+   * - tt
+     - 1.7
+     - 106.10
+     - 107.14
+     - 0.98
+     - -3.48
+   * - tt
+     - 2.4
+     - 45.61
+     - 45.78
+     - 0.38
+     - -1.02
+   * - tt
+     - 3.6
+     - 24.14
+     - 24.18
+     - 0.17
+     - 4.58
+   * - ss_cold
+     - 1.7
+     - 124.75
+     - 126.32
+     - 1.26
+     - 13.81
+   * - ss_cold
+     - 2.4
+     - 54.21
+     - 54.38
+     - 0.31
+     - 17.58
+   * - ss_cold
+     - 3.6
+     - 29.07
+     - 29.11
+     - 0.13
+     - 25.89
+   * - ff_hot
+     - 1.7
+     - 90.74
+     - 91.29
+     - 0.60
+     - -17.76
+   * - ff_hot
+     - 2.4
+     - 38.96
+     - 39.02
+     - 0.15
+     - -15.64
+   * - ff_hot
+     - 3.6
+     - 20.58
+     - 20.57
+     - -0.04
+     - -11.04
+
+The parameters of the same runs at code 8 are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - r (kOhm)
+     - vos (mV)
+     - c (fF)
+     - offset (mV)
+     - delay (ns)
+   * - tt
+     - 683.87
+     - 9.37
+     - 149.89
+     - -0.49
+     - 2.757
+   * - ss_cold
+     - 736.69
+     - 11.40
+     - 159.08
+     - 9.26
+     - 4.145
+   * - ff_hot
+     - 623.88
+     - 7.74
+     - 144.05
+     - -12.38
+     - 2.245
+
+A model bench run takes about 55 s at one vin, most of it in the two
+whole-circuit and ramp transients at vin 1.7 V.
+
+Sweep and PFM loop
+------------------
+
+``make sweep`` runs the bench ``sweep`` (``scripts/sweep.tcl``), which has
+no row, once at each corner. It solves the trim code as ton_trim does, runs
+the transistors at vin 1.7, 2.4 and 3.6 V at that code, takes the view's
+parameters afresh from the blocks at that code, and runs the view at 40 vin
+points from 1.7 to 3.6 V. It writes ``doc/results/sweep.csv`` and
+``doc/results/model_params.csv``.
+
+``make pfm`` runs ``scripts/pfm.tcl`` with the parameters of
+``doc/results/model_params.csv`` at vin 1.7, 2.4 and 3.6 V and every corner
+in plain ngspice (``benches/pfm.sp``). The loop has no kit device. It
+contains:
+
+- the view, its out loaded by 200 fF;
+- a high-side switch of 1 Ohm, closed while out is above vin/2
+  (behavioural);
+- a low-side path, a diode of emission coefficient 0.2 that stops as the
+  coil current reaches zero (behavioural);
+- a lumped 7.4 uH coil with its series resistance rcoil =
+  2 pi 1 MHz 7.4 uH/20 = 2.32 Ohm for a Q of 20 at 1 MHz;
+- 2 pF on the switch node with a 1 kOhm damper across the coil, so that the
+  ringing after each pulse has died out before the next one starts;
+- 1 uF of output capacitance and a 1 mA load;
+- a hysteretic trigger on vout, armed below 1.199 V and cleared above
+  1.201 V, whose request is held low while the coil still carries more than
+  0.1 mA of the last pulse.
+
+Each run lasts 20 us with time steps of at most 0.1 ns. Every pulse after
+the first microsecond (a coil current above 1 mA) gives one peak, and
+``doc/results/pfm.csv`` lists their count, mean, least and greatest value,
+and the mean's error against 7.5 mA.

@@ -125,12 +125,17 @@ That run took 21 min 26 s on 8 cores (157 min of CPU), 1179 s of it in the rows 
 
 The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their own or outside the vdd range; `signoff sim signoff/bort.toml ctl_timing --corner tt --at vin=3.6` runs one by hand.
 
+## Verilog-A view
+
+`model/bort.va` is an event-free Verilog-A view of the one-shot (a resistor current, a ramp with a smooth reset, a tanh threshold and an RC delay), described in the document Verilog-A view. `make model` compiles it with OpenVAF into `build/model/bort.osdi`, which every simulation of `signoff/bort.toml` loads, so `make check` builds it ahead of the sign-off. The command bench `model` takes the view's parameters from block runs at each corner and compares its Ton with the transistors (row model_agree). `make sweep` runs the bench `sweep` at each corner and writes `doc/results/sweep.csv` (the view at 40 vin points from 1.7 to 3.6 V and the transistors at 1.7, 2.4 and 3.6 V, both at the corner's solved trim code) and `doc/results/model_params.csv` (the parameters at that code). `make pfm` runs a behavioural PFM loop around the view with those parameters and writes the spread of the inductor peak current to `doc/results/pfm.csv`. The first line of each record names the command that wrote it.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | cells | the circuits, one subcircuit a file, and the ramp's netlist writer |
 | layout | Magic scripts of the drawn cells |
+| model | the Verilog-A view |
 | benches | ngspice testbenches, one a figure group, and the shared fixture |
 | scripts | Tcl: the trim search driving ngspice, the pulse readers, the results table |
 | signoff | sign-off configurations, locked limits, pending list |
