@@ -38,10 +38,11 @@ Sarm armed_n 0 target vout switch_arm
 .model switch_arm sw vt=0 vh=1m ron=1 roff=1e9
 Rarm vref armed_n 10k
 
-* request: armed, and not while the coil still carries the last pulse's current
+* request: armed or a pulse running, and not while the coil still carries the last pulse's current
 * held low for the first 50 ns, so that the operating point has the switch open
 Vstart start 0 pwl(0 0 50n 0 51n 1)
-Breq req 0 v = {vdd}*v(start)*(1 - v(armed_n)/v(vref))
-+ * (1 - 0.25*(1 - tanh((v(gate) - v(vin)/2)/0.05))*(1 + tanh((i(vsense) - 0.1m)/0.02m)))
+Bon on 0 v = 0.5*(1 + tanh((v(gate) - v(vin)/2)/0.05))
+Breq req 0 v = {vdd}*v(start)*(1 - (v(armed_n)/v(vref))*(1 - v(on)))
++ * (1 - (1 - v(on))*0.5*(1 + tanh((i(vsense) - 0.1m)/0.02m)))
 
 .ic v(vout)={vout - 2m}

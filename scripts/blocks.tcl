@@ -9,6 +9,8 @@ namespace eval blocks {
     variable vin_hi 3.6
     # the end path runs from a trip edge this long after the trigger
     variable trip_after 30e-9
+    # largest step of the block transients; 100 ps moves no parameter by more than 10 ps or 0.1 %
+    variable step 100p
 }
 
 proc blocks::number {name value} {
@@ -150,7 +152,7 @@ proc blocks::run_paths {handle folder} {
     set vdd [oneshot::need SIGNOFF_VDD]
     set values [dict create vin_lo $vin_lo vin_hi $vin_hi trip_after $trip_after]
     set commands [list "source [deck [file join $folder model_paths.cir] {bort_ctl and bort_drv for the model} model_paths.sp $values]" \
-        "tran 20p [expr {$trip_after + 40e-9}]"]
+        "tran $blocks::step [expr {$trip_after + 40e-9}]"]
     foreach side {l h} vin [list $vin_lo $vin_hi] {
         set half [expr {$vin/2.0}]
         set mid [expr {$vdd/2.0}]
@@ -201,7 +203,7 @@ proc blocks::run_ramp {handle folder resistor paths code} {
     set stop [oneshot::stop_time $vin_lo $vout]
     set mid [expr {$vdd/2.0}]
     set commands [list "source [deck [file join $folder model_ramp.cir] {bort_ramp and bort_comp for the model} model_ramp.sp $values]" \
-        "tran 20p $stop"]
+        "tran $blocks::step $stop"]
     foreach side {l h} {
         lappend commands \
             "meas tran t_rel$side when v(rst$side)=$mid fall=1" \
