@@ -320,3 +320,10 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - CI time
      - The driver stops at the question with the netlist error.
      - ``driver-netlist-error`` in tests/spice.test
+   * - M3
+     - The behavioural PFM loop's trigger clears part way through the last
+       pulse of a burst, and the request's fall resets the view's ramp.
+       Peaks down to 3.01 mA at tt, vin 1.7 V.
+     - PFM record
+     - The request is held while a pulse runs. 7.06 to 7.11 mA.
+     - ``make pfm``, doc/results/pfm.csv

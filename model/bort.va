@@ -1,5 +1,4 @@
 `include "disciplines.vams"
-`include "constants.vams"
 
 module bort(vin, vout, vref, req, out, vss);
     inout vin, vout, vref, req, out, vss;
@@ -31,6 +30,7 @@ module bort(vin, vout, vref, req, out, vss);
         tau = delay/ln(2);
 
         // ramp, charged while out is high, discharged while req is low
+        // the picosiemens leak keeps the held ramp defined while both are off
         I(ramp, vss) <+ c*ddt(V(ramp, vss));
         I(ramp, vss) <+ -current*gate;
         I(ramp, vss) <+ V(ramp, vss)*(1 - request)/rreset;

@@ -67,7 +67,9 @@ proc main {} {
     puts "model_worst_err_pct = $worst"
 }
 
-if {[catch main message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch main message]} {
+        puts stderr $message
+        exit 1
+    }
 }
