@@ -7,4 +7,4 @@ The first loop in `benches/pfm.sp` drove the view's request straight from the hy
 The trigger clears as soon as vout passes the upper threshold, which can happen part way through the last pulse of a burst. The request then falls, the view resets its ramp and the pulse ends early. At the operating point the request was high, so the view's output, and with it the switch, solved to on.
 
 ## Fix
-The request stays high while a pulse runs (out above vin/2), whatever the trigger does, and is held low for the first 50 ns. The same run then gives 33 pulses from 7.06 to 7.11 mA at tt, vin 1.7 V, and every run of the loop spreads by less than 1.3 % between its least and greatest peak.
+The request stays high while a pulse runs (out above vin/2), whatever the trigger does, and is held low for the first 50 ns. With the parameters of the last `make sweep`, the loop gives 34 pulses from 7.07 to 7.12 mA at tt, vin 1.7 V, and no run spreads by more than 1.1 % between its least and greatest peak (doc/results/pfm.csv).
