@@ -325,5 +325,5 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        pulse of a burst, and the request's fall resets the view's ramp.
        Peaks down to 3.01 mA at tt, vin 1.7 V.
      - PFM record
-     - The request is held while a pulse runs. 7.06 to 7.11 mA.
+     - The request is held while a pulse runs. 7.07 to 7.12 mA.
      - ``make pfm``, doc/results/pfm.csv

@@ -161,7 +161,7 @@ within ±4% at vin 1.7, 2.4 and 3.6 V at every corner, at trim code 8. The
 transistor Ton is the whole bort top at code 8, as in the ton bench. The
 project's row review_model_ton holds the view's own Ton within ±5% of
 55.5 ns V at typical. The figures below come from
-``signoff sim signoff/bort.toml model --corner C --at vin=V --samples 0``,
+``signoff sim -j 1 signoff/bort.toml model --corner C --at vin=1.7,2.4,3.6 --samples 0``,
 which simulates the extracted bort_gen, bort_ramp and bort_comp with bort_ctl
 and bort_drv from their schematics (signoff prints "schematic" for these
 runs).
@@ -178,27 +178,27 @@ runs).
    * - tt
      - 1.7
      - 106.10
-     - 107.14
-     - 0.98
-     - -3.48
+     - 107.15
+     - 0.99
+     - -3.47
    * - tt
      - 2.4
      - 45.61
-     - 45.78
-     - 0.38
-     - -1.02
+     - 45.79
+     - 0.39
+     - -1.00
    * - tt
      - 3.6
      - 24.14
-     - 24.18
-     - 0.17
-     - 4.58
+     - 24.19
+     - 0.19
+     - 4.60
    * - ss_cold
      - 1.7
      - 124.75
      - 126.32
      - 1.26
-     - 13.81
+     - 13.80
    * - ss_cold
      - 2.4
      - 54.21
@@ -210,7 +210,7 @@ runs).
      - 29.07
      - 29.11
      - 0.13
-     - 25.89
+     - 25.88
    * - ff_hot
      - 1.7
      - 90.74
@@ -244,24 +244,25 @@ The parameters of the same runs at code 8 are listed below.
    * - tt
      - 683.87
      - 9.37
-     - 149.89
-     - -0.49
-     - 2.757
+     - 149.88
+     - -0.42
+     - 2.761
    * - ss_cold
      - 736.69
      - 11.40
-     - 159.08
-     - 9.26
-     - 4.145
+     - 159.09
+     - 9.22
+     - 4.144
    * - ff_hot
      - 623.88
      - 7.74
-     - 144.05
-     - -12.38
+     - 144.07
+     - -12.47
      - 2.245
 
-A model bench run takes about 55 s at one vin, most of it in the two
-whole-circuit and ramp transients at vin 1.7 V.
+In these runs a corner took about 2.5 minutes for its three vin, of which
+the run at vin 1.7 V took about half, most of it in the whole-circuit
+transient.
 
 Sweep and PFM loop
 ------------------
@@ -271,7 +272,54 @@ no row, once at each corner. It solves the trim code as ton_trim does, runs
 the transistors at vin 1.7, 2.4 and 3.6 V at that code, takes the view's
 parameters afresh from the blocks at that code, and runs the view at 40 vin
 points from 1.7 to 3.6 V. It writes ``doc/results/sweep.csv`` and
-``doc/results/model_params.csv``.
+``doc/results/model_params.csv``. In the last ``make sweep`` the view stays
+within 1.53% of the transistors at vin 1.7 and 3.6 V at the solved codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - vin (V)
+     - Ton, transistors (ns)
+     - Ton, view (ns)
+     - View against transistors (%)
+   * - tt
+     - 8
+     - 1.7
+     - 106.10
+     - 107.15
+     - 0.99
+   * - tt
+     - 8
+     - 3.6
+     - 24.14
+     - 24.19
+     - 0.19
+   * - ss_cold
+     - 4
+     - 1.7
+     - 104.65
+     - 106.24
+     - 1.53
+   * - ss_cold
+     - 4
+     - 3.6
+     - 24.94
+     - 24.93
+     - -0.03
+   * - ff_hot
+     - 15
+     - 1.7
+     - 109.16
+     - 109.70
+     - 0.50
+   * - ff_hot
+     - 15
+     - 3.6
+     - 24.30
+     - 24.29
+     - -0.01
 
 ``make pfm`` runs ``scripts/pfm.tcl`` with the parameters of
 ``doc/results/model_params.csv`` at vin 1.7, 2.4 and 3.6 V and every corner
@@ -296,3 +344,83 @@ Each run lasts 20 us with time steps of at most 0.1 ns. Every pulse after
 the first microsecond (a coil current above 1 mA) gives one peak, and
 ``doc/results/pfm.csv`` lists their count, mean, least and greatest value,
 and the mean's error against 7.5 mA.
+
+The last ``make pfm`` gave the peaks below. The mean follows the view's Ton
+error at each vin. The drop across the switch and the coil's series
+resistance lowers it most at vin 1.7 V, and the coil current that still
+rises while the 2 pF switch node swings down after the switch opens raises
+it by about 1% at vin 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vin (V)
+     - Pulses
+     - Mean (mA)
+     - Least (mA)
+     - Greatest (mA)
+     - Mean against 7.5 mA (%)
+   * - tt
+     - 1.7
+     - 34
+     - 7.10
+     - 7.07
+     - 7.12
+     - -5.27
+   * - tt
+     - 2.4
+     - 57
+     - 7.41
+     - 7.36
+     - 7.42
+     - -1.23
+   * - tt
+     - 3.6
+     - 63
+     - 7.93
+     - 7.86
+     - 7.94
+     - 5.71
+   * - ss_cold
+     - 1.7
+     - 37
+     - 7.03
+     - 7.00
+     - 7.04
+     - -6.20
+   * - ss_cold
+     - 2.4
+     - 57
+     - 7.44
+     - 7.43
+     - 7.46
+     - -0.74
+   * - ss_cold
+     - 3.6
+     - 63
+     - 8.14
+     - 8.12
+     - 8.15
+     - 8.59
+   * - ff_hot
+     - 1.7
+     - 32
+     - 7.27
+     - 7.23
+     - 7.29
+     - -3.02
+   * - ff_hot
+     - 2.4
+     - 57
+     - 7.54
+     - 7.47
+     - 7.56
+     - 0.48
+   * - ff_hot
+     - 3.6
+     - 62
+     - 7.96
+     - 7.89
+     - 7.98
+     - 6.11
