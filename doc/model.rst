@@ -230,7 +230,13 @@ runs).
      - -0.04
      - -11.04
 
-The parameters of the same runs at code 8 are listed below.
+The planted fault gen_segment_short types the resistor's segment length as
+74.4 um for 84.4 um, in the schematic and so in the layout. Run by hand on a
+patched copy with the same command at tt, it lowers r to 604.3 kOhm, and
+review_model_ton reads -14.17%, -11.77% and -6.27% at vin 1.7, 2.4 and
+3.6 V, while model_agree still holds within 1.11%.
+
+The parameters of the unpatched runs at code 8 are listed below.
 
 .. list-table::
    :header-rows: 1
