@@ -137,7 +137,7 @@ The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their ow
 | layout | Magic scripts of the drawn cells |
 | model | the Verilog-A view |
 | benches | ngspice testbenches, one a figure group, and the shared fixture |
-| scripts | Tcl: the trim search driving ngspice, the pulse readers, the results table |
+| scripts | Tcl: the trim search driving ngspice, the pulse readers, the results table, the view's block fits, sweep and PFM loop, the csv records |
 | signoff | sign-off configurations, locked limits, pending list |
 | tests | tcltest suites, their cases, and the planted faults |
 | doc | design review table, design notes, layout pictures and their renderer |
