@@ -132,10 +132,12 @@ proc blocks::measure {output names} {
 
 # generator current over vin, ramp held at vref/2
 proc blocks::run_resistor {handle folder} {
+    variable vin_lo
+    variable vin_hi
     set vout [oneshot::need SIGNOFF_VOUT]
     set table [file join $folder model_gen.txt]
     spice::send $handle [list "source [deck [file join $folder model_gen.cir] {bort_gen for the model} model_gen.sp]" \
-        "dc vvin 1.7 3.6 0.05" \
+        "dc vvin $vin_lo $vin_hi 0.05" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $table i(vramp)" \
         "destroy all"]
