@@ -3,7 +3,8 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical layout pictures results test check signoff pending clean records datasheet datasheet-table have-gnuplot
+.PHONY: all typical layout pictures results test check signoff pending clean
+.PHONY: model sweep pfm records datasheet datasheet-table have-gnuplot
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: typical
 
 # whole circuit at typical
-typical:
+typical: model
 	$(SIGNOFF) sim signoff/bort.toml ton --corner tt --at vin=1.7,2.4,3.6
 	$(SIGNOFF) sim signoff/bort.toml pulses --corner tt --at vin=1.7,2.4,3.6
 
@@ -25,6 +26,31 @@ build/layout/%.gds: layout/%.tcl cells/%.spice
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: $* wrote no gds" >&2; exit 1; }
 	@cp build/layout/$*/$*.gds $@
 
+# verilog-a view, loaded by every simulation of signoff/bort.toml
+model: build/model/bort.osdi
+
+build/model/bort.osdi: model/bort.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Ton over 40 vin points from the view and at three from the transistors, each corner at its solved code
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: model layout
+	@mkdir -p doc/results
+	@rm -rf build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+		$(SIGNOFF) sim signoff/bort.toml sweep --corner $$corner --samples 0 --out build/sweep/$$corner || exit 1; \
+	done
+	$(TCLSH) scripts/records.tcl doc/results/sweep.csv "make sweep (signoff sim signoff/bort.toml sweep --corner CORNER, at tt ss_cold ff_hot)" \
+		$(foreach corner,$(SWEEP_CORNERS),$$(find build/sweep/$(corner) -name sweep.csv))
+	$(TCLSH) scripts/records.tcl doc/results/model_params.csv "make sweep (signoff sim signoff/bort.toml sweep --corner CORNER, at tt ss_cold ff_hot)" \
+		$(foreach corner,$(SWEEP_CORNERS),$$(find build/sweep/$(corner) -name model_params.csv))
+
+# behavioural pfm loop around the view, with the parameters of the last sweep
+pfm: model
+	$(TCLSH) scripts/pfm.tcl doc/results/model_params.csv doc/results/pfm.csv
+
 # layout pictures for the documents, with the kit's layer colours
 pictures: layout
 	$(PYTHON_EXE) doc/layout/render.py $(LAYOUTS)
@@ -35,8 +61,8 @@ results:
 
 # records for the datasheet, minutes of simulation, not part of check
 records:
-	$(TCLSH) scripts/records.tcl noise doc/results/noise.csv
-	$(TCLSH) scripts/records.tcl trim doc/results/trim.csv
+	$(TCLSH) scripts/bench_records.tcl noise doc/results/noise.csv
+	$(TCLSH) scripts/bench_records.tcl trim doc/results/trim.csv
 
 # datasheet plots, one gnuplot script each, from the records
 PLOTS := $(patsubst %.gp,%.png,$(wildcard doc/plots/*.gp))
@@ -74,7 +100,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test layout signoff pending
+check: test model layout signoff pending
 
 clean:
 	rm -rf build

@@ -1,58 +1,62 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases records]
 source [file join $root scripts records.tcl]
+set cases [file join $root tests cases records]
 
-test tons-good {sixteen codes in order from the deck's table} -body {
-    set tons [records::tons [records::slurp [file join $cases trim_good.log]]]
-    list [llength $tons] [lindex $tons 0] [lindex $tons 8] [lindex $tons 15]
-} -result {16 3.3355680000e-08 4.5607000000e-08 5.6293770000e-08}
+test read-known {the comment is skipped, header and rows come back} -body {
+    records::read [file join $cases params.csv]
+} -result {{corner code r_kohm} {{tt 8 683.87} {ss_cold 3 736.69}}}
 
-# 45.607 ns at 2.4 V is 54.728 ns V, 1.390 % short of 55.5 ns V
-test trim-lines {Ton in ns and its error against the invariant} -body {
-    set tons [records::tons [records::slurp [file join $cases trim_good.log]]]
-    lrange [records::trim_lines tt $tons] 7 8
-} -result {tt,7,44.1194,-4.607 tt,8,45.6070,-1.390}
+test read-dicts {rows keyed by the header} -body {
+    dict get [lindex [records::dicts [file join $cases params.csv]] 1] r_kohm
+} -result 736.69
 
-test tons-short {a table short of a code fails} -body {
-    records::tons [records::slurp [file join $cases trim_short.log]]
-} -returnCodes error -match glob -result {*15 rows, not 16*}
+test read-short {a row with a field missing fails} -body {
+    records::read [file join $cases params_short.csv]
+} -returnCodes error -match glob -result {*line 3 has 2 fields, not 3*}
 
-test tons-garbled {a value that is no number fails} -body {
-    records::tons [records::slurp [file join $cases trim_garbled.log]]
-} -returnCodes error -match glob -result {*code 6 is 'nan'*}
+test read-empty {a file with no rows fails} -body {
+    records::read [file join $cases params_empty.csv]
+} -returnCodes error -match glob -result {*holds no rows*}
 
-test tons-order {rows out of order fail} -body {
-    records::tons "Index   tons\n-----\n0\t3e-08\n2\t4e-08\n"
-} -returnCodes error -match glob -result {*row 2 where row 1 was due*}
+test read-missing {a missing file fails} -body {
+    records::read [file join $cases absent.csv]
+} -returnCodes error -match glob -result {*cannot read*}
 
-test tons-none {a log without the table fails} -body {
-    records::tons "range_down_pct = 25.65\n"
-} -returnCodes error -match glob -result {*no table of tons*}
+test write-known {comment line first, then header and rows} -setup {
+    set path [makeFile {} written.csv]
+} -body {
+    records::write $path "make sweep" {corner vin_v} {{tt 1.7} {tt 3.6}}
+    viewFile $path
+} -cleanup {
+    removeFile written.csv
+} -result "# make sweep\ncorner,vin_v\ntt,1.7\ntt,3.6"
 
-test noise-line {the post's figures in the agreed columns} -body {
-    records::noise_line tt 1.7 "ton_ns = 111\nsigma_current_ps = 211.5\nsigma_gen_ps = 214.5\nsigma_comp_ps = 45.22\nsigma_total_ps = 219.3\n"
-} -result {tt,1.7,111,214.5,45.22,219.3}
+test write-uneven {a row longer than the header fails} -body {
+    records::write [file join [temporaryDirectory] uneven.csv] x {corner vin_v} {{tt 1.7 2}}
+} -returnCodes error -match glob -result {*has 3 fields, not 2*}
 
-test noise-missing {a post log without the comparator figure fails} -body {
-    records::noise_line tt 1.7 "ton_ns = 111\nsigma_gen_ps = 214.5\nsigma_total_ps = 219.3\n"
-} -returnCodes error -match glob -result {*sigma_comp_ps' appears 0 times*}
+test write-comma {a field holding a comma fails} -body {
+    records::write [file join [temporaryDirectory] comma.csv] x {corner vin_v} {{tt,ss 1.7}}
+} -returnCodes error -match glob -result {*holds a comma*}
 
-test main-kind {an unknown record fails} -body {
-    records::main {sweep build/x.csv}
-} -returnCodes error -match glob -result {*unknown record 'sweep'*}
+test write-empty {a missing value fails} -body {
+    records::write [file join [temporaryDirectory] empty.csv] x {corner vin_v} {{tt {}}}
+} -returnCodes error -match glob -result {*is empty*}
 
-test check-good {every run printed its figures} -body {
-    records::check "signoff sim ...\ntrim tt vin=2.4: t_up=1.1694e-08, t_dn=4.5049e-08..6.7987e-08, step_max_pct=3.448\nrow trim_down, missed on the schematic: 21.2\n" trim tt 2.4
-} -result {}
+test merge-known {rows of two files under one header, in order} -setup {
+    set path [makeFile {} merged.csv]
+} -body {
+    records::merge $path "make sweep" [list [file join $cases params.csv] [file join $cases params_bare.csv]]
+    records::read $path
+} -cleanup {
+    removeFile merged.csv
+} -result {{corner code r_kohm} {{tt 8 683.87} {ss_cold 3 736.69} {ff_hot 13 640.2}}}
 
-test check-error {a run that printed an error fails} -body {
-    records::check "noise tt vin=1.7: ngspice: Error: no assignment found.; see run.log\nnoise tt vin=3.6: sigma_total_ps=28.17\n" noise tt {1.7 3.6}
-} -returnCodes error -match glob -result {*'noise tt vin=1.7' printed no figures*}
-
-test check-missing {a run that printed nothing fails} -body {
-    records::check "noise tt vin=1.7: sigma_total_ps=219.3\n" noise {tt ss_cold} 1.7
-} -returnCodes error -match glob -result {*0 lines for the run 'noise ss_cold vin=1.7'*}
+test merge-other {files with other columns are refused} -body {
+    records::merge [file join [temporaryDirectory] other.csv] x \
+        [list [file join $cases params.csv] [file join $cases sweep_other.csv]]
+} -returnCodes error -match glob -result {*has the columns*}
 
 cleanupTests
