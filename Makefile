@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical layout pictures results test check signoff pending clean
+.PHONY: all typical layout pictures results test check signoff pending clean flow
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -33,6 +33,19 @@ pictures: layout
 results:
 	$(TCLSH) scripts/results.tcl build/signoff/bort/spec README.md signoff/bort.limits.toml signoff/bort.toml
 
+# trim hold latches through the stock OpenROAD flow, routed netlist as kit-cell SPICE
+FLOW_NETLIST := build/flow/bort_trim.spice
+FLOW_SOURCES := rtl/bort_trim.sv $(wildcard flow/*) scripts/verilog_spice.tcl scripts/flow_report.tcl
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	rm -rf build/flow
+	bash flow/run.sh build/flow
+
+# the whole circuit holds the routed latches
+typical: flow
+
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -46,7 +59,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test layout signoff pending
+check: test layout flow signoff pending
 
 clean:
 	rm -rf build

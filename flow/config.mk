@@ -11,11 +11,16 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Four latches need a few hundred square microns. The die is fixed rather than
-# taken from CORE_UTILIZATION, because a smaller core leaves no room between
-# the met4 and met5 power stripes of the stock grid.
+# Four latches need a few hundred square microns, so the die is given directly.
+# A 40 um core holds at least one met4 and one met5 stripe of the stock grid,
+# whose pitch is 27 um.
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.4
+
+# The stock tree of three clkbuf_8 drew 1.3 uA from vdd at a 100 ns retrigger,
+# which put iavg over its limit. Four sinks a few microns apart need no drive,
+# so the tree is built from clkbuf_1 (0.3 uA).
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
 
 export NUM_CORES = 2

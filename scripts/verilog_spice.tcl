@@ -13,7 +13,6 @@ proc verilog_spice::net {name} {
         set name [string range $name 1 end]
     }
     regsub -all {\[(\d+)\]} $name {_\1} name
-    # ngspice reads a $ as the start of a comment
     regsub -all {[^\w]} $name _ name
     if {![regexp {^[A-Za-z_]\w*$} $name]} {
         error "verilog_spice: '$name' cannot be a SPICE name"
