@@ -6,8 +6,9 @@ specification, the kit's model files and the sign-off command's help. The
 findings and the fix taken for each are listed below, with the row or run
 that shows the fault absent. Rows 1 to 9 and C1 to C3 come from the plan's
 reviews. R2 to R13 come from a review of the first landed circuit, C4 and C5
-and L1 and L2 from the repairs of the comparator and the layouts, and V1 to V6
-from a review of the changed control, driver and generator. Rows named ``review_*`` and ``case_*`` are the
+and L1 and L2 from the repairs of the comparator and the layouts, V1 to V6
+from a review of the changed control, driver and generator, and T1 and T2
+from the trim hold logic. Rows named ``review_*`` and ``case_*`` are the
 project's own, in ``signoff/bort.toml``. A row that is still missed is on
 ``signoff/pending`` with its figure.
 
@@ -305,3 +306,21 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - CI time
      - 200 ps, which leaves every width within 0.5 % (500 ps did not).
      - ``case_enable``
+   * - T1
+     - The trim pins drove the ramp's switches directly, so a code moved
+       halfway through a pulse changed that pulse: -9.25 % for code 8 to
+       0 and +21.15 % for code 8 to 15 (tt, vin 3.6 V).
+     - inductor peak current
+     - bort_trim, four latches between the pins and bort_ramp, passes the
+       code while q is low and holds it while q is high. It is routed by
+       the stock OpenROAD flow, and its netlist of kit cells is simulated
+       in the whole circuit.
+     - ``case_trim_hold`` and ``case_trim_next`` (bench trim_hold) at
+       every corner; logic_bench, logic_reset (bench logic); planted fault
+       ``trim_latch_level``
+   * - T2
+     - The flow's clock tree on q, three clkbuf_8, drew 1.33 uA from vdd
+       at a 100 ns retrigger and put iavg at 40.33 uA (tt, vin 3.6 V).
+     - blocks iavg
+     - The tree is built from clkbuf_1.
+     - iavg (bench power)

@@ -1,6 +1,4 @@
 # usage: tclsh scripts/logic.tcl, as a signoff command bench
-# The Icarus bench and reset test of the RTL, then the bench's first vectors
-# played into the routed netlist of kit cells in ngspice.
 
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -1,12 +1,10 @@
 # usage: tclsh scripts/verilog_spice.tcl NETLIST.v KIT.spice > NETLIST.spice
-# A gate-level Verilog netlist of kit cells as one SPICE subcircuit, with the
-# kit's subcircuits that it uses. Buses are expanded from bit 0 up (t_in[2]
-# becomes t_in_2), and the cells' supply pins go to vdd and vss.
 
 namespace eval verilog_spice {
     variable supplies {VPWR vdd VPB vdd VGND vss VNB vss}
 }
 
+# t_in[2] becomes t_in_2
 proc verilog_spice::net {name} {
     set name [string trim $name]
     if {[string index $name 0] eq "\\"} {
@@ -73,6 +71,7 @@ proc verilog_spice::parse {text} {
     if {$module eq "" || $header eq {}} {
         error "verilog_spice: no module with ports"
     }
+    # buses from bit 0 up
     set ports {}
     foreach port $header {
         if {![dict exists $widths $port]} {
