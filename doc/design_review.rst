@@ -6,9 +6,8 @@ specification, the kit's model files and the sign-off command's help. The
 findings and the fix taken for each are listed below, with the row or run
 that shows the fault absent. Rows 1 to 9 and C1 to C3 come from the plan's
 reviews. R2 to R13 come from a review of the first landed circuit, C4 and C5
-and L1 and L2 from the repairs of the comparator and the layouts, V1 to V6
-from a review of the changed control, driver and generator, and T1 and T2
-from the trim hold logic. Rows named ``review_*`` and ``case_*`` are the
+and L1 and L2 from the repairs of the comparator and the layouts, and V1 to V6
+from a review of the changed control, driver and generator. Rows named ``review_*`` and ``case_*`` are the
 project's own, in ``signoff/bort.toml``. A row that is still missed is on
 ``signoff/pending`` with its figure.
 
@@ -324,3 +323,12 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - blocks iavg
      - The tree is built from clkbuf_1.
      - iavg (bench power)
+   * - T3
+     - The first routed bort_trim, 148 transistors with a buffer on each
+       port, took the Ton deck at tt and vin 1.7 V from 18.1 to 28.2 s of
+       CPU.
+     - CI time
+     - The flow's port buffers are left out, which leaves 84 transistors:
+       24.4 s against 17.7 s. The rest is the four latches and the clock
+       tree, the smallest the kit's cells give.
+     - timed by hand on the deck of the ton bench; no row

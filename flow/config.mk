@@ -23,4 +23,9 @@ export PLACE_DENSITY = 0.4
 # so the tree is built from clkbuf_1 (0.3 uA).
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
 
+# Port buffers would put 64 more transistors into every whole-circuit transient,
+# about 4 s on an 18 s Ton run at vin 1.7 V. The latches drive the ramp's switch
+# gates directly.
+export DONT_BUFFER_PORTS = 1
+
 export NUM_CORES = 2

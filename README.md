@@ -108,7 +108,7 @@ The crossings of the corners (ss at 85 C with resistor and capacitor low or high
 
 ## Trim hold logic
 
-The trim pins reach bort_ramp through bort_trim (rtl/bort_trim.sv), four latches that pass t0 to t3 while q is low and hold the code while q is high. A code written during a pulse therefore takes effect from the next pulse. `make flow` runs flow/run.sh, which takes the RTL through the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform sky130hd) with flow/config.mk and flow/bort_trim.sdc into build/flow/, times it with flow/report.tcl, and writes the routed netlist as SPICE of kit cells (build/flow/bort_trim.spice, by scripts/verilog_spice.tcl). cells/bort.spice places it as Xtrim between the trim pins and the ramp, and signoff simulates it as a leaf cell, with the kit's sky130_fd_sc_hd subcircuits that it uses copied into the file. Every command bench that includes cells/bort.spice must list bort_trim in its `cell`. The routed block holds four dlxtn_1 latches, a clock tree of three clkbuf_1 on q, and a clkdlybuf4s15_1 buffer on each port. The flow takes about 50 s on two cores, and `make check` runs it ahead of signoff.
+The trim pins reach bort_ramp through bort_trim (rtl/bort_trim.sv), four latches that pass t0 to t3 while q is low and hold the code while q is high. A code written during a pulse therefore takes effect from the next pulse. `make flow` runs flow/run.sh, which takes the RTL through the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform sky130hd) with flow/config.mk and flow/bort_trim.sdc into build/flow/, times it with flow/report.tcl, and writes the routed netlist as SPICE of kit cells (build/flow/bort_trim.spice, by scripts/verilog_spice.tcl). cells/bort.spice places it as Xtrim between the trim pins and the ramp, and signoff simulates it as a leaf cell, with the kit's sky130_fd_sc_hd subcircuits that it uses copied into the file. Every command bench that includes cells/bort.spice must list bort_trim in its `cell`. The routed block holds four dlxtn_1 latches and a clock tree of three clkbuf_1 on q, 84 transistors in all. The flow's port buffers are left out, because they would add 64 more to every whole-circuit transient. The flow takes about 50 s on two cores. `make check` and `make` run it ahead of signoff, and `bash .ci/run` stops with a plain message when iverilog, vvp, yosys or openroad is not on PATH or `$FLOW_HOME` does not hold the flow scripts.
 
 The SDC times q as a clock of 100 ns, the least retrigger interval, high for 20 ns, which is shorter than the shortest pulse. The code may move from 5 ns after q rises until 10 ns before the next rise, and it must be at the array 2 ns after q rises, when the ramp is released. Timing is taken on the extracted wires at ss_n40C_1v60 and ff_100C_1v95 with a 5 % derate. A latch that borrows time shows a slack of 0 at its D pin, so its setup slack is taken as the borrow still allowed before it closes.
 
@@ -145,7 +145,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 ## Commands
 
-On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the layouts (`make layout`), the trim hold logic's flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. It stops with a plain message when iverilog, vvp, yosys or openroad is not on PATH or `$FLOW_HOME` does not hold the flow scripts. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
+On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the layouts (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
 That run took 21 min 26 s on 8 cores (157 min of CPU), 1179 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on the other three, and the three planted faults caught. The run was not timed on two cores (`taskset -c 0,1`); its CPU time alone is 157 min, so it would take well over an hour there.
 
