@@ -125,12 +125,12 @@ signoff refuses a command bench that never reads `$SIGNOFF_NETLIST`. The logic b
 | failures | 0 (2731 RTL checks, 61 netlist checks) | `signoff sim signoff/bort.toml logic`, routed netlist |
 | unknown_outputs | 0 (7 reset checks, 61 netlist checks) | same |
 | violations | 0 | `signoff sim signoff/bort.toml flow` |
-| setup_slack_ns | 9.71 ns | same |
-| hold_slack_ns | 4.98 ns | same |
-| hold_change_pct | -0.022 to +0.001 % over both moves and every corner | `signoff sim signoff/bort.toml trim_hold --corner tt,ss_cold,ff_hot`, extracted core, routed bort_trim, bort_ctl and bort_drv as schematics |
-| next_step_pct | 18.00 % at ff_hot, 21.73 % at tt, 24.82 % at ss_cold | same |
+| setup_slack_ns | 10.02 ns | same |
+| hold_slack_ns | 4.69 ns | same |
+| hold_change_pct | -0.016 to +0.0005 % over both moves and every corner | `signoff sim signoff/bort.toml trim_hold --corner tt,ss_cold,ff_hot`, extracted core, routed bort_trim, bort_ctl and bort_drv as schematics |
+| next_step_pct | 17.98 % at ff_hot, 21.71 % at tt, 24.79 % at ss_cold | same |
 
-The planted fault trim_latch_level opens the latches on the wrong level of q. On a patched copy, after `make flow`, logic_bench read 1777 failures (1743 in the RTL, 34 in the routed netlist).
+The planted fault trim_latch_level opens the latches on the wrong level of q. On a patched copy, after `make flow`, logic_bench read 1766 failures (1743 in the RTL, 23 in the routed netlist).
 
 ## Sign-off
 

@@ -11,8 +11,8 @@ bort_trim latches the code while q is high and passes it while q is low. The sam
 
 | corner | change, 8 to 0 | change, 8 to 15 | next pulse, code 0 | next pulse, code 15 |
 |---|---|---|---|---|
-| tt | -0.0015 % | -0.0157 % | -24.77 % | +21.73 % |
-| ss_cold | +0.0007 % | -0.0038 % | -28.38 % | +24.82 % |
-| ff_hot | -0.0062 % | -0.0223 % | -20.53 % | +18.00 % |
+| tt | -0.0002 % | -0.0128 % | -24.73 % | +21.71 % |
+| ss_cold | +0.0005 % | -0.0038 % | -28.30 % | +24.79 % |
+| ff_hot | -0.0001 % | -0.0165 % | -20.53 % | +17.98 % |
 
 (`signoff sim signoff/bort.toml trim_hold --corner tt,ss_cold,ff_hot`, extracted core, routed bort_trim, bort_ctl and bort_drv as schematics.) case_trim_hold bounds the first two columns to ±0.5 %, a seventh of a code step, and case_trim_next needs at least 10 % in the other two, so a pulse that kept the old code fails.
