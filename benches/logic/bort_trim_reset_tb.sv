@@ -8,7 +8,7 @@ module bort_trim_reset_tb;
 
     bort_trim dut (.t_in(t_in), .q(q), .t_out(t_out));
 
-    // q as bort_ctl drives it, low until the supply is up and while en is low
+    // q as bort_ctl drives it, unknown with no supply, low from power-up and while en is low
     logic supply_up;
     logic en;
     logic pulse;
