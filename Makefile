@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all typical layout pictures results test check signoff pending clean
-.PHONY: model sweep pfm records datasheet datasheet-table have-gnuplot
+.PHONY: model flow sweep pfm records datasheet datasheet-table have-gnuplot
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/bort_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -36,7 +36,7 @@ build/model/bort.osdi: model/bort.va
 # Ton over 40 vin points from the view and at three from the transistors, each corner at its solved code
 SWEEP_CORNERS := tt ss_cold ff_hot
 
-sweep: model layout
+sweep: model layout flow
 	@mkdir -p doc/results
 	@rm -rf build/sweep
 	@for corner in $(SWEEP_CORNERS); do \
@@ -87,6 +87,19 @@ RUN ?= the last sign-off run of signoff/bort.toml in $(SPEC)
 datasheet-table:
 	$(TCLSH) scripts/datasheet.tcl $(SPEC) "$(RUN)" doc/datasheet.rst signoff/bort.limits.toml signoff/bort.toml
 
+# trim hold latches through the stock OpenROAD flow, routed netlist as kit-cell SPICE
+FLOW_NETLIST := build/flow/bort_trim.spice
+FLOW_SOURCES := rtl/bort_trim.sv $(wildcard flow/*) scripts/verilog_spice.tcl scripts/flow_report.tcl
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	rm -rf build/flow
+	bash flow/run.sh build/flow
+
+# the whole circuit holds the routed latches
+typical: flow
+
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -100,7 +113,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test model layout signoff pending
+check: test model layout flow signoff pending
 
 clean:
 	rm -rf build

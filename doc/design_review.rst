@@ -327,3 +327,30 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - PFM record
      - The request is held while a pulse runs. 7.07 to 7.12 mA.
      - ``make pfm``, doc/results/pfm.csv
+   * - T1
+     - The trim pins drove the ramp's switches directly, so a code moved
+       halfway through a pulse changed that pulse: -9.25 % for code 8 to
+       0 and +21.15 % for code 8 to 15 (tt, vin 3.6 V).
+     - inductor peak current
+     - bort_trim, four latches between the pins and bort_ramp, passes the
+       code while q is low and holds it while q is high. It is routed by
+       the stock OpenROAD flow, and its netlist of kit cells is simulated
+       in the whole circuit.
+     - ``case_trim_hold`` and ``case_trim_next`` (bench trim_hold) at
+       every corner; logic_bench, logic_reset (bench logic); planted fault
+       ``trim_latch_level``
+   * - T2
+     - The flow's clock tree on q, three clkbuf_8, drew 1.33 uA from vdd
+       at a 100 ns retrigger and put iavg at 40.33 uA (tt, vin 3.6 V).
+     - blocks iavg
+     - The tree is built from clkbuf_1.
+     - iavg (bench power)
+   * - T3
+     - The first routed bort_trim, 148 transistors with a buffer on each
+       port, took the Ton deck at tt and vin 1.7 V from 18.1 to 28.2 s of
+       CPU.
+     - CI time
+     - The flow's port buffers are left out, which leaves 84 transistors:
+       24.4 s against 17.7 s. The rest is the four latches and the clock
+       tree, the smallest the kit's cells give.
+     - timed by hand on the deck of the ton bench; no row
