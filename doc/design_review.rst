@@ -6,8 +6,9 @@ specification, the kit's model files and the sign-off command's help. The
 findings and the fix taken for each are listed below, with the row or run
 that shows the fault absent. Rows 1 to 9 and C1 to C3 come from the plan's
 reviews. R2 to R13 come from a review of the first landed circuit, C4 and C5
-and L1 and L2 from the repairs of the comparator and the layouts, and V1 to V6
-from a review of the changed control, driver and generator. Rows named ``review_*`` and ``case_*`` are the
+and L1 and L2 from the repairs of the comparator and the layouts, V1 to V6
+from a review of the changed control, driver and generator, M1 to M3 from the
+Verilog-A view and its loop, and T1 to T3 from the trim hold latches. Rows named ``review_*`` and ``case_*`` are the
 project's own, in ``signoff/bort.toml``. A row that is still missed is on
 ``signoff/pending`` with its figure.
 
