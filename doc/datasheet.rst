@@ -29,6 +29,12 @@ latch is set by the trigger and reset by the comparator. A thick-oxide level
 shifter and output stage drive ``out``, with a hold that keeps it low while
 ``vdd`` is absent or too low.
 
+The trim code reaches the ramp array through four latches (bort_trim), which
+are open while no pulse runs and hold the code while the pulse latch is set.
+They are written in SystemVerilog and placed and routed from the kit's
+sky130_fd_sc_hd cells by the stock OpenROAD flow, and their routed netlist is
+simulated with the rest of the circuit.
+
 The generator, the ramp array and the comparator form the drawn core. Each is
 drawn in Magic from the kit's device generators and simulated from its
 extraction. The control block and the driver are schematics with estimated
@@ -68,7 +74,9 @@ Any low level on ``en``, however short, restarts the hold-off.
 
 The trim code on ``t0`` to ``t3`` sets the ramp capacitance in fifteen binary
 steps about the centre of the array. Code 8 is the untrimmed setting, and one
-code per part is chosen at VIN = 2.4 V.
+code per part is chosen at VIN = 2.4 V. A code written while a pulse runs
+does not change that pulse. It takes effect when the pulse ends, so the next
+pulse has the new width (rows case_trim_hold and case_trim_next).
 
 While ``vdd`` is absent, or falls below about 1.4 V, the output is held low
 from ``vin``. ``vref`` must be at its level before ``vdd`` reaches 1 V,
