@@ -14,7 +14,7 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
          OTA out ── g ── MS, MC; Miller C and nulling R to x
 
  vdd ── PMOS cascoded 1:1 mirror ── MCC ── MC ── vss
-              └── ramp ──┬── unit-pair MIM array, t[3:0]
+              └── ramp ──┬── unit-pair MIM array ── bort_trim latches (held while q) ── t[3:0]
                          ├── reset switch (rst)
  vref ── comparator(−)   │
          comparator(+) ──┘── trip       (pair joined to the ramp 3 ns after comp_en)
@@ -34,6 +34,7 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
 | bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads, input held at ground until the turn-on has settled, self-biased second stage, static output held low while off |
 | bort_ctl | cells/bort_ctl.spice | supply detector, run latch, arm and set gating, reset-dominant latch, comp_en and rst drivers, ready hold-off, 2 us enable hold |
 | bort_drv | cells/bort_drv.spice | thick-oxide level shifter, output buffer, hold that keeps out low while vdd is absent, lost or below its range |
+| bort_trim | rtl/bort_trim.sv, flow/ | four latches that pass the trim code to the ramp while no pulse runs and hold it during a pulse, routed from sky130_fd_sc_hd cells by the stock OpenROAD flow (`make flow` writes build/flow/bort_trim.spice) |
 | bort | cells/bort.spice | top cell, with estimated wire loads between the blocks |
 
 bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places the kit's own device generators (matched devices in common centroid with dummies, the resistor's segments in one row between dummies, the MIM units in a ring of dummies) and joins them with explicit wires. `make layout` writes `build/layout/CELL.gds`, and the benches simulate the cells' extractions. bort_ctl and bort_drv stay schematic.
