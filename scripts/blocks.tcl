@@ -264,13 +264,7 @@ proc blocks::view_ton {handle folder parameters vin} {
     puts $deck ".include [file join $root benches model_bort.sp]"
     puts $deck ".end"
     close $deck
-    set half [expr {$vin/2.0}]
-    set output [spice::send $handle [list "source $path" \
-        "tran 20p $stop" \
-        "meas tran t_up when v(out)=$half rise=1" \
-        "meas tran t_dn when v(out)=$half fall=1" \
-        "destroy all"]]
-    set width [expr {[spice::value $output t_dn] - [spice::value $output t_up]}]
+    set width [oneshot::width $handle [list "source $path"] $vin $stop]
     if {$width <= 0} {
         error "blocks: the view's out fell before it rose at vin $vin"
     }

@@ -56,17 +56,22 @@ proc oneshot::stop_time {vin vout} {
     return [format %.0fn [expr {ceil($stop*1e9 - 1e-6)}]]
 }
 
-# Ton at one vin and code, from out's edges at vin/2
-proc oneshot::ton {handle vin code} {
-    set_code $handle $code
-    set stop [stop_time $vin [need SIGNOFF_VOUT]]
+# width of the first pulse on out, between its edges at vin/2
+proc oneshot::width {handle setup vin stop} {
     set half [expr {$vin/2.0}]
-    set output [spice::send $handle [list "alter vvin dc=$vin" \
+    set output [spice::send $handle [list {*}$setup \
         "tran 20p $stop" \
         "meas tran t_up when v(out)=$half rise=1" \
         "meas tran t_dn when v(out)=$half fall=1" \
         "destroy all"]]
-    set width [expr {[spice::value $output t_dn] - [spice::value $output t_up]}]
+    expr {[spice::value $output t_dn] - [spice::value $output t_up]}
+}
+
+# Ton at one vin and code
+proc oneshot::ton {handle vin code} {
+    set_code $handle $code
+    set stop [stop_time $vin [need SIGNOFF_VOUT]]
+    set width [width $handle [list "alter vvin dc=$vin"] $vin $stop]
     if {$width <= 0} {
         error "oneshot: out fell before it rose at vin $vin, code $code"
     }
