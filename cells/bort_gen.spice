@@ -51,6 +51,12 @@ XMtgn ibd en tg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMtgp ibd enb tg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 XMtgo tg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only
 
+* tail bleed while en is low
+* A fifth of the bias holds the ota's tail near its working level. Left floating, the tail
+* rests about 0.5 v higher and the ota does nothing for the first 150 ns after enable.
+XMtz tail enb tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+XMtb tb ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 0.2 ua from the mib diode
+
 * clamp ota, thick pair to keep its tail low
 * the pair is degenerated so that gm of the ota stays well below gm of ms, which the nulling resistor needs
 XMtail tail tg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three quarters of a unit, 0.75 ua, for slew at enable

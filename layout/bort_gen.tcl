@@ -46,6 +46,7 @@ set devices {
     men1n n18 1 0.15 {enb en vss vss}
     mtgo n18 0.42 0.15 {tg enb vss -}
     mtgn n18 0.42 0.15 {ibd en tg -}
+    mtz n18 0.42 0.15 {tail enb tb -}
     mghn n18 0.42 0.15 {g enb ibias -}
     mbo n18 0.42 1 {vc enb vss -}
     mcs n18 0.42 0.15 {icomp en icd -}
@@ -55,6 +56,7 @@ set devices {
 
     mib n5 4 2 {ibd ibd vss -}
     mcm n5 4 2 {icd ibd vss -}
+    mtb n5 0.84 2 {tb ibd vss -}
     mtail n5 3 2 {tail tg vss -}
     mbc n5 1 11 {vc vc vss -}
 
@@ -114,8 +116,8 @@ set devices {
 # rows, left to right from their start; a number is a gap in um
 # x is kept short, so the devices on it sit at the right end of both rows
 set rows {
-    n 0 {mls1n mls2n mhs mhn 3 men1n mtgo mtgn mcs 3
-         mib mcm mtail 2 msd1 ms1 mc1 ms2 mc2 mb mc3 ms3 mc4 ms4 msd2 2
+    n 0 {mls1n mls2n mhs mhn 3 men1n mtgo mtgn mcs mtz 3
+         mib mcm mtb mtail 2 msd1 ms1 mc1 ms2 mc2 mb mc3 ms3 mc4 ms4 msd2 2
          mid1 minp1 minn1 minn2 minp2 mid2 mbc 3 mbo mcc msc mghn 2 mxc}
     p 0 {men1p 3 mtgp mbp mbq 2
           mpd1 mpa1 mpo1 mpo2 mpa2 mpd2 2 mcd1 mpac1 mpoc1 mpoc2 mpac2 mcd2 3 mghp 3
