@@ -327,3 +327,14 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - PFM record
      - The request is held while a pulse runs. 7.07 to 7.12 mA.
      - ``make pfm``, doc/results/pfm.csv
+   * - G1
+     - The case of V5. The OTA's tail floats to about 0.78 V while en is
+       low and takes 150 ns to come down after enable, so the clamp does
+       nothing at first and the ramp current overshoots by 7 %.
+     - gen_settle at a crossing
+     - A 0.2 uA bleed mirrored from MIB holds the tail near its working
+       level while en is low. 0.618 / 0.643 us at ss_hot_high /
+       ff_hot_high, vin 1.7 V, extracted, and at most 0.827 us at every
+       crossing.
+     - ``cross_gen_settle`` (signoff/bort_cross_drawn.toml), ``gen_settle``,
+       ``clamp_pm``

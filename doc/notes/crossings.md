@@ -15,18 +15,36 @@ The last two were added after a review of the changed design found the generator
 ## Generator
 gen_op on the schematic (`signoff sim signoff/bort_cross.toml gen_op --corner C --at vin=1.7,3.6`), every main corner and crossing: the least saturation margin is 68.7 mV (ff_hot, vin 3.6 V; limit 50), the OTA output at least 192.5 mV under its top (ss_hot_low, vin 3.6 V; limit 150) and 442 mV above its floor, and the mirror ratio within 0.9998 to 1.0045. Before the sink and twin were widened, ss_hot_low gave 34.6 mV and 130 mV. These rows are kept in `signoff/bort_cross.toml`.
 
-startup on the extracted generator (`signoff sim signoff/bort_cross_drawn.toml startup --corner C`), settling to 1 % after en, vin 1.7 / 3.6 V:
+startup on the extracted generator (`signoff sim signoff/bort_cross_drawn.toml startup --corner C --at vin=1.7,3.6`), settling to 1 % after en, vin 1.7 / 3.6 V:
 
-| corner | settle |
-|---|---|
-| tt | 0.866 / 0.670 us |
-| ss_hot_high | 1.066 / 0.924 us |
-| ff_hot_high | 1.071 / 0.876 us |
-| ss_hot_low | 0.890 / 0.782 us |
-| ff_hot_lowvdd | 0.887 / 0.689 us |
-| ff_cold_high | 0.810 / 0.733 us |
+| corner | settle, floating tail | settle, tail bleed |
+|---|---|---|
+| tt | 0.866 / 0.670 us | 0.531 / 0.572 us |
+| ss_hot_high | 1.066 / 0.924 us | 0.618 / 0.827 us |
+| ff_hot_high | 1.071 / 0.876 us | 0.643 / 0.786 us |
+| ss_hot_low | 0.890 / 0.782 us | 0.695 / 0.677 us |
+| ff_hot_lowvdd | 0.887 / 0.689 us | 0.679 / 0.587 us |
+| ff_cold_high | 0.810 / 0.733 us | 0.561 / 0.654 us |
 
-The two hot crossings with high passives miss the 1 us of gen_settle at vin 1.7 V, where the current is lowest (0.54 to 0.57 uA). The row cross_gen_settle keeps them and stands on the pending list. The hold-off of at least 1.8 us keeps triggers out until the generator has settled.
+### Slow start at 85 C with high passives
+With the first generator, the two hot crossings with high passives missed the 1 us of gen_settle at vin 1.7 V, where the current is lowest (0.54 to 0.57 uA). Probing the extracted cell at ss_hot_high showed two dead intervals after en rises. The OTA's tail floats up to about 0.78 V while en is low, because the pair's gates sit at vout and nothing draws current. At enable the 0.75 uA tail needs about 150 ns to pull it down to its working level (0.24 V), and the OTA drives g only after that. Meanwhile the mirror gate pa slews from vdd. The ramp current stays near zero for the first 200 ns, then overshoots by 7 % at 800 ns, and the decay of that overshoot sets the settling time.
+
+The tail now takes a bleed of about 0.2 uA while en is low (MTB, an nfet_g5v0d10v5 of W 0.84, L 2 on the MIB diode, through the switch MTZ gated by enb). The pair then rests just conducting, with its tail near its working level, and the clamp acts from the enable edge. The bleed adds about 0.17 uA to the vdd current while en is low and nothing while it is high.
+
+The candidates were tried first on the extracted netlist at ss_hot_high, vin 1.7 V, each with one device line added by hand:
+
+| change while en is low | settle | extra vdd current, en low |
+|---|---|---|
+| none | 1.066 us | |
+| tail grounded by a W 0.42, L 0.15 switch | 0.742 us | 2.13 uA |
+| tail to ground through L 10 | 0.699 us | 1.04 uA |
+| tail to ground through two, three, four, six L 20 devices in series | 0.661, 0.645, 0.634, 0.620 us | 0.50 to 0.20 uA |
+| MIM from enb to the tail, 5, 7, 9 um square | 0.973, 0.907, 0.840 us | |
+| mirror bleed from MIB of 25, 50, 100 nA | 0.875, 0.841, 0.777 us | 0.01 to 0.11 uA |
+| mirror bleed of 0.2 uA | 0.616 us | 0.17 uA |
+| mirror bleed of 0.375 uA | 0.632 us | 0.32 uA |
+
+The kick from enb drove the tail below ground, so the pair came on hard with x below vout and pulled g down to 0.84 V, and x then overshot. The mirror bleed was taken over the long series stacks because its current follows ibias rather than a device's length, and it needs two small devices instead of six 20 um ones. After `make layout`, `signoff run signoff/bort_gen.toml` gives DRC clean, LVS a match (56 devices) and gen_alone_settle from 0.508 to 0.783 us. On the extraction, clamp_pm reads 72.3 / 91.6 deg at tt, 75.9 / 89.4 deg at ss_cold and 66.3 / 83.8 deg at ff_hot (vin 1.7 / 3.6 V, `signoff sim signoff/bort.toml clamp --corner C --at vin=1.7,3.6`), within 0.4 deg of the figures before, because the switch is off while en is high. gen_settle on signoff/bort.toml reads 0.531 / 0.572 us at tt, 0.605 / 0.783 us at ss_cold and 0.508 / 0.611 us at ff_hot.
 
 ## Ramp
 ramp_cap on the extracted ramp alone at code 8 (`signoff sim signoff/bort_cross_drawn.toml ramp_cap --corner C`): 108.4 fF at tt, 120.8 / 119.9 / 119.8 fF with the capacitor high (ss_hot_high, ff_hot_high, ff_cold_high) and 97.4 / 98.2 fF with it low (ff_hot_lowvdd, ss_hot_low). The spread follows the kit's capacitor corner, which the trim code takes out.
