@@ -24,3 +24,6 @@ bort_ctl holds run low until vdd is within its range. Three equal pfet_01v8_lvt 
 A review of the change ran 30 mismatch samples of the first detector at tt and found vok rising at 1.491 V with a sigma of 36.7 mV (1.401 to 1.547 V), 3.5 sigma under the 1.62 V minimum. It also found each diode's well tied to its drain, which forward-biases every source-to-well junction by vdd/3, and in silicon makes each of them the emitter of a vertical pnp. The wells are now on the diodes' sources, the pair is 4/1 um and the mirror loads 1/4 um, and the tap capacitors 100 fF. Bench vok (`signoff sim signoff/bort.toml vok --corner C`, vdd ramped over 20 us, schematic) gives 1.453 V at tt, 1.411 V at ss_cold and 1.502 V at ff_hot, and 30 mismatch samples at tt give 1.377 to 1.492 V with a sigma of 27.4 mV. Rows case_vok and case_vok_mismatch hold it between 1.3 and 1.58 V.
 
 The detector compares vdd/3 with vref, so vref must be at its level before vdd reaches about 1 V. With vref ramping together with vdd, the review saw vok rise at vdd 0.90 V at tt and pulses of up to 83 times the settled width at ff_hot. This is stated as a rule of the vref pin and is not mended.
+
+## Speed with vdd sagged below its range
+At ss_cold the detector decides slowly once vdd has sagged below its range: with vdd at 0.8 V, vok fell about 1.9 us after the sag, and 676 / 340 ns after it at 0.9 / 1.0 V. A fast sag path that grounds the comparator's output, and lvt devices in the vok inverters, were tried and taken back. They are recorded with their figures in the note on vdd lost during a pulse, section Attempts at ss_cold.

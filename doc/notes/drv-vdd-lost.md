@@ -31,3 +31,19 @@ The hold's load and pull-down are now gated by vok, the supply detector's output
 | ff_hot | 14 ns | 15 ns | 22 ns | 36 ns |
 
 The row case_vdd_sag (at most 250 ns) is met at tt and ff_hot and missed at ss_cold, where it stands on the pending list. A stronger load would need more than 0.15 uA from vin while vdd is in range.
+
+### Attempts at ss_cold
+Probing the sag bench at ss_cold showed that the hold's load is not the only delay. With vdd sagged to 0.9 and 1.0 V, vok fell 676 and 340 ns after the pulse started, and out fell 190 and 184 ns after vok. With vdd at 0.8 V, vok fell only after about 1.9 us (a 6 us run). At these supplies the detector's pair passes tens of nanoamperes, so its output vo needs hundreds of nanoseconds to leave the 20 fF that holds it, and the first inverter of vok barely conducts at 0.8 V, ss, −20 C. Three repairs were tried on both cells together (`signoff sim signoff/bort.toml sag --corner C --at vsag=0.8,0.9,1.0,1.1`, schematic ctl and drv, sag_pulse_ns at 0.8 / 0.9 / 1.0 / 1.1 V):
+
+| attempt | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| design kept | over 1 us / 862 / 521 / 376 ns | 158 / 189 / 149 / 85 ns | 14 / 15 / 22 / 36 ns |
+| 1: fast sag path in bort_ctl, vok coupled onto fg | over 1 us / 151 / 454 / 303 ns | | |
+| 2: as 1 with vh held longer and lvt vok inverters | 23 / 21 / 157 / 132 ns | 13 / 14 / 15 / 16 ns | no pulse |
+| 3: as 2 with the first vok inverter as designed, drop pulling vok down | 16 / 22 / 448 / 300 ns | | |
+
+In every attempt bort_drv got a second 100 fF MIM from vok to fg, so that the fall of vok adds to the fall of vdd on the gate of the fast pull-up. The fall of vdd alone leaves that pmos with 0.76 V of gate drive at vin 1.7 V, below its threshold at ss, −20 C.
+
+The fast sag path in bort_ctl holds the earlier vdd on a MIM (vh) through a long pmos, and an lvt pmos with its gate on vdd and its source on vh pulls a node (drop) high when vdd falls by more than its threshold. drop turns on an nmos that grounds vo. In attempt 1, vh (55 fF through one L 20 device) fell to 1.55 V during the 10 ns fall to 1.0 V, so drop reached only 0.14 V. At 0.8 V vo was grounded at once, but vok stayed at 0.8 V for 900 ns because of the first inverter. Attempt 2 held vh on 100 fF through two L 20 devices in series and made the first pmos of the vok inverters lvt (W 0.84, L 0.35) and the second nmos lvt (W 0.84). It met 250 ns at ss_cold and tt, but at ff_hot no pulse was fired. The detector's output rests at only 1.14 V with vdd at 1.98 V, which leaves an lvt pmos on, so vok stayed low and run never rose. Attempt 3 went back to the first inverter as designed and let drop pull vok down directly. The sags to 1.0 and 1.1 V are then not deep enough for the fast path (0.62 and 0.52 V against an lvt threshold near 0.6 V at ss, −20 C) and the pair is as slow as before.
+
+None of the three closed the row at every corner, so the cells are as they were and case_vdd_sag stays on the pending list at ss_cold. A repair needs either a fast path that trips on a 0.5 V fall at ss, −20 C without tripping on the 0.36 V between the ends of the vdd range at ff, 85 C, or a detector whose output swings rail to rail, so that an lvt first inverter can be used. Neither was tried. Note also that the sag bench runs at each corner's vin (2.4 V at tt, 1.7 V at ss_cold, 3.6 V at ff_hot), because the row sets only vsag.
