@@ -17,15 +17,31 @@ XMVP1 vd1 tap1 vtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 XMVP2 vo vref vtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmvp1
 XMVN1 vd1 vd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset
 XMVN2 vo vd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmvn1
-* Below about 1 V the pair passes picoamperes, and the gate coupling of the inverter and pair
+* Below about 1 v the pair passes picoamperes, and the gate coupling of the inverter and pair
 * would carry vo up with vdd. The capacitor keeps vo near ground until the pair can decide.
-XCV vo vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Its lower plate is on vok, which sits at ground until then. When vdd sags, vok falls
+* with it and carries vo down at once.
+XCV vo vok sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* fast sag path
+* With vdd at 0.8 to 1.1 v the pair passes only tens of na, and at ss, -20 c vo took up
+* to 2 us to fall. vh keeps the earlier vdd for a few hundred ns, so a fast fall deeper
+* than one lvt threshold turns on xmds, which grounds vo at once. Shallower or slower
+* falls are left to the pair and xcv.
+XMDR1 vdd vss vhm vh sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vh follows vdd within a few hundred ns
+XMDR2 vhm vss vh vh sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmdr1
+XCDH vh vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, charge for the pull-down's gate
+XMDS drop vdd vh vh sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt for the lowest trip
+XMDL drop vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, and weaker still with vdd sagged
+XMDV vo drop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the first inverter barely conducts at 0.8 v, so drop also pulls vok down itself
+XMDK vok drop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * long inverter limits the crowbar current while vo slews, its threshold above mid-rail
 * so that vok falls early as vdd leaves its range
-XMVI1P vokb vo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMVI1P vokb vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt to switch with vdd sagged, long because vo rests only 0.6 to 0.84 v under vdd and this device conducts at idle
 XMVI1N vokb vo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMVI2P vok vokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMVI2N vok vokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVI2N vok vokb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt and wide, vok carries the 100 ff coupling of bort_drv
 * wire to bort_drv
 Cvok vok vss 5f
 

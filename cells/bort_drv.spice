@@ -35,9 +35,12 @@ XMNH b sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * absent, the gate's own bias cannot conduct before the pull-up does, so sense follows vin
 * from the start. The gate rests at vin, so the pull-up draws nothing while vdd is steady,
 * and a slow fall of vdd is left to the supply detector in bort_ctl.
-XCF vdd fg sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, couples 90 % of the fall
-XMFB1 fb1 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rc of 0.1 to 0.5 us with xcf
-XMFB2 fg vss fb1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rc of 0.1 to 0.5 us with xcf
+XCF vdd fg sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, couples the fall of vdd
+* When vdd sags to 0.8 to 1.1 v, its own fall is not enough to turn the thick pull-up on at vin 1.7 v.
+* vok then falls on to ground, and this capacitor adds that second step to fg.
+XCK vok fg sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 ff, as xcf
+XMFB1 fb1 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rc of 0.2 to 1 us with xcf and xck
+XMFB2 fg vss fb1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rc of 0.2 to 1 us with xcf and xck
 XMPF sense fg vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of ua once coupled on
 
 .ends
