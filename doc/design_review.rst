@@ -338,3 +338,23 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        crossing.
      - ``cross_gen_settle`` (signoff/bort_cross_drawn.toml), ``gen_settle``,
        ``clamp_pm``
+   * - S1
+     - The case of V1 at ss_cold. With vdd sagged to 0.8 to 1.1 V the
+       supply detector's pair passes tens of nA, and vok fell 0.34 to
+       1.9 us after the sag, so out stayed high for 376 ns to over 1 us.
+     - inductor peak current, outside the vdd range
+     - bort_ctl: a fast path grounds vo and vok when vdd falls by more
+       than an lvt threshold, the capacitor on vo has its lower plate on
+       vok, and the vok inverters start with an lvt pmos. 16 to 149 ns at
+       ss_cold, iidle +0.08 uA at tt.
+     - ``case_vdd_sag`` (bench sag), ``case_vok``, ``case_vok_mismatch``,
+       ``review_hold_lost``, ``iidle``, ``iavg``
+   * - S2
+     - The case of V1: once vok falls, the hold's load at vin 1.7 V needs
+       about 190 ns to lift sense at ss_cold, and the fall of vdd alone
+       gives the fast pull-up 0.76 V of gate drive.
+     - inductor peak current, outside the vdd range
+     - bort_drv: a second 100 fF MIM couples the fall of vok onto the
+       fast pull-up's gate as well.
+     - ``case_vdd_sag`` (bench sag), ``review_hold_out``,
+       ``review_hold_lost``

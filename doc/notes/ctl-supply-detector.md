@@ -26,4 +26,4 @@ A review of the change ran 30 mismatch samples of the first detector at tt and f
 The detector compares vdd/3 with vref, so vref must be at its level before vdd reaches about 1 V. With vref ramping together with vdd, the review saw vok rise at vdd 0.90 V at tt and pulses of up to 83 times the settled width at ff_hot. This is stated as a rule of the vref pin and is not mended.
 
 ## Speed with vdd sagged below its range
-At ss_cold the detector decides slowly once vdd has sagged below its range: with vdd at 0.8 V, vok fell about 1.9 us after the sag, and 676 / 340 ns after it at 0.9 / 1.0 V. A fast sag path that grounds the comparator's output, and lvt devices in the vok inverters, were tried and taken back. They are recorded with their figures in the note on vdd lost during a pulse, section Attempts at ss_cold.
+At ss_cold the detector decided slowly once vdd had sagged below its range. With vdd at 0.8 V, vok fell about 1.9 us after the sag, and 676 / 340 ns after it at 0.9 / 1.0 V. A fast sag path now grounds vo and vok when vdd falls faster and deeper than an lvt threshold, the capacitor on vo has its lower plate on vok, and the vok inverters have an lvt pmos (W 0.42, L 4) first and an lvt nmos second. The attempts and the figures are in the note on vdd lost during a pulse, section Repair at ss_cold. The detector now lets the one-shot run at 1.463 V at tt, 1.419 V at ss_cold and 1.508 V at ff_hot, and 30 mismatch samples at tt give 1.389 to 1.502 V with a sigma of 27.1 mV.
