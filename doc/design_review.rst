@@ -8,7 +8,8 @@ that shows the fault absent. Rows 1 to 9 and C1 to C3 come from the plan's
 reviews. R2 to R13 come from a review of the first landed circuit, C4 and C5
 and L1 and L2 from the repairs of the comparator and the layouts, V1 to V6
 from a review of the changed control, driver and generator, M1 to M3 from the
-Verilog-A view and its loop, and T1 to T3 from the trim hold latches. Rows named ``review_*`` and ``case_*`` are the
+Verilog-A view and its loop, T1 to T3 from the trim hold latches, and G1, S1 and S2 from the repairs of
+the generator's start-up and of the vdd sag. Rows named ``review_*`` and ``case_*`` are the
 project's own, in ``signoff/bort.toml``. A row that is still missed is on
 ``signoff/pending`` with its figure.
 
@@ -355,3 +356,34 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        24.4 s against 17.7 s. The rest is the four latches and the clock
        tree, the smallest the kit's cells give.
      - timed by hand on the deck of the ton bench; no row
+   * - G1
+     - The case of V5. The OTA's tail floats to about 0.78 V while en is
+       low and takes 150 ns to come down after enable, so the clamp does
+       nothing at first and the ramp current overshoots by 7 %.
+     - gen_settle at a crossing
+     - A 0.2 uA bleed mirrored from MIB holds the tail near its working
+       level while en is low. 0.618 / 0.643 us at ss_hot_high /
+       ff_hot_high, vin 1.7 V, extracted, and at most 0.827 us at every
+       crossing.
+     - ``cross_gen_settle`` (signoff/bort_cross_drawn.toml), ``gen_settle``,
+       ``clamp_pm``
+   * - S1
+     - The case of V1 at ss_cold. With vdd sagged to 0.8 to 1.1 V the
+       supply detector's pair passes tens of nA, and vok fell 0.34 to
+       1.9 us after the sag, so out stayed high for 376 ns to over 1 us.
+     - inductor peak current, outside the vdd range
+     - bort_ctl: a fast path grounds vo and vok when vdd falls by more
+       than an lvt threshold, the capacitor on vo has its lower plate on
+       vok, and the vok inverters start with an lvt pmos. 16 to 149 ns at
+       ss_cold, iidle +0.08 uA at tt.
+     - ``case_vdd_sag`` (bench sag), ``case_vok``, ``case_vok_mismatch``,
+       ``review_hold_lost``, ``iidle``, ``iavg``
+   * - S2
+     - The case of V1: once vok falls, the hold's load at vin 1.7 V needs
+       about 190 ns to lift sense at ss_cold, and the fall of vdd alone
+       gives the fast pull-up 0.76 V of gate drive.
+     - inductor peak current, outside the vdd range
+     - bort_drv: a second 100 fF MIM couples the fall of vok onto the
+       fast pull-up's gate as well.
+     - ``case_vdd_sag`` (bench sag), ``review_hold_out``,
+       ``review_hold_lost``
