@@ -29,7 +29,7 @@ XMbyp vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=1
 * The switch lifts top by about 0.4 V, which reaches ibias through the tail source's gate. The bypass
 * holds ibias, so that the tail settles within the connect delay at ff_hot instead of about 10 ns.
 XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mv drop at 34 ua
-XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, 32 ua
+XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, about 19 ua drawn at tt, as the narrow unit has the lower threshold
 
 * preamplifier
 * The pair's well is on vdd, not on the tail. With the well on the tail, the tail's rise at turn-on

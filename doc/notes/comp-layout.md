@@ -96,3 +96,53 @@ Two bounds show how far the remaining wiring stands from the limits. They were r
 The extracted comparator meets comp_ready at tt and ff_hot, review_comp_delay at tt and ff_hot, and review_comp_early at every corner. It misses review_comp_delay_typ at tt (2.28 ns against 1.5 ns), review_comp_delay at ss_cold (3.62 ns against 2.5 ns), and comp_ready and comp_alone_ready at ss_cold (14.17 ns against 10 ns). ready_ns at tt and delay_slow_ns at ff_hot sit within 0.1 ns of their limits, and iavg 0.73 uA under its own.
 
 A channel shared by every net cannot bring the second stage's nodes near the bounds above, because each of them spans both rows and crosses the whole channel. They need a local group with direct metal1 and metal2 links between facing nmos and pmos devices. The connect delay is held at its first value because a shorter one, or an equaliser on the loads, pushes the ramp kick positive at ff_hot. At ss_cold the waveforms of comp_start's first case show 6.5 ns from en to the connect, 3 ns for the loads to settle after it, and 4.5 ns for o to fall and the inverters to follow with only 15 mV across d1 and d2. That corner therefore also needs more preamplifier gain than the diode loads give.
+
+## Output chain as a local group
+The records above point to a third drawing, with the second stage and its inverters as one local group. Before drawing it, the extracted netlist of today's cell (`signoff extract signoff/bort_comp.toml bort_comp`, unchanged from the table above) was copied and its wiring capacitors scaled per net, and the stored comp_start and comp_delay decks of `signoff sim signoff/bort.toml BENCH --corner C` were rerun by hand on the copy. Every figure in this section comes from such a local run on the extracted comparator unless a signoff run is named. A capacitor between two scaled nets takes one factor.
+
+| wiring scaled | delay_fast_ns tt / ss_cold / ff_hot | delay_slow_ns tt / ss_cold / ff_hot | ready_ns tt / ss_cold / ff_hot |
+|---|---|---|---|
+| none (today) | 2.28 / 3.62 / 1.36 | 2.19 / 5.39 / −0.96 | 9.91 / 14.17 / 8.18 |
+| o, x, y, out, nor, bias, ns, ps, ps4, ps5 at 30% | 1.65 / 2.71 / 0.86 | 1.15 / 3.64 / −1.66 | 8.94 / 12.20 / 7.49 |
+| as above, and d1, d2 at 60% | 1.56 / 2.61 / | 1.06 / 3.55 / | 8.32 / 11.47 / |
+
+A local group that cut the second stage's wiring to 30% of today would therefore still miss review_comp_delay_typ at tt and every ss_cold row, and it would break review_comp_early at ff_hot. The second stage reaches the ramp earlier, and the early trip that its systematic offset gives at ff_hot is no longer covered by its own delay.
+
+### Offset and gain
+A DC sweep of inp with inn at vref and the comparator enabled (the connect closed) puts the trip of out at these input differences, with the preamplifier's gain d(d1 − d2)/d(inp) at balance:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip, mV | −6.3 | −3.8 | −15.1 |
+| preamplifier gain | 1.11 | 1.12 | 1.03 |
+| o at balance, V | 0.722 | 0.659 | 0.885 |
+
+The offset comes mostly from the first inverter. xmo1 and xmo2 (0.42 and 2.52 wide) set its trip above o's balance level, most of all at ff_hot, where the second stage has the least gain. Scaled as in the second line of the first table, these changes were tried on top:
+
+| change | delay_fast_ns tt / ss_cold / ff_hot | delay_slow_ns tt / ss_cold / ff_hot | ready_ns tt / ss_cold / ff_hot |
+|---|---|---|---|
+| bleeds at 2 uA (1.0/0.5) | 1.68 / 2.69 / 0.93 | 1.23 / 3.63 / −1.41 | 9.24 / 12.59 / 7.75 |
+| xmo1 at 0.84/0.15 | 1.77 / 2.76 / 1.23 | 1.57 / 3.79 / 0.03 | 9.09 / 12.31 / 7.83 |
+| xmo1 at 0.84/0.15, only o, x, y, out and nor at 30% | 1.81 / 2.80 / 1.28 | 1.60 / 3.83 / 0.05 | 9.18 / 12.43 / 7.93 |
+| xmo1 at 0.84/0.15, only bias, ns, ps, ps4 and ps5 at 30% | 2.29 / 3.51 / 1.66 | 2.46 / 5.27 / 0.55 | 9.92 / 13.93 / 8.47 |
+
+Almost the whole gain lies on o, x, y, out and nor, which are the output chain and the node that drives it. A drawing that brings only those nets down needs xmo1 at 0.84/0.15 with it, so that review_comp_early holds. Even then it stays about 0.3 ns above review_comp_delay_typ, 0.3 ns above review_comp_delay at ss_cold and 2.4 ns above comp_ready at ss_cold.
+
+### Tail current
+The operating point of the enabled comparator at balance shows that the tail carries far less than its 32 units. Each 8/0.5 half of xmt carries 9.4 uA at tt and 8.4 uA at ss_cold (18.7 and 16.8 uA in all, against 32 uA). The 0.5 um wide diode xmb0 falls in another width bin of the model than the 8 um halves, and its threshold is lower (0.368 against 0.433 V at tt, 0.578 against 0.632 V at ss_cold). Each pair half therefore runs at 4.7 uA at tt and 4.2 uA at ss_cold. The bleeds, 1.5 um wide, carry 2.9 uA as intended. The second stage draws 34.8 uA at balance at tt, more than the preamplifier. Restoring the tail to 32 uA would add about 13 uA while the comparator is on, which the 1.4 uA of margin on iavg at tt cannot take (the comparator's on current costs about a quarter of itself on average, as the repair above showed), so it was not tried.
+
+### Connect timed from the bias
+At ss_cold the connect closes 6.4 ns after en (4.7 ns at tt, 4.1 ns at ff_hot), from the 0.42/4 pull-down on ed1. In a copy of the extraction, the pull-down, its pmos reset and the timing load were replaced by a pmos_lvt source on ibias from top, which charges a new node from ground, with a 0.42/0.15 reset on enb. ed1's extracted wiring was moved onto the new node. The node drives either an inverter back to ed1 (with 2 fF estimated on its output) or, in place of ed2, the nand that makes connb, so that two inverters drop out. The figures give the connect's 50% point from the start of the run (en crosses half of vdd at 2.14 ns):
+
+| source | connect, ns tt / ss_cold / ff_hot | ready_ns tt / ss_cold / ff_hot |
+|---|---|---|
+| today (0.42/4 pull-down) | 6.82 / 8.58 / 6.22 | 9.91 / 14.17 / 8.18 |
+| 3/0.5 into the inverter, no timing load | 6.63 / 7.29 / 6.55 | 9.92 / 13.40 / 8.59 |
+| 4/0.5 into the inverter, no timing load | 6.05 / 6.74 / 5.86 | 9.51 / 13.01 / 8.10 |
+| 8/0.5 into the nand, 2/2 nmos timing load | 7.30 / 7.87 / 7.36 | 10.55 / 13.96 / 9.34 |
+| 16/0.5 into the nand, 4/2 nmos timing load | 6.85 / 7.41 / 6.91 | 10.48 / 13.94 / 9.28 |
+
+The connect's spread between ss_cold and ff_hot falls from 2.4 ns to about 0.5 ns, but ready_ns at ss_cold gains only 0.8 ns where the connect at ff_hot stays as late as today, and 1.2 ns where it closes 0.4 ns earlier, which the ramp kick at ff_hot cannot take. Most of the earlier connect is lost because the tail is still rising at ss_cold (90% at 9.4 ns of the run, against 6.4 ns at ff_hot) and the loads then take longer to settle. This was not kept.
+
+### Outcome
+No drawing or size change of this round met a row that today's cell misses, so today's drawing and sizes stay. The local group was not drawn, because the figures above bound what it can give, and it would have to come with xmo1 at 0.84/0.15 and a new run of every bench that touches the comparator. ss_cold stays out of reach of layout and connect timing. It needs the preamplifier's tail current and gain, within the iavg budget at tt. The tail mirror's width bin is the first place to look, with current taken from the second stage to pay for it.
