@@ -54,9 +54,9 @@ set devices {
 
     mn4 nlv 6 0.5 {bias d1 ns -}
     mn3 nlv 4 0.35 {ns bias vss -}
-    mn5 nlv 6 0.5 {o d2 ns -}
+    mn5 nlv 6 0.5 {ns d2 o -}
     mcb n18 0.42 0.15 {bias enb vss -}
-    mo1 n18 0.42 0.15 {x o vss -}
+    mo1 n18 0.84 0.15 {x o vss -}
     mo3 n18 1.26 0.15 {y x vss -}
     mo5 n18 0.42 0.15 {out y vss -}
     mo6 n18 0.42 0.15 {out enb vss -}
@@ -86,21 +86,29 @@ set devices {
     ms4 p18 3.36 0.15 {ps4 enb ps -}
     mp3 plv 1.68 0.35 {ps bias vdd -}
     ms5 p18 3.36 0.15 {ps5 enb ps -}
-    mp5 plv 0.84 0.35 {o d2 ps5 -}
+    mp5 plv 0.84 0.35 {ps5 d2 o -}
     mco p18 0.42 0.15 {o en vdd -}
-    mo2 p18 2.52 0.15 {x o vdd -}
+    mo2 p18 2.52 0.15 {x o vdd vdd}
     mo4 p18 0.84 0.15 {y x vdd -}
-    mo7 p18 2.52 0.15 {nor y vdd -}
-    mo8 p18 2.52 0.15 {out enb nor -}
+    mo7 p18 2.52 0.15 {vdd y nor -}
+    mo8 p18 2.52 0.15 {nor enb out -}
 }
 
 # rows, left to right; a number is a gap in um
 set rows {
     n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih 1
-       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mn4 mn3 mn5 mcb mo1 mo3 mo5 mo6}
+       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mcb mn4 mn3 mn5}
     p {men2 md1p md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mbl1
-       mpd1 m1a m2a m2b m1b mpd2 mbl2 mp4 ms4 mp3 ms5 mp5 mco mo2 mo4 mo7 mo8}
+       mpd1 m1a m2a m2b m1b mpd2 mbl2 mp4 ms4 mp3 ms5}
 }
+
+# output chain, drawn right of the rows as facing columns across a gap of its own
+# each column holds an nmos below and a pmos above, and only o, x, y, out and nor use the gap
+# the pmos devices' other nets rise to their tracks in the rows' upper channel, the nmos devices' fall to rails
+set chain {{- mp5} {- mco} {mo1 mo2} {mo3 mo4} {mo5 mo7} {mo6 mo8}}
+set outer(n) {vss enb}
+set outer(p) {vdd en enb d2 ps5}
+set links {vss c1 enb c1}
 
 foreach {name type w l nets} $devices {
     set dev($name) [list $type $w $l $nets]
@@ -190,6 +198,26 @@ foreach {row items} $rows {
     set right($row) $x
 }
 
+# output chain columns, right of the rows, then the links that carry the supplies and enables to its rails
+set x [expr {max($right(n), $right(p)) + 1.0}]
+set left(chain) $x
+foreach column $chain {
+    set hx 0.0
+    foreach item $column {
+        if {$item ne "-"} {set hx [expr {max($hx, [halfx $item])}]}
+    }
+    foreach item $column {
+        if {$item ne "-"} {set centre($item) [expr {$x + $hx}]}
+    }
+    set x [expr {$x + 2 * $hx + 0.6}]
+}
+set right(chain) $x
+set xlink [expr {$x + 0.6}]
+foreach {net c} $links {
+    set link($net) $xlink
+    set xlink [expr {$xlink + 0.8}]
+}
+
 # x extent of each net, over both rows, so that its tracks and spine fit inside it
 foreach {row items} $rows {
     foreach item $items {
@@ -199,6 +227,21 @@ foreach {row items} $rows {
             set in($net,$chan($row)) 1
         }
     }
+}
+# the chain's gap nets share the first tracks of the nmos channel, and nor joins its two pads directly
+foreach column $chain {
+    foreach item $column {
+        if {$item eq "-"} continue
+        set pol [lindex [dict get $kind [lindex $dev($item) 0]] 1]
+        foreach {net px dy} [pads $item $centre($item)] {
+            if {$net eq "nor" || ($pol eq "n" && $net in $outer(n))} continue
+            lappend xs($net) $px
+            if {$net in $outer($pol)} {set in($net,c2) 1} else {set in($net,c1) 1}
+        }
+    }
+}
+foreach {net c} $links {
+    lappend xs($net) $link($net)
 }
 foreach net [array names xs] {
     set lo [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.3}]
@@ -283,6 +326,88 @@ foreach {row items} $rows {
 # one well under the whole pmos row, since wells of unequal height leave notches
 rect nwell 0 [expr {$rowy(p) - $half(p) - 0.3}] $right(p) [expr {$rowy(p) + $half(p)}]
 
+# output chain: nmos devices stand on the rows' channel edge, pmos devices just above the chain's own tracks
+set top 0
+foreach column $chain {
+    foreach item $column {
+        if {$item eq "-"} continue
+        set pol [lindex [dict get $kind [lindex $dev($item) 0]] 1]
+        foreach {net px dy} [pads $item 0] {
+            if {[info exists track($net,c1)] && $net ni $outer($pol) && $net ne "nor"} {
+                set top [expr {max($top, $track($net,c1))}]
+            }
+        }
+    }
+}
+set edge(n) $half(n)
+set edge(p) [expr {$base(c1) + $top * $pitch + 1.5}]
+set low $edge(n)
+set high $edge(p)
+foreach column $chain {
+    foreach item $column {
+        if {$item eq "-"} continue
+        lassign $dev($item) type w l
+        lassign [dict get $kind $type] gen pol hyoff hxoff gdy
+        set sign [expr {$pol eq "n" ? 1.0 : -1.0}]
+        set cx $centre($item)
+        set hx [halfx $item]
+        set hy [halfy $item]
+        set cy [expr {$edge($pol) - $sign * $hy}]
+        set low [expr {min($low, $cy - $hy)}]
+        set high [expr {max($high, $cy + $hy)}]
+        box [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]] [um [expr {$cx - $hx}]] [um [expr {$cy - $hy}]]
+        magic::gencell sky130::$gen $item w $w l $l nf 1
+
+        set sdx [expr {$l / 2.0 + 0.145}]
+        lassign [lindex $dev($item) 3] d g s
+        foreach {net px dy} [pads $item $cx] {
+            set side [expr {$net in $outer($pol) ? -$sign : $sign}]
+            set py [expr {$cy + $side * $dy}]
+            if {$dy < $w / 2.0 && abs($px - $cx) > $sdx + 0.01} {
+                set strip [expr {$px < $cx ? $cx - $sdx : $cx + $sdx}]
+                rect metal1 $strip [expr {$py - 0.13}] $px [expr {$py + 0.13}]
+            }
+            if {$dy > [expr {$w / 2.0 + 0.5}]} {mcon $px $py}
+            via1 $px $py
+            if {$pol eq "p" && $net in $outer(p)} {
+                lappend drops [list $net c2 $px $py chain]
+            } elseif {$net in $outer(n)} {
+                lappend rail($net) [list $px $py]
+            } elseif {$net eq "nor"} {
+                lappend hop [list $px $py]
+            } else {
+                lappend drops [list $net c1 $px $py chain]
+            }
+        }
+        set gy [expr {$cy + ($g in $outer($pol) ? $sign : -$sign) * ($w / 2.0 + $gdy)}]
+        rect metal1 [expr {$cx - 0.18}] [expr {$gy - 0.13}] [expr {$cx + 0.18}] [expr {$gy + 0.13}]
+    }
+}
+rect nwell $left(chain) [expr {$edge(p) - 0.3}] $right(chain) [expr {$high + 0.3}]
+if {$base(c2) - ($count(c2) - 1) * $pitch < $high + 0.8} {error "the output chain reaches the upper channel"}
+
+# nor joins mo7 and mo8 on metal2 at their pads
+lassign [lsort -real -index 0 $hop] first second
+rect metal2 [expr {[lindex $first 0] - 0.13}] [expr {[lindex $first 1] - 0.13}] \
+    [expr {[lindex $second 0] + 0.13}] [expr {[lindex $second 1] + 0.13}]
+box [um [lindex $first 0]] [um [lindex $first 1]] [um [lindex $first 0]] [um [lindex $first 1]]
+label nor c metal2
+
+# rails under the chain's nmos devices, vss nearest, each tied up to its own track in the lower channel
+set y [expr {$low - 1.5}]
+foreach {net c} $links {
+    set xs_rail {}
+    foreach pad $rail($net) {
+        lassign $pad px py
+        rect metal2 [expr {$px - 0.13}] $py [expr {$px + 0.13}] $y
+        via2 $px $y
+        lappend xs_rail $px
+    }
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs_rail] - 0.3}] [expr {$y - 0.2}] [expr {$link($net) + 0.3}] [expr {$y + 0.2}]
+    set linky($net) $y
+    set y [expr {$y - $pitch}]
+}
+
 # drops to the tracks
 foreach item $drops {
     lassign $item net c x y
@@ -290,10 +415,21 @@ foreach item $drops {
     rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
     via2 $x $ty
     lappend tx($net,$c) $x
+    if {[llength $item] < 5} {lappend rowtx($net,$c) $x}
+}
+
+# links from the rows' tracks to the chain's rails
+foreach {net c} $links {
+    set x $link($net)
+    set ty [tracky $net $c]
+    lappend tx($net,$c) $x
+    set ys [concat $linky($net) $ty]
+    foreach y $ys {via3 $x $y}
+    rect metal4 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
 }
 
 # spines, at least 1 um apart, inside the net's extent
-set spines {}
+set spines [lmap {net c} $links {set link($net)}]
 proc clear {x} {
     foreach s $::spines {
         if {abs($s - $x) < 1.0} {return 0}
@@ -306,7 +442,7 @@ foreach net [lsort [array names xs]] {
         if {[info exists in($net,$c)]} {lappend chans $c}
     }
     if {[llength $chans] == 2} {
-        set all [lsort -real [concat $tx($net,c1) $tx($net,c2)]]
+        set all [lsort -real [concat $rowtx($net,c1) $rowtx($net,c2)]]
         set x [lindex $all [expr {[llength $all] / 2}]]
         lassign $extent($net) lo hi
         set step 0.6
