@@ -29,7 +29,7 @@ XMbyp vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=1
 * The switch lifts top by about 0.4 V, which reaches ibias through the tail source's gate. The bypass
 * holds ibias, so that the tail settles within the connect delay at ff_hot instead of about 10 ns.
 XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mv drop at 34 ua
-XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, 32 ua
+XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, about 19 ua drawn at tt, as the narrow unit has the lower threshold
 
 * preamplifier
 * The pair's well is on vdd, not on the tail. With the well on the tail, the tail's rise at turn-on
@@ -74,7 +74,7 @@ XMco o en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 * output inverters and clamp
 * each stage is skewed toward the decision's edge, since enb clears out directly
-XMo1 x o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on o
+XMo1 x o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip near o at balance, so no early trip at ff
 XMo2 x o vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ high trip, answers the first part of o's fall
 XMo3 y x vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low trip for the rising x
 XMo4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
