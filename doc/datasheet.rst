@@ -151,94 +151,106 @@ The Source column gives the netlist of each figure:
 - schematic: the bench holds the control block or the driver, which have no
   layout. The generator, ramp and comparator in it are still simulated from
   their extractions, so the whole-circuit rows (Ton among them) fall here.
-- model: the Verilog-A model.
+- model: the Verilog-A model. model_agree sets the model against the
+  transistors of the same corner (the whole circuit with the extracted core);
+  review_model_ton judges the model's own Ton.
+- RTL, routed: the trim hold logic's Icarus bench of the RTL, then the routed
+  netlist of kit cells in ngspice.
+- routed: the OpenROAD flow's routed design of the trim hold logic.
 
 The Limit and Status columns are the sign-off run's own words. Rows marked
 (stretch) gate nothing.
 
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the sign-off run of bash .ci/run on a fresh clone of commit c997384 (21 min 26 s on 8 cores).
+Typed from the sign-off run of bash .ci/run on a fresh clone of commit 14057be (29 min 59 s on 8 cores).
 
-=====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
-Parameter                                              Conditions                         Corners              Min        Typ        Max        Unit  Limit                       Source     Status
-=====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
+==========================================================  =================================  ===================  =========  =========  =========  ====  ==========================  ===========  =================================
+Parameter                                                   Conditions                         Corners              Min        Typ        Max        Unit  Limit                       Source       Status
+==========================================================  =================================  ===================  =========  =========  =========  ====  ==========================  ===========  =================================
 **Pulse width**
-Ton error against 55.5 ns V, code 8                    vin 1.7                            tt                              -4.413                %     at least -5, at most 5      schematic  met on the schematic
-Ton error against 55.5 ns V, code 8                    vin 2.4                            tt                              -1.39                 %     at least -5, at most 5      schematic  met on the schematic
-Ton error against 55.5 ns V, code 8                    vin 3.6                            tt                              4.403                 %     at least -5, at most 5      schematic  met on the schematic
-Ton error, code chosen at 2.4 V                        vin 1.7                            tt, ss_cold, ff_hot  -5.724     -4.413     -1.661     %     at least -8, at most 8      schematic  met on the schematic
-Ton error, code chosen at 2.4 V                        vin 2.0                            tt, ss_cold, ff_hot  -3.65      -3.213     -0.7831    %     at least -8, at most 8      schematic  met on the schematic
-Ton error, code chosen at 2.4 V                        vin 2.4                            tt, ss_cold, ff_hot  -1.39      -1.39      0.5789     %     at least -8, at most 8      schematic  met on the schematic
-Ton error, code chosen at 2.4 V                        vin 3.0                            tt, ss_cold, ff_hot  1.485      1.485      3.569      %     at least -8, at most 8      schematic  met on the schematic
-Ton error, code chosen at 2.4 V                        vin 3.6                            tt, ss_cold, ff_hot  4.403      4.403      7.861      %     at least -8, at most 8      schematic  met on the schematic
-Ton error, code chosen at 2.4 V                        vin 1.8                            tt, ss_cold, ff_hot  -5.058     -4.042     -1.388     %     at least -8, at most 8      schematic  met on the schematic
-Ton sigma over mean, mismatch, code 8                  vin 1.7, sigma/mean of 30 samples  tt                              0.02719                     at most 0.04                schematic  met on the schematic
-Ton sigma over mean, mismatch, code 8                  vin 3.6, sigma/mean of 30 samples  tt                              0.01762                     at most 0.04                schematic  met on the schematic
-Ton sigma over mean, each sample trimmed               vin 1.7, sigma/mean of 30 samples  tt                              0.01274                     at most 0.025               schematic  met on the schematic (stretch)
-Ton sigma over mean, each sample trimmed               vin 3.6, sigma/mean of 30 samples  tt                              0.01016                     at most 0.025               schematic  met on the schematic (stretch)
-Model Ton against the extracted transistors                                                                                                           at least -4, at most 4                 not measured
+Ton error against 55.5 ns V, code 8                         vin 1.7                            tt                              -4.69                 %     at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                         vin 2.4                            tt                              -2.071                %     at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                         vin 3.6                            tt                              3.156                 %     at least -5, at most 5      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                             vin 1.7                            tt, ss_cold, ff_hot  -6.554     -1.326     -0.7956    %     at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                             vin 2.0                            tt, ss_cold, ff_hot  -4.765     -0.3432    -0.0453    %     at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                             vin 2.4                            tt, ss_cold, ff_hot  -2.195     1.23       1.23       %     at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                             vin 3.0                            tt, ss_cold, ff_hot  1.705      3.773      3.773      %     at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                             vin 3.6                            tt, ss_cold, ff_hot  5.263      6.393      6.393      %     at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                             vin 1.8                            tt, ss_cold, ff_hot  -5.988     -1.031     -0.5679    %     at least -8, at most 8      schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                       vin 1.7, sigma/mean of 30 samples  tt                              0.03212                     at most 0.04                schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                       vin 3.6, sigma/mean of 30 samples  tt                              0.01978                     at most 0.04                schematic    met on the schematic
+Ton sigma over mean, each sample trimmed                    vin 1.7, sigma/mean of 30 samples  tt                              0.01394                     at most 0.025               schematic    met on the schematic (stretch)
+Ton sigma over mean, each sample trimmed                    vin 3.6, sigma/mean of 30 samples  tt                              0.0107                      at most 0.025               schematic    met on the schematic (stretch)
+Model Ton against the extracted transistors                 vin 1.7                            tt, ss_cold, ff_hot  0.7081     1.032      1.291      %     at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                 vin 2.4                            tt, ss_cold, ff_hot  0.2643     0.4875     0.4875     %     at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                 vin 3.6                            tt, ss_cold, ff_hot  0.0417     0.2581     0.2963     %     at least -4, at most 4      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code  vin 1.7                            tt                              -3.706                %     at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code  vin 2.4                            tt                              -1.594                %     at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code  vin 3.6                            tt                              3.422                 %     at least -5, at most 5      model        met on the schematic
 **Trim**
-Range below the centre, code 0                         vin 2.4                            tt                              25.65                 %     at least 25                 schematic  met on the schematic
-Range above the centre, code 15                        vin 2.4                            tt                              25.48                 %     at least 25                 schematic  met on the schematic
-Largest step                                           vin 2.4                            tt                              3.448                 %     at most 3.5                 schematic  met on the schematic
-Range below the centre, code 0                                                            tt, ss_cold, ff_hot  19.71      25.65      31.05      %     at least 25                 schematic  missed on the schematic (stretch)
-Range above the centre, code 15                                                           tt, ss_cold, ff_hot  19.56      25.48      30.79      %     at least 25                 schematic  missed on the schematic (stretch)
-Largest step                                                                              tt, ss_cold, ff_hot  2.653      3.448      4.173      %     at most 3.5                 schematic  missed on the schematic (stretch)
+Range below the centre, code 0                              vin 2.4                            tt                              25.81                 %     at least 25                 schematic    met on the schematic
+Range above the centre, code 15                             vin 2.4                            tt                              25.65                 %     at least 25                 schematic    met on the schematic
+Largest step                                                vin 2.4                            tt                              3.493                 %     at most 3.5                 schematic    met on the schematic
+Range below the centre, code 0                                                                 tt, ss_cold, ff_hot  19.9       25.81      31.19      %     at least 25                 schematic    missed on the schematic (stretch)
+Range above the centre, code 15                                                                tt, ss_cold, ff_hot  19.76      25.65      30.95      %     at least 25                 schematic    missed on the schematic (stretch)
+Largest step                                                                                   tt, ss_cold, ff_hot  2.718      3.493      4.203      %     at most 3.5                 schematic    missed on the schematic (stretch)
+Pulse width, code moved during the pulse                    vin 3.6                            tt, ss_cold, ff_hot  -0.01839              0.0004208  %     at least -0.5, at most 0.5  schematic    met on the schematic
+Change of the next pulse, code moved                        vin 3.6                            tt, ss_cold, ff_hot  18.17      21.93      25.07      %     at least 10                 schematic    met on the schematic
 **Output**
-Trigger to output rising edge                          vin 1.7                            tt, ss_cold, ff_hot  2.276      2.755      3.494      ns    at most 5                   schematic  met on the schematic
-Trigger to output rising edge                          vin 3.6                            tt, ss_cold, ff_hot  1.048      1.146      1.371      ns    at most 5                   schematic  met on the schematic
-Output high, below vin                                 vin 1.7                            tt, ss_cold, ff_hot  0.186      0.28       0.536      mV    at most 50                  schematic  met on the schematic
-Output high, below vin                                 vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV    at most 50                  schematic  met on the schematic
-Output low, above ground                               vin 1.7                            tt, ss_cold, ff_hot  5.282e-05  0.0001267  0.0004301  mV    at most 50                  schematic  met on the schematic
-Output low, above ground                               vin 3.6                            tt, ss_cold, ff_hot  2.846e-05  3.55e-05   0.0001386  mV    at most 50                  schematic  met on the schematic
+Trigger to output rising edge                               vin 1.7                            tt, ss_cold, ff_hot  2.284      2.765      3.509      ns    at most 5                   schematic    met on the schematic
+Trigger to output rising edge                               vin 3.6                            tt, ss_cold, ff_hot  1.057      1.157      1.389      ns    at most 5                   schematic    met on the schematic
+Output high, below vin                                      vin 1.7                            tt, ss_cold, ff_hot  0.188      0.285      0.531      mV    at most 50                  schematic    met on the schematic
+Output high, below vin                                      vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV    at most 50                  schematic    met on the schematic
+Output low, above ground                                    vin 1.7                            tt, ss_cold, ff_hot  5.067e-05  0.0001278  0.0004307  mV    at most 50                  schematic    met on the schematic
+Output low, above ground                                    vin 3.6                            tt, ss_cold, ff_hot  1.905e-05  1.905e-05  3.285e-05  mV    at most 50                  schematic    met on the schematic
 **Supply current**
-Average, retrigger every 100 ns, load charge excluded  vin 3.6                            tt                              38.64                 uA    at most 40                  schematic  met on the schematic
-Idle, en high                                          vin 3.6                            tt                              16.96                 uA    at most 24                  schematic  met on the schematic
-Idle, en high, stretch                                 vin 3.6                            tt                              16.96                 uA    at most 12                  schematic  missed on the schematic (stretch)
+Average, retrigger every 100 ns, load charge excluded       vin 3.6                            tt                              39.05                 uA    at most 40                  schematic    met on the schematic
+Idle, en high                                               vin 3.6                            tt                              17.04                 uA    at most 24                  schematic    met on the schematic
+Idle, en high, stretch                                      vin 3.6                            tt                              17.04                 uA    at most 12                  schematic    missed on the schematic (stretch)
 **Stability and start-up**
-Clamp loop phase margin                                vin 1.7                            tt, ss_cold, ff_hot  66.07      72.07      75.62      deg   at least 50                 extracted  met
-Clamp loop phase margin                                vin 3.6                            tt, ss_cold, ff_hot  83.53      91.21      91.21      deg   at least 50                 extracted  met
-Generator within 1 % of final after en                 vin 1.7                            tt, ss_cold, ff_hot  0.8192     0.8662     0.8675     us    at most 1                   extracted  met
-Generator within 1 % of final after en                 vin 3.6                            tt, ss_cold, ff_hot  0.6701     0.6701     0.705      us    at most 1                   extracted  met
-Comparator decision after its bias is switched on                                         tt, ss_cold, ff_hot  8.184      9.907      14.17      ns    at most 10                  extracted  missed
+Clamp loop phase margin                                     vin 1.7                            tt, ss_cold, ff_hot  66.26      72.27      75.85      deg   at least 50                 extracted    met
+Clamp loop phase margin                                     vin 3.6                            tt, ss_cold, ff_hot  83.84      91.56      91.56      deg   at least 50                 extracted    met
+Generator within 1 % of final after en                      vin 1.7                            tt, ss_cold, ff_hot  0.5084     0.5306     0.6049     us    at most 1                   extracted    met
+Generator within 1 % of final after en                      vin 3.6                            tt, ss_cold, ff_hot  0.5721     0.5721     0.783      us    at most 1                   extracted    met
+Comparator decision after its bias is switched on                                              tt, ss_cold, ff_hot  8.164      9.488      13.04      ns    at most 10                  extracted    missed
 **Comparator and ramp**
-Comparator delay, 22 mV/ns ramp                                                           tt, ss_cold, ff_hot  1.36       2.281      3.624      ns    at least 0, at most 2.5     extracted  missed
-Comparator delay, 22 mV/ns ramp                                                           tt                              2.281                 ns    at most 1.5                 extracted  missed
-Comparator delay, 4.5 mV/ns ramp                                                          tt, ss_cold, ff_hot  -0.956     2.186      5.394      ns    at least -1                 extracted  met
-Ramp deviation 1 ns after release                      vin 1.7                            tt, ss_cold, ff_hot  -4.437     -2.415     -1.177     mV    at least -5, at most 5      schematic  met on the schematic
-Ramp deviation 1 ns after release                      vin 3.6                            tt, ss_cold, ff_hot  2.683      3.744      4.906      mV    at least -5, at most 5      schematic  met on the schematic
-Ramp intercept at release                              vin 1.7                            tt, ss_cold, ff_hot  -13.6      -13.6      -5.777     mV    at least -5, at most 5      schematic  missed on the schematic
-Ramp intercept at release                              vin 3.6                            tt, ss_cold, ff_hot  -21.29     -21.29     -13.08     mV    at least -5, at most 5      schematic  missed on the schematic
+Comparator delay, 22 mV/ns ramp                                                                tt, ss_cold, ff_hot  1.439      2.011      3.105      ns    at least 0, at most 2.5     extracted    missed
+Comparator delay, 22 mV/ns ramp                                                                tt                              2.011                 ns    at most 1.5                 extracted    missed
+Comparator delay, 4.5 mV/ns ramp                                                               tt, ss_cold, ff_hot  0.1908     1.945      4.435      ns    at least -1                 extracted    met
+Ramp deviation 1 ns after release                           vin 1.7                            tt, ss_cold, ff_hot  -4.453     -2.419     -1.117     mV    at least -5, at most 5      schematic    met on the schematic
+Ramp deviation 1 ns after release                           vin 3.6                            tt, ss_cold, ff_hot  2.748      3.732      4.88       mV    at least -5, at most 5      schematic    met on the schematic
+Ramp intercept at release                                   vin 1.7                            tt, ss_cold, ff_hot  -13.27     -13.27     -5.349     mV    at least -5, at most 5      schematic    missed on the schematic
+Ramp intercept at release                                   vin 3.6                            tt, ss_cold, ff_hot  -20.93     -20.93     -13.02     mV    at least -5, at most 5      schematic    missed on the schematic
 **Function**
-Correct pulses of four triggers                        vin 1.7                            tt                              4                           at least 4, at most 4       schematic  met on the schematic
-Correct pulses of four triggers                        vin 3.6                            tt                              4                           at least 4, at most 4       schematic  met on the schematic
-Correct pulses of four triggers                        vin 1.7                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic  met on the schematic
-Correct pulses of four triggers                        vin 3.6                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic  met on the schematic
-Wrong pulses, second trigger near the pulse end        vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic  met on the schematic
-Wrong pulses after en rises or glitches                vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic  met on the schematic
-Highest x after en rises                               vin 3.6                            tt, ss_cold, ff_hot  1.791      1.844      1.905      V     at most 1.98                schematic  met on the schematic
-Wrong pulses while vdd ramps, en tied to vdd                                              tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic  met on the schematic
-Longest pulse over the settled width, vdd ramp                                            tt, ss_cold, ff_hot  0.08       0.607      0.607      %     at most 2                   schematic  met on the schematic
-Highest x while vdd ramps                                                                 tt, ss_cold, ff_hot  1.248      1.421      1.781      V     at most 1.98                schematic  met on the schematic
+Correct pulses of four triggers                             vin 1.7                            tt                              4                           at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                             vin 3.6                            tt                              4                           at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                             vin 1.7                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                             vin 3.6                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic    met on the schematic
+Wrong pulses, second trigger near the pulse end             vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic    met on the schematic
+Wrong pulses after en rises or glitches                     vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic    met on the schematic
+Highest x after en rises                                    vin 3.6                            tt, ss_cold, ff_hot  1.791      1.842      1.904      V     at most 1.98                schematic    met on the schematic
+Wrong pulses while vdd ramps, en tied to vdd                                                   tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic    met on the schematic
+Longest pulse over the settled width, vdd ramp                                                 tt, ss_cold, ff_hot  0          0.622      0.622      %     at most 2                   schematic    met on the schematic
+Highest x while vdd ramps                                                                      tt, ss_cold, ff_hot  1.237      1.435      1.782      V     at most 1.98                schematic    met on the schematic
 **Supply loss**
-Output while vdd is absent or lost                     vin 3.6                            tt, ss_cold, ff_hot  11.51      16.44      20.77      mV    at most 50                  schematic  met on the schematic
-Highest x while vdd is absent or lost                  vin 3.6                            tt, ss_cold, ff_hot  1.728      1.758      1.76       V     at most 1.98                schematic  met on the schematic
-vdd falling during a pulse, to out low                 vin 3.6                            tt, ss_cold, ff_hot  5.14       6.75       8.51       ns    at most 10                  schematic  met on the schematic
-Highest x, vdd at 0 V                                                                     tt, ss_cold, ff_hot  1.209      1.25       1.341      V     at most 1.98                extracted  met
-Pulse with vdd sagging below its range                 vsag 0.8                           tt, ss_cold, ff_hot  14.13      158.4      1e+09      ns    at most 250                 schematic  missed on the schematic
-Pulse with vdd sagging below its range                 vsag 0.9                           tt, ss_cold, ff_hot  15.15      188.6      861.5      ns    at most 250                 schematic  missed on the schematic
-Pulse with vdd sagging below its range                 vsag 1.0                           tt, ss_cold, ff_hot  22.35      148.9      520.9      ns    at most 250                 schematic  missed on the schematic
-Pulse with vdd sagging below its range                 vsag 1.1                           tt, ss_cold, ff_hot  35.8       85.29      375.6      ns    at most 250                 schematic  missed on the schematic
-Supply detector threshold                                                                 tt, ss_cold, ff_hot  1.412      1.454      1.502      V     at least 1.3, at most 1.58  schematic  met on the schematic
-Supply detector threshold, mismatch                                                       tt, 30 samples       1.377                 1.492      V     at least 1.3, at most 1.58  schematic  met on the schematic
+Output while vdd is absent or lost                          vin 3.6                            tt, ss_cold, ff_hot  11.79      17.36      22.12      mV    at most 50                  schematic    met on the schematic
+Highest x while vdd is absent or lost                       vin 3.6                            tt, ss_cold, ff_hot  1.732      1.761      1.761      V     at most 1.98                schematic    met on the schematic
+vdd falling during a pulse, to out low                      vin 3.6                            tt, ss_cold, ff_hot  4.12       4.6        5.59       ns    at most 10                  schematic    met on the schematic
+Highest x, vdd at 0 V                                                                          tt, ss_cold, ff_hot  1.205      1.235      1.321      V     at most 1.98                extracted    met
+Pulse with vdd sagging below its range                      vsag 0.8                           tt, ss_cold, ff_hot  11.96      13         15.85      ns    at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                      vsag 0.9                           tt, ss_cold, ff_hot  12.61      13.85      21.06      ns    at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                      vsag 1.0                           tt, ss_cold, ff_hot  13.43      15.06      144.0      ns    at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                      vsag 1.1                           tt, ss_cold, ff_hot  14.45      20.8       148.6      ns    at most 250                 schematic    met on the schematic
+Supply detector threshold                                                                      tt, ss_cold, ff_hot  1.419      1.463      1.508      V     at least 1.3, at most 1.58  schematic    met on the schematic
+Supply detector threshold, mismatch                                                            tt, 30 samples       1.389                 1.502      V     at least 1.3, at most 1.58  schematic    met on the schematic
 **Trim hold logic**
-Self-checking logic testbench failures                                                                                                                at most 0                              not measured
-Unknown outputs after reset                                                                                                                           at most 0                              not measured
-Routing, DRC and antenna violations of the logic                                                                                                      at most 0                              not measured
-Worst setup slack, slow and fast, 5% derate                                                                                                           at least 0                             not measured
-Worst hold slack, slow and fast, 5% derate                                                                                                            at least 0                             not measured
-=====================================================  =================================  ===================  =========  =========  =========  ====  ==========================  =========  =================================
+Self-checking logic testbench failures                                                         tt                              0                           at most 0                   RTL, routed  met
+Unknown outputs after reset                                                                    tt                              0                           at most 0                   RTL, routed  met
+Routing, DRC and antenna violations of the logic                                               tt                              0                           at most 0                   routed       met
+Worst setup slack, slow and fast, 5% derate                                                    tt                              10.02                 ns    at least 0                  routed       met
+Worst hold slack, slow and fast, 5% derate                                                     tt                              4.69                  ns    at least 0                  routed       met
+==========================================================  =================================  ===================  =========  =========  =========  ====  ==========================  ===========  =================================
 
 .. characteristics end
 
@@ -282,28 +294,28 @@ Typed from doc/results/trim.csv (make records: signoff sim signoff/bort.toml tri
 ====  =======  ======  ============  ===========  ===========  ==========
 Code  tt (ns)  tt (%)  ss_cold (ns)  ss_cold (%)  ff_hot (ns)  ff_hot (%)
 ====  =======  ======  ============  ===========  ===========  ==========
-0     33.36    -27.88  37.49         -18.95       30.30        -34.49
-1     34.90    -24.55  39.59         -14.39       31.39        -32.13
-2     36.44    -21.22  41.70         -9.84        32.48        -29.78
-3     37.97    -17.91  43.79         -5.32        33.56        -27.44
-4     39.51    -14.56  45.90         -0.76        34.66        -25.07
-5     41.05    -11.24  48.00         3.78         35.74        -22.72
-6     42.59    -7.91   50.09         8.31         36.83        -20.36
-7     44.12    -4.61   52.18         12.82        37.91        -18.03
-8     45.61    -1.39   54.21         17.22        38.96        -15.77
-9     47.14    1.93    56.31         21.74        40.04        -13.42
-10    48.67    5.23    58.38         26.24        41.12        -11.08
-11    50.19    8.53    60.46         30.73        42.20        -8.75
-12    51.71    11.81   62.52         35.19        43.27        -6.43
-13    53.25    15.13   64.61         39.70        44.36        -4.09
-14    54.77    18.42   66.68         44.18        45.44        -1.75
-15    56.29    21.72   68.75         48.66        46.52        0.58
+0     33.05    -28.54  36.88         -20.27       30.39        -34.30
+1     34.58    -25.23  38.96         -15.77       31.48        -31.93
+2     36.13    -21.89  41.06         -11.22       32.59        -29.53
+3     37.65    -18.60  43.12         -6.76        33.68        -27.18
+4     39.20    -15.24  45.23         -2.19        34.79        -24.77
+5     40.73    -11.93  47.31         2.29         35.89        -22.40
+6     42.28    -8.59   49.40         6.82         36.99        -20.01
+7     43.79    -5.31   51.46         11.27        38.08        -17.66
+8     45.29    -2.07   53.50         15.68        39.15        -15.36
+9     46.82    1.23    55.57         20.15        40.24        -12.99
+10    48.35    4.55    57.65         24.64        41.34        -10.62
+11    49.87    7.83    59.70         29.08        42.42        -8.27
+12    51.39    11.12   61.77         33.55        43.51        -5.91
+13    52.92    14.42   63.83         38.01        44.61        -3.55
+14    54.45    17.74   65.90         42.49        45.71        -1.18
+15    55.97    21.01   67.95         46.92        46.79        1.17
 ====  =======  ======  ============  ===========  ===========  ==========
 
 .. trim end
 
 At ff_hot only code 15 lies above the target, so the array has no code to
-spare there. At ss_cold the target lies near code 4.
+spare there. At ss_cold the target lies between codes 4 and 5.
 
 .. figure:: plots/ton_trim.png
    :width: 90%
@@ -315,7 +327,11 @@ Inductor peak current
 
 The model's PFM loop drives a lumped 7.4 uH coil of Q 20 with the one-shot's
 pulses and records the inductor peak of every pulse (doc/results/pfm.csv,
-``make pfm``). This figure is from the model only.
+``make pfm``). This figure is from the model only. In the record made by
+``make sweep`` and ``make pfm`` on commit 14057be, the mean peak runs from
+6.98 mA (ss_cold, 1.7 V) to 8.07 mA (tt, 3.6 V), −6.9 % to +7.6 % of 7.5 mA.
+It rises with VIN as the Ton error does, and the peaks of one run stay within
+0.1 mA of each other.
 
 .. figure:: plots/ilpk_vin.png
    :width: 90%
@@ -379,12 +395,12 @@ Typed from doc/results/noise.csv (make records: signoff sim signoff/bort.toml no
 =======  =======  ========  =========  ===============  ==========  ================
 Corner   VIN (V)  Ton (ns)  Ramp (ps)  Comparator (ps)  Total (ps)  Total (% of Ton)
 =======  =======  ========  =========  ===============  ==========  ================
-tt       1.7      111       214.5      45.22            219.3       0.198
-tt       3.6      23.12     26.54      9.421            28.17       0.122
-ss_cold  1.7      111       233.5      33.39            235.9       0.213
-ss_cold  3.6      23.12     28.03      6.956            28.88       0.125
-ff_hot   1.7      111       200.1      84.18            217.1       0.196
-ff_hot   3.6      23.12     25         17.54            30.54       0.132
+tt       1.7      111       214.5      51.06            220.5       0.199
+tt       3.6      23.12     26.6       10.64            28.65       0.124
+ss_cold  1.7      111       233.6      36.56            236.4       0.213
+ss_cold  3.6      23.12     28.11      7.617            29.13       0.126
+ff_hot   1.7      111       200        86.22            217.8       0.196
+ff_hot   3.6      23.12     25.03      17.96            30.81       0.133
 =======  =======  ========  =========  ===============  ==========  ================
 
 .. noise end

@@ -24,7 +24,8 @@ namespace eval datasheet {
             review_trim_down_corners "Range below the centre, code 0"
             review_trim_up_corners "Range above the centre, code 15"
             review_trim_step_corners "Largest step"
-            case_trim_hold ""
+            case_trim_hold "Pulse width, code moved during the pulse"
+            case_trim_next "Change of the next pulse, code moved"
         }
         "Output" {
             delay "Trigger to output rising edge"
@@ -77,10 +78,18 @@ namespace eval datasheet {
     }
 }
 
-# the run's word for a netlist, as the datasheet marks it
+# the run's word for a netlist, as the datasheet marks it; rows that judge the
+# Verilog-A view (model_agree, review_model_ton) are marked model, the logic's
+# rows by what they run: the RTL with the routed netlist, or the routed design
 proc datasheet::source {row netlists} {
-    if {[string match model* $row]} {
+    if {[string match model_* $row] || [string match review_model_* $row]} {
         return model
+    }
+    if {[string match logic_* $row]} {
+        return "RTL, routed"
+    }
+    if {[string match flow_* $row]} {
+        return routed
     }
     set words {}
     foreach netlist $netlists {

@@ -56,8 +56,10 @@ test where-sample {a sample number} -body {
 
 test source-marks {configured is extracted, model rows are model} -body {
     list [datasheet::source clamp_pm {configured configured}] [datasheet::source delay {schematic}] \
-        [datasheet::source model_agree {configured}]
-} -result {extracted schematic model}
+        [datasheet::source model_agree {configured}] [datasheet::source review_model_ton {schematic}] \
+        [datasheet::source review_ramp_kick {schematic}] [datasheet::source logic_bench {configured}] \
+        [datasheet::source flow_setup {configured}]
+} -result {extracted schematic model model schematic {RTL, routed} routed}
 
 test splice-known {the old table is replaced, both markers and the rest kept} -body {
     datasheet::splice [results::slurp [file join $cases document.rst]] "| new |"

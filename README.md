@@ -58,51 +58,60 @@ Triggers are ignored until vdd has passed about 1.45 V (the supply detector, 1.3
 
 ## Results
 
-Every figure below is from the last run of `bash .ci/run` on a fresh clone with 8 cores (21 min 26 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions. Nothing here comes from a model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the last run of `bash .ci/run` on a fresh clone of commit 14057be with 8 cores (29 min 59 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ton_typ | at least -5, at most 5 | -4.413 / -1.39 / 4.403 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| ton_corners | at least -8, at most 8 | -4.413 / -3.213 / -1.39 / 1.485 / 4.403 (vin 1.7/2.0/2.4/3.0/3.6) | -5.724 / -3.65 / -0.757 / 3.569 / 7.861 (vin 1.7/2.0/2.4/3.0/3.6) | -1.661 / -0.7831 / 0.5789 / 2.791 / 5.073 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
-| ton_sigma | at most 0.04 | 0.02719 / 0.01762 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
-| ton_sigma_trimmed | at most 0.025 | 0.01274 / 0.01016 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
-| trim_down | at least 25 | 25.65 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| trim_up | at least 25 | 25.48 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| trim_step | at most 3.5 | 3.448 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| delay | at most 5 | 2.755 / 1.146 (vin 1.7/3.6) | 3.494 / 1.371 (vin 1.7/3.6) | 2.276 / 1.048 (vin 1.7/3.6) | ns | schematic | met on the schematic |
-| out_high | at most 50 | 0.28 / 0 (vin 1.7/3.6) | 0.536 / 0 (vin 1.7/3.6) | 0.186 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| out_low | at most 50 | 0.0001267 / 3.55e-05 (vin 1.7/3.6) | 5.282e-05 / 0.0001386 (vin 1.7/3.6) | 0.0004301 / 2.846e-05 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| iavg | at most 40 | 38.64 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle | at most 24 | 16.96 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle_stretch | at most 12 | 16.96 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
-| clamp_pm | at least 50 | 72.07 / 91.21 (vin 1.7/3.6) | 75.62 / 88.95 (vin 1.7/3.6) | 66.07 / 83.53 (vin 1.7/3.6) | deg | configured | met |
-| gen_settle | at most 1 | 0.8662 / 0.6701 (vin 1.7/3.6) | 0.8192 / 0.705 (vin 1.7/3.6) | 0.8675 / 0.7044 (vin 1.7/3.6) | us | configured | met |
-| comp_ready | at most 10 | 9.907 | 14.17 | 8.184 | ns | configured | missed |
+| ton_typ | at least -5, at most 5 | -4.69 / -2.071 / 3.156 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| ton_corners | at least -8, at most 8 | -1.326 / -0.3432 / 1.23 / 3.773 / 6.393 (vin 1.7/2.0/2.4/3.0/3.6) | -6.554 / -4.765 / -2.195 / 1.705 / 5.611 (vin 1.7/2.0/2.4/3.0/3.6) | -0.7956 / -0.0453 / 1.169 / 3.175 / 5.263 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
+| ton_sigma | at most 0.04 | 0.03212 / 0.01978 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| ton_sigma_trimmed | at most 0.025 | 0.01394 / 0.0107 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
+| trim_down | at least 25 | 25.81 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| trim_up | at least 25 | 25.65 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| trim_step | at most 3.5 | 3.493 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| delay | at most 5 | 2.765 / 1.157 (vin 1.7/3.6) | 3.509 / 1.389 (vin 1.7/3.6) | 2.284 / 1.057 (vin 1.7/3.6) | ns | schematic | met on the schematic |
+| out_high | at most 50 | 0.285 / 0 (vin 1.7/3.6) | 0.531 / 0 (vin 1.7/3.6) | 0.188 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| out_low | at most 50 | 0.0001278 / 1.905e-05 (vin 1.7/3.6) | 5.067e-05 / 3.285e-05 (vin 1.7/3.6) | 0.0004307 / 2.017e-05 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| iavg | at most 40 | 39.05 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle | at most 24 | 17.04 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle_stretch | at most 12 | 17.04 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
+| clamp_pm | at least 50 | 72.27 / 91.56 (vin 1.7/3.6) | 75.85 / 89.44 (vin 1.7/3.6) | 66.26 / 83.84 (vin 1.7/3.6) | deg | configured | met |
+| gen_settle | at most 1 | 0.5306 / 0.5721 (vin 1.7/3.6) | 0.6049 / 0.783 (vin 1.7/3.6) | 0.5084 / 0.6112 (vin 1.7/3.6) | us | configured | met |
+| comp_ready | at most 10 | 9.488 | 13.04 | 8.164 | ns | configured | missed |
 | function_typ | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
 | function_corners | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) |  | schematic | met on the schematic |
-| review_hold_out | at most 50 | 16.44 (vin 3.6) | 20.77 (vin 3.6) | 11.51 (vin 3.6) | mV | schematic | met on the schematic |
-| review_hold_x | at most 1.98 | 1.758 (vin 3.6) | 1.728 (vin 3.6) | 1.76 (vin 3.6) | V | schematic | met on the schematic |
-| review_comp_delay | at least 0, at most 2.5 | 2.281 | 3.624 | 1.36 | ns | configured | missed |
-| review_comp_early | at least -1 | 2.186 | 5.394 | -0.956 | ns | configured | met |
-| review_comp_delay_typ | at most 1.5 | 2.281 |  |  | ns | configured | missed |
+| model_agree | at least -4, at most 4 | 1.032 / 0.4875 / 0.2581 (vin 1.7/2.4/3.6) | 1.291 / 0.449 / 0.2963 (vin 1.7/2.4/3.6) | 0.7081 / 0.2643 / 0.0417 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
+| logic_bench | at most 0 | 0 |  |  |  | configured | met |
+| logic_reset | at most 0 | 0 |  |  |  | configured | met |
+| flow_violations | at most 0 | 0 |  |  |  | configured | met |
+| flow_setup | at least 0 | 10.02 |  |  | ns | configured | met |
+| flow_hold | at least 0 | 4.69 |  |  | ns | configured | met |
+| review_hold_out | at most 50 | 17.36 (vin 3.6) | 22.12 (vin 3.6) | 11.79 (vin 3.6) | mV | schematic | met on the schematic |
+| review_hold_x | at most 1.98 | 1.761 (vin 3.6) | 1.732 (vin 3.6) | 1.759 (vin 3.6) | V | schematic | met on the schematic |
+| review_comp_delay | at least 0, at most 2.5 | 2.011 | 3.105 | 1.439 | ns | configured | missed |
+| review_comp_early | at least -1 | 1.945 | 4.435 | 0.1908 | ns | configured | met |
+| review_comp_delay_typ | at most 1.5 | 2.011 |  |  | ns | configured | missed |
 | review_retrigger | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| review_ramp_start | at least -5, at most 5 | -2.415 / 3.744 (vin 1.7/3.6) | -1.177 / 2.683 (vin 1.7/3.6) | -4.437 / 4.906 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| review_ramp_kick | at least -5, at most 5 | -13.6 / -21.29 (vin 1.7/3.6) | -8.442 / -13.08 (vin 1.7/3.6) | -5.777 / -15.9 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
-| review_trim_down_corners | at least 25 | 25.65 | 31.05 | 19.71 | % | schematic | missed on the schematic (stretch) |
-| review_trim_up_corners | at least 25 | 25.48 | 30.79 | 19.56 | % | schematic | missed on the schematic (stretch) |
-| review_trim_step_corners | at most 3.5 | 3.448 | 4.173 | 2.653 | % | schematic | missed on the schematic (stretch) |
+| review_ramp_start | at least -5, at most 5 | -2.419 / 3.732 (vin 1.7/3.6) | -1.117 / 2.748 (vin 1.7/3.6) | -4.453 / 4.88 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| review_ramp_kick | at least -5, at most 5 | -13.27 / -20.93 (vin 1.7/3.6) | -8.382 / -13.02 (vin 1.7/3.6) | -5.349 / -15.45 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
+| review_trim_down_corners | at least 25 | 25.81 | 31.19 | 19.9 | % | schematic | missed on the schematic (stretch) |
+| review_trim_up_corners | at least 25 | 25.65 | 30.95 | 19.76 | % | schematic | missed on the schematic (stretch) |
+| review_trim_step_corners | at most 3.5 | 3.493 | 4.203 | 2.718 | % | schematic | missed on the schematic (stretch) |
 | case_enable | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| case_gen_hold | at most 1.98 | 1.25 | 1.341 | 1.209 | V | configured | met |
-| review_hold_lost | at most 10 | 6.75 (vin 3.6) | 8.51 (vin 3.6) | 5.14 (vin 3.6) | ns | schematic | met on the schematic |
-| case_vdd_sag | at most 250 | 158.4 / 188.6 / 148.9 / 85.29 (vsag 0.8/0.9/1.0/1.1) | 1e+09 / 861.5 / 520.9 / 375.6 (vsag 0.8/0.9/1.0/1.1) | 14.13 / 15.15 / 22.35 / 35.8 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | missed on the schematic |
-| case_vok | at least 1.3, at most 1.58 | 1.454 | 1.412 | 1.502 | V | schematic | met on the schematic |
-| case_vok_mismatch | at least 1.3, at most 1.58 | 1.377 to 1.492 (30 values) |  |  | V | schematic | met on the schematic |
+| case_gen_hold | at most 1.98 | 1.235 | 1.321 | 1.205 | V | configured | met |
+| review_hold_lost | at most 10 | 4.6 (vin 3.6) | 5.59 (vin 3.6) | 4.12 (vin 3.6) | ns | schematic | met on the schematic |
+| case_vdd_sag | at most 250 | 13 / 13.85 / 15.06 / 20.8 (vsag 0.8/0.9/1.0/1.1) | 15.85 / 21.06 / 144.0 / 148.6 (vsag 0.8/0.9/1.0/1.1) | 11.96 / 12.61 / 13.43 / 14.45 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
+| case_vok | at least 1.3, at most 1.58 | 1.463 | 1.419 | 1.508 | V | schematic | met on the schematic |
+| case_vok_mismatch | at least 1.3, at most 1.58 | 1.389 to 1.502 (30 values) |  |  | V | schematic | met on the schematic |
 | case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
-| case_powerup_longest | at most 2 | 0.607 | 0.469 | 0.08 | % | schematic | met on the schematic |
-| case_powerup_x | at most 1.98 | 1.421 | 1.248 | 1.781 | V | schematic | met on the schematic |
-| case_trim_between | at least -8, at most 8 | -4.042 (vin 1.8) | -5.058 (vin 1.8) | -1.388 (vin 1.8) | % | schematic | met on the schematic |
-| case_enable_x | at most 1.98 | 1.844 (vin 3.6) | 1.905 (vin 3.6) | 1.791 (vin 3.6) | V | schematic | met on the schematic |
+| case_powerup_longest | at most 2 | 0.622 | 0 | 0.121 | % | schematic | met on the schematic |
+| case_powerup_x | at most 1.98 | 1.435 | 1.237 | 1.782 | V | schematic | met on the schematic |
+| case_trim_between | at least -8, at most 8 | -1.031 (vin 1.8) | -5.988 (vin 1.8) | -0.5679 (vin 1.8) | % | schematic | met on the schematic |
+| case_enable_x | at most 1.98 | 1.842 (vin 3.6) | 1.904 (vin 3.6) | 1.791 (vin 3.6) | V | schematic | met on the schematic |
+| review_model_ton | at least -5, at most 5 | -3.706 / -1.594 / 3.422 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| case_trim_hold | at least -0.5, at most 0.5 | -0.0002934 / -0.01168 (vin 3.6/3.6) | 0.0004208 / -0.003855 (vin 3.6/3.6) | -0.0001457 / -0.01839 (vin 3.6/3.6) | % | schematic | met on the schematic |
+| case_trim_next | at least 10 | 21.93 (vin 3.6) | 25.07 (vin 3.6) | 18.17 (vin 3.6) | % | schematic | met on the schematic |
 <!-- results end -->
 
 The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up and comparator start-up). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
@@ -128,8 +137,8 @@ signoff refuses a command bench that never reads `$SIGNOFF_NETLIST`. The logic b
 | violations | 0 | `signoff sim signoff/bort.toml flow` |
 | setup_slack_ns | 10.02 ns | same |
 | hold_slack_ns | 4.69 ns | same |
-| hold_change_pct | -0.016 to +0.0005 % over both moves and every corner | `signoff sim signoff/bort.toml trim_hold --corner tt,ss_cold,ff_hot`, extracted core, routed bort_trim, bort_ctl and bort_drv as schematics |
-| next_step_pct | 17.98 % at ff_hot, 21.71 % at tt, 24.79 % at ss_cold | same |
+| hold_change_pct | -0.018 to +0.0004 % over both moves and every corner, in the CI run of commit 14057be | `signoff sim signoff/bort.toml trim_hold --corner tt,ss_cold,ff_hot`, extracted core, routed bort_trim, bort_ctl and bort_drv as schematics |
+| next_step_pct | 18.17 % at ff_hot, 21.93 % at tt, 25.07 % at ss_cold | same |
 
 The planted fault trim_latch_level opens the latches on the wrong level of q. On a patched copy, after `make flow`, logic_bench read 1766 failures (1743 in the RTL, 23 in the routed netlist).
 
@@ -146,11 +155,11 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 ## Commands
 
-On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the layouts (`make layout`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
+On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-That run took 21 min 26 s on 8 cores (157 min of CPU), 1179 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on the other three, and the three planted faults caught. The run was not timed on two cores (`taskset -c 0,1`); its CPU time alone is 157 min, so it would take well over an hour there.
+That run took 29 min 59 s on 8 cores, 1579 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector, and 124 s in the five planted faults. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on bort_cross, bort_gen and bort_ramp, and all five planted faults caught. Its CPU time was not recorded, and it was not timed on two cores (`taskset -c 0,1`). The run of the last round took 157 min of CPU for 21 min 26 s, so this one would take well over an hour on two cores.
 
-`make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
+`make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot (Debian's gnuplot-nox, which `make check` does not need) from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
 
 The benches ctl_timing, drv_hold and sag check bort_ctl and bort_drv on their own or outside the vdd range; `signoff sim signoff/bort.toml ctl_timing --corner tt --at vin=3.6` runs one by hand.
 

@@ -52,6 +52,8 @@ ramp_cap on the extracted ramp alone at code 8 (`signoff sim signoff/bort_cross_
 ## Comparator
 comp_start on the extracted comparator (`signoff sim signoff/bort_cross_drawn.toml comp_start --corner C`): ready in 9.91 ns at tt, 12.66 ns at ss_hot_high and ss_hot_low, 9.69 ns at ff_hot_high and ff_hot_lowvdd, 8.92 ns at ff_cold_high; the output glitch at turn-on stays under 14.3 mV. The ss crossings miss the 10 ns of comp_ready, as ss_cold does (14.17 ns); cross_comp_ready keeps them and stands on the pending list.
 
+On the third drawing (doc/notes/comp-layout.md), the CI run of commit 14057be reads 9.49 ns at tt, 12.08 ns at ss_hot_high and ss_hot_low, 9.38 ns at ff_hot_high and ff_hot_lowvdd and 8.65 ns at ff_cold_high; the ss crossings still miss, with ss_cold at 13.04 ns.
+
 ## Control and driver
 ctl_timing and drv_hold on the schematic (`signoff sim signoff/bort_cross.toml ctl_timing --corner C`, likewise drv_hold):
 
