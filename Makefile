@@ -12,9 +12,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: typical
 
 # whole circuit at typical
+# both benches run; the exit is signoff sim's, non-zero while a row of either misses
 typical: model layout
-	$(SIGNOFF) sim signoff/bort.toml ton --corner tt --at vin=1.7,2.4,3.6
-	$(SIGNOFF) sim signoff/bort.toml pulses --corner tt --at vin=1.7,2.4,3.6
+	@status=0; for bench in ton pulses; do \
+		echo "$(SIGNOFF) sim signoff/bort.toml $$bench --corner tt --at vin=1.7,2.4,3.6"; \
+		$(SIGNOFF) sim signoff/bort.toml $$bench --corner tt --at vin=1.7,2.4,3.6 --out build/signoff/typical/$$bench || status=1; \
+	done; exit $$status
 
 # one magic batch run per drawn cell, in its own folder so the .mag files stay out of the tree
 layout: $(LAYOUTS)

@@ -155,7 +155,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 ## Commands
 
-On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count. `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
+On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count, with the judgement of each row of the two benches. It builds the view, the layouts and the trim hold logic first, and ends with an error while a row of those benches misses, as review_ramp_kick of the ton bench does now (on the pending list). `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
 That run took 29 min 59 s on 8 cores, 1579 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector, and 124 s in the five planted faults. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on bort_cross, bort_gen and bort_ramp, and all five planted faults caught. Its CPU time was not recorded, and it was not timed on two cores (`taskset -c 0,1`). The run of the last round took 157 min of CPU for 21 min 26 s, so this one would take well over an hour on two cores.
 
