@@ -1,5 +1,6 @@
 # usage: tclsh scripts/bench_records.tcl noise|trim CSV
 source [file join [file dirname [info script]] jitter.tcl]
+source [file join [file dirname [info script]] results.tcl]
 
 namespace eval bench_records {
     variable corners {tt ss_cold ff_hot}
@@ -13,13 +14,7 @@ namespace eval bench_records {
 }
 
 proc bench_records::slurp {path} {
-    if {![file readable $path]} {
-        error "records: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [results::slurp $path]
 }
 
 # the sixteen values of the trim deck's 'print tons' table, code 0 first

@@ -281,17 +281,8 @@ proc datasheet::table {folder label configs} {
 
 # replaces what stands between a pair of markers, keeping both marker lines
 proc datasheet::splice {text table {name characteristics}} {
-    set begin ".. $name begin"
-    set end ".. $name end"
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        error "datasheet: the document has no $name markers"
-    }
-    set close [string first \n $text $first]
-    set head [string range $text 0 $close]
-    set tail [string range $text $last end]
-    return "$head\n$table\n\n$tail"
+    return [results::between $text ".. $name begin" ".. $name end" "\n$table\n\n" \
+        "datasheet: the document has no $name markers"]
 }
 
 # a record of doc/results: its comment line, then a header, then rows of as many fields

@@ -193,20 +193,25 @@ proc results::table {folder configs} {
     return [join $lines \n]
 }
 
-# replaces what stands between the markers, keeping the begin marker's line
-proc results::splice {readme table} {
-    variable begin
-    variable end
-    set text [slurp $readme]
+# text with what stands between the lines that hold begin and end replaced by middle;
+# both marker lines are kept, and a text without them is an error worded by missing
+proc results::between {text begin end middle missing} {
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {
-        error "results: $readme has no results markers"
+        error $missing
     }
     set close [string first \n $text $first]
     set head [string range $text 0 $close]
     set tail [string range $text $last end]
-    return "$head$table\n$tail"
+    return "$head$middle$tail"
+}
+
+# replaces the table between the README's markers
+proc results::splice {readme table} {
+    variable begin
+    variable end
+    return [between [slurp $readme] $begin $end "$table\n" "results: $readme has no results markers"]
 }
 
 proc results::main {argv} {
