@@ -160,7 +160,9 @@ The row model_agree holds 100 (Ton of the view / Ton of the transistors - 1)
 within ±4% at vin 1.7, 2.4 and 3.6 V at every corner, at trim code 8. The
 transistor Ton is the whole bort top at code 8, as in the ton bench. The
 project's row review_model_ton holds the view's own Ton within ±5% of
-55.5 ns V at typical. The figures below come from
+55.5 ns V at typical. The figures below come from the bench ``model`` in the
+sign-off run of ``bash .ci/run`` on a fresh clone of commit 14057be, the same
+runs as
 ``signoff sim -j 1 signoff/bort.toml model --corner C --at vin=1.7,2.4,3.6 --samples 0``,
 which simulates the extracted bort_gen, bort_ramp and bort_comp with bort_ctl
 and bort_drv from their schematics (signoff prints "schematic" for these
@@ -177,66 +179,67 @@ runs).
      - model_ton_err_pct
    * - tt
      - 1.7
-     - 106.10
-     - 107.15
-     - 0.99
-     - -3.47
+     - 105.79
+     - 106.89
+     - 1.03
+     - -3.71
    * - tt
      - 2.4
-     - 45.61
-     - 45.79
-     - 0.39
-     - -1.00
+     - 45.29
+     - 45.51
+     - 0.49
+     - -1.59
    * - tt
      - 3.6
-     - 24.14
-     - 24.19
-     - 0.19
-     - 4.60
+     - 23.85
+     - 23.92
+     - 0.26
+     - 3.42
    * - ss_cold
      - 1.7
-     - 124.75
-     - 126.32
-     - 1.26
-     - 13.80
+     - 123.76
+     - 125.36
+     - 1.29
+     - 12.94
    * - ss_cold
      - 2.4
-     - 54.21
-     - 54.38
-     - 0.31
-     - 17.58
+     - 53.50
+     - 53.74
+     - 0.45
+     - 16.20
    * - ss_cold
      - 3.6
-     - 29.07
-     - 29.11
-     - 0.13
-     - 25.88
+     - 28.52
+     - 28.60
+     - 0.30
+     - 23.68
    * - ff_hot
      - 1.7
-     - 90.74
-     - 91.29
-     - 0.60
-     - -17.76
+     - 91.47
+     - 92.12
+     - 0.71
+     - -17.01
    * - ff_hot
      - 2.4
-     - 38.96
-     - 39.02
-     - 0.15
-     - -15.64
+     - 39.15
+     - 39.25
+     - 0.26
+     - -15.13
    * - ff_hot
      - 3.6
-     - 20.58
-     - 20.57
-     - -0.04
-     - -11.04
+     - 20.59
+     - 20.60
+     - 0.04
+     - -10.92
 
 The planted fault gen_segment_short types the resistor's segment length as
 74.4 um for 84.4 um, in the schematic and so in the layout. Run by hand on a
-patched copy with the same command at tt, it lowers r to 604.3 kOhm, and
+patched copy with the same command at tt, before this round's changes to the
+comparator's drawing, the control block and the driver, it lowers r to 604.3 kOhm, and
 review_model_ton reads -14.17%, -11.77% and -6.27% at vin 1.7, 2.4 and
 3.6 V, while model_agree still holds within 1.11%.
 
-The parameters of the unpatched runs at code 8 are listed below.
+The parameters of the same sign-off runs at code 8 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -251,22 +254,23 @@ The parameters of the unpatched runs at code 8 are listed below.
      - 683.87
      - 9.37
      - 149.88
-     - -0.42
-     - 2.761
+     - -0.35
+     - 2.483
    * - ss_cold
      - 736.69
      - 11.40
-     - 159.09
-     - 9.22
-     - 4.144
+     - 159.12
+     - 6.85
+     - 3.731
    * - ff_hot
      - 623.88
      - 7.74
-     - 144.07
-     - -12.47
-     - 2.245
+     - 144.20
+     - -7.31
+     - 2.060
 
-In these runs a corner took about 2.5 minutes for its three vin, of which
+Run alone with ``-j 1`` before this round's changes to the comparator, control
+block and driver, a corner took about 2.5 minutes for its three vin, of which
 the run at vin 1.7 V took about half, most of it in the whole-circuit
 transient.
 
@@ -278,8 +282,9 @@ no row, once at each corner. It solves the trim code as ton_trim does, runs
 the transistors at vin 1.7, 2.4 and 3.6 V at that code, takes the view's
 parameters afresh from the blocks at that code, and runs the view at 40 vin
 points from 1.7 to 3.6 V. It writes ``doc/results/sweep.csv`` and
-``doc/results/model_params.csv``. In the last ``make sweep`` the view stays
-within 1.53% of the transistors at vin 1.7 and 3.6 V at the solved codes.
+``doc/results/model_params.csv``. In the ``make sweep`` run on commit 14057be
+the view stays within 1.56% of the transistors at vin 1.7 and 3.6 V at the
+solved codes (9 at tt, 4 at ss_cold, 15 at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -291,41 +296,41 @@ within 1.53% of the transistors at vin 1.7 and 3.6 V at the solved codes.
      - Ton, view (ns)
      - View against transistors (%)
    * - tt
-     - 8
+     - 9
      - 1.7
-     - 106.10
-     - 107.15
-     - 0.99
+     - 109.53
+     - 110.59
+     - 0.97
    * - tt
-     - 8
+     - 9
      - 3.6
-     - 24.14
-     - 24.19
-     - 0.19
+     - 24.60
+     - 24.67
+     - 0.27
    * - ss_cold
      - 4
      - 1.7
-     - 104.65
-     - 106.24
-     - 1.53
+     - 103.72
+     - 105.34
+     - 1.56
    * - ss_cold
      - 4
      - 3.6
-     - 24.94
-     - 24.93
-     - -0.03
+     - 24.42
+     - 24.48
+     - 0.25
    * - ff_hot
      - 15
      - 1.7
-     - 109.16
-     - 109.70
-     - 0.50
+     - 110.12
+     - 110.76
+     - 0.59
    * - ff_hot
      - 15
      - 3.6
-     - 24.30
-     - 24.29
-     - -0.01
+     - 24.34
+     - 24.38
+     - 0.14
 
 ``make pfm`` runs ``scripts/pfm.tcl`` with the parameters of
 ``doc/results/model_params.csv`` at vin 1.7, 2.4 and 3.6 V and every corner
@@ -351,7 +356,7 @@ the first microsecond (a coil current above 1 mA) gives one peak, and
 ``doc/results/pfm.csv`` lists their count, mean, least and greatest value,
 and the mean's error against 7.5 mA.
 
-The last ``make pfm`` gave the peaks below. The mean follows the view's Ton
+``make pfm`` on the parameters of that sweep gave the peaks below. The mean follows the view's Ton
 error at each vin. The drop across the switch and the coil's series
 resistance lowers it most at vin 1.7 V, and the coil current that still
 rises while the 2 pF switch node swings down after the switch opens raises
@@ -369,64 +374,64 @@ it by about 1% at vin 3.6 V.
      - Mean against 7.5 mA (%)
    * - tt
      - 1.7
-     - 34
-     - 7.10
-     - 7.07
-     - 7.12
-     - -5.27
+     - 32
+     - 7.33
+     - 7.29
+     - 7.34
+     - -2.29
    * - tt
      - 2.4
-     - 57
-     - 7.41
-     - 7.36
-     - 7.42
-     - -1.23
+     - 51
+     - 7.61
+     - 7.57
+     - 7.63
+     - 1.40
    * - tt
      - 3.6
-     - 63
-     - 7.93
-     - 7.86
-     - 7.94
-     - 5.71
+     - 62
+     - 8.07
+     - 8.02
+     - 8.10
+     - 7.58
    * - ss_cold
      - 1.7
-     - 37
-     - 7.03
+     - 38
+     - 6.98
+     - 6.95
      - 7.00
-     - 7.04
-     - -6.20
+     - -6.94
    * - ss_cold
      - 2.4
-     - 57
-     - 7.44
-     - 7.43
-     - 7.46
-     - -0.74
+     - 58
+     - 7.36
+     - 7.32
+     - 7.37
+     - -1.92
    * - ss_cold
      - 3.6
      - 63
-     - 8.14
-     - 8.12
-     - 8.15
-     - 8.59
+     - 8.00
+     - 7.96
+     - 8.03
+     - 6.65
    * - ff_hot
      - 1.7
      - 32
-     - 7.27
-     - 7.23
-     - 7.29
-     - -3.02
+     - 7.35
+     - 7.30
+     - 7.36
+     - -2.06
    * - ff_hot
      - 2.4
-     - 57
+     - 51
+     - 7.60
      - 7.54
-     - 7.47
-     - 7.56
-     - 0.48
+     - 7.61
+     - 1.28
    * - ff_hot
      - 3.6
      - 62
-     - 7.96
-     - 7.89
      - 7.98
-     - 6.11
+     - 7.93
+     - 8.01
+     - 6.43
