@@ -257,9 +257,12 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - blocks comp_ready, ton_typ
      - Devices stand on the channel edge with their pads at its end, the
        second stage's pmos side and the output inverters are wider and
-       skewed toward the decision, and the load bleeds carry 3 uA.
-       2.28 / 3.62 / 1.36 ns and 9.91 / 14.17 / 8.18 ns. ss_cold and the
-       1.5 ns at tt are still missed and on ``signoff/pending``.
+       skewed toward the decision, and the load bleeds carry 3 uA:
+       2.28 / 3.62 / 1.36 ns and 9.91 / 14.17 / 8.18 ns. A third drawing,
+       the output chain as facing columns and xmo1 at 0.84/0.15 um, gives
+       2.01 / 3.10 / 1.44 ns and 9.49 / 13.04 / 8.16 ns in the sign-off
+       run of commit 14057be. ss_cold and the 1.5 ns at tt are still
+       missed and on ``signoff/pending``.
      - comp_ready (bench comp_start) and ``comp_alone_ready`` in the
        comparator's own configuration, ``review_comp_delay``,
        ``review_comp_delay_typ``, ``review_comp_early`` (bench comp_delay),
