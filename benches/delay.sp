@@ -7,7 +7,7 @@ bort trigger to output delay and output levels
 Ven en_src 0 {vdd}
 Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)
 
-.tran 20p {tstop}
+.tran 50p {tstop}
 .save v(out) v(vin) v(vdd) v(trig)
 
 .control

@@ -7,7 +7,7 @@ bort ton at trim code 8
 Ven en_src 0 {vdd}
 Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)
 
-.tran 20p {tstop}
+.tran 50p {tstop}
 .save v(out) v(vin) v(vdd) v(vout_src) v(vref_src) v(xdut.ramp) v(xdut.rst)
 
 .control

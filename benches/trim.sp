@@ -29,7 +29,7 @@ while code < 16
   alter vt1 dc = $&b1
   alter vt2 dc = $&b2
   alter vt3 dc = $&b3
-  tran 20p $&tstop
+  tran 50p $&tstop
   meas tran t_up when v(out)=$&vhalf rise=1
   meas tran t_dn when v(out)=$&vhalf fall=1
   let tons[code] = t_dn - t_up

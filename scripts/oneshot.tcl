@@ -6,10 +6,16 @@ namespace eval oneshot {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable invariant 55.5e-9
     variable trim_vin 2.4
+    # the vin values of the tilt, those of the corner row
+    variable tilt_vins {1.7 2.0 2.4 3.0 3.6}
     variable solve_codes {4 12}
     variable mid_code 8
     # extra checks after the solved code, at most
     variable retries 2
+    # Largest time step of a width run. 50 ps reads Ton within 0.02 % of a 20 ps run in
+    # half the time, and the two runs that only place the code on a line take 200 ps (0.06 %).
+    variable step 50p
+    variable probe_step 200p
 }
 
 proc oneshot::need {name} {
@@ -57,10 +63,14 @@ proc oneshot::stop_time {vin vout} {
 }
 
 # width of the first pulse on out, between its edges at vin/2
-proc oneshot::width {handle setup vin stop} {
+proc oneshot::width {handle setup vin stop {run_step ""}} {
+    variable step
+    if {$run_step eq ""} {
+        set run_step $step
+    }
     set half [expr {$vin/2.0}]
     set output [spice::send $handle [list {*}$setup \
-        "tran 20p $stop" \
+        "tran $run_step $stop" \
         "meas tran t_up when v(out)=$half rise=1" \
         "meas tran t_dn when v(out)=$half fall=1" \
         "destroy all"]]
@@ -68,10 +78,14 @@ proc oneshot::width {handle setup vin stop} {
 }
 
 # Ton at one vin and code
-proc oneshot::ton {handle vin code} {
+proc oneshot::ton {handle vin code {run_step ""}} {
+    variable step
+    if {$run_step eq ""} {
+        set run_step $step
+    }
     set_code $handle $code
     set stop [stop_time $vin [need SIGNOFF_VOUT]]
-    set width [width $handle [list "alter vvin dc=$vin"] $vin $stop]
+    set width [width $handle [list "alter vvin dc=$vin"] $vin $stop $run_step]
     if {$width <= 0} {
         error "oneshot: out fell before it rose at vin $vin, code $code"
     }
@@ -87,8 +101,9 @@ proc oneshot::solve {handle} {
     variable retries
     set target [expr {$invariant/($trim_vin - [need SIGNOFF_VOUT])}]
     lassign $solve_codes code_a code_b
-    set ton_a [ton $handle $trim_vin $code_a]
-    set ton_b [ton $handle $trim_vin $code_b]
+    variable probe_step
+    set ton_a [ton $handle $trim_vin $code_a $probe_step]
+    set ton_b [ton $handle $trim_vin $code_b $probe_step]
     set slope [trim::slope $code_a $ton_a $code_b $ton_b]
     set code [trim::solve $code_a $ton_a $code_b $ton_b $target]
     set checked [ton $handle $trim_vin $code]
@@ -105,4 +120,31 @@ proc oneshot::solve {handle} {
         set checked $ton_next
     }
     list $code $checked
+}
+
+# Ton error against the invariant, in percent
+proc oneshot::error_pct {ton vin vout} {
+    variable invariant
+    foreach {name value} [list ton $ton vin $vin vout $vout] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "oneshot: $name '$value' is not a number"
+        }
+    }
+    if {$ton <= 0 || $vin <= $vout} {
+        error "oneshot: no error for ton $ton at vin $vin and vout $vout"
+    }
+    expr {100*($ton*($vin - $vout)/$invariant - 1)}
+}
+
+# largest minus least of the errors over vin
+proc oneshot::spread {errors} {
+    if {[llength $errors] < 2} {
+        error "oneshot: a spread needs two errors or more, got [llength $errors]"
+    }
+    foreach value $errors {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "oneshot: error '$value' is not a number"
+        }
+    }
+    expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}
 }
