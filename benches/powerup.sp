@@ -1,17 +1,23 @@
 bort power-up with en tied to vdd
 .param vin=2.4 vout=1.2 vref=0.5 vdd=1.8
-.param tramp=10u
+.param tramp=10u tvref=5u
+* vref and ibias steady (0), rising with vdd (1), or vref rising after vdd (2)
+.param vreframp=0
+.param vref0={vreframp == 0 ? vref : 0}
+.param vref1={vreframp == 2 ? 0 : vref}
+.param ibias0={vreframp == 1 ? 0 : 1u}
+.param tstop={tramp + 3.5u + (vreframp == 2 ? tvref : 0)}
 
 * vin steady, vdd ramped from 0, en on vdd through its pin resistance, a trigger every 500 ns
 Vvin vin 0 {vin}
 Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
-Ibias vdd ibias 1u
+Ibias vdd ibias pwl(0 {ibias0} {tramp} 1u)
 Ren vdd en 1k
 Vtrig trig_src 0 pulse(0 {vdd} 300n 200p 200p 5n 500n)
 Rtrig trig_src trig 1k
 Vvout vout_src 0 {vout}
 Rvout vout_src vout 1k
-Vvref vref_src 0 {vref}
+Vvref vref_src 0 pwl(0 {vref0} {tramp} {vref1} {tramp + tvref} {vref})
 Rvref vref_src vref 1k
 Rt0 t0 0 1k
 Rt1 t1 0 1k
@@ -22,8 +28,8 @@ Rt3 t3 vdd 1k
 Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out 0 200f
 
-.tran 1n {tramp + 3.5u}
-.save v(trig) v(out) v(en) v(vin) v(vdd) v(vout_src) v(xdut.xgen.x) v(xdut.vok)
+.tran 1n {tstop}
+.save v(trig) v(out) v(en) v(vin) v(vdd) v(vref) v(vout_src) v(xdut.xgen.x) v(xdut.vok) v(xdut.run)
 
 .control
 set wr_singlescale

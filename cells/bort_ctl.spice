@@ -39,11 +39,27 @@ XMDK vok drop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * long inverter limits the crowbar current while vo slews, its threshold above mid-rail
 * so that vok falls early as vdd leaves its range
 XMVI1P vokb vo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt to switch with vdd sagged, long because vo rests only 0.6 to 0.84 v under vdd and this device conducts at idle
-XMVI1N vokb vo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVI1N vokb vo vin1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vokb is also held high while vref is absent
+XMVI3P vokb vrp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMVI3N vin1 vrp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with xmvi1n, wide
 XMVI2P vok vokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMVI2N vok vokb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt and wide, vok carries the 100 ff coupling of bort_drv
 * wire to bort_drv
 Cvok vok vss 5f
+
+* vref presence
+* A vref that rises with vdd keeps vdd/3 above it at any vdd, so the detector above cannot
+* see vdd below its range. vref must also pass an absolute threshold, that of a wide lvt nfet
+* against a weak load: 0.39 v at tt, 0.45 v at ss_cold and 0.33 v at ff_hot. The load is lvt,
+* so that it still wins at low vdd while a vref rising with vdd is under the nfet's threshold.
+XMRN vrd vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a trip well under 0.5 v at ss, cold
+XMRL1 vrl1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.15 ua with the two below
+XMRL2 vrl2 vss vrl1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmrl1
+XMRL3 vrd vss vrl2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmrl1
+* long inverter limits the crowbar current while vref slews
+XMRIP vrp vrd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIN vrp vrd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * run latch
 * Any en low or vdd out of range clears run at once. run is set again only once the
