@@ -13,7 +13,7 @@ namespace eval oneshot {
     # extra checks after the solved code, at most
     variable retries 2
     # Largest time step of a width run. 50 ps reads Ton within 0.02 % of a 20 ps run in
-    # half the time, and the two runs that only place the code on a line take 200 ps (0.06 %).
+    # half the time, and runs that only choose the code take 200 ps (0.06 %).
     variable step 50p
     variable probe_step 200p
 }
@@ -94,25 +94,29 @@ proc oneshot::ton {handle vin code {run_step ""}} {
 }
 
 # code solved at the trim vin from two runs, then checked; returns code and its Ton
-proc oneshot::solve {handle} {
+# The checks run at the probes' step unless their Ton is reported, as the run at the trim vin is.
+proc oneshot::solve {handle {check_step ""}} {
     variable invariant
     variable trim_vin
     variable solve_codes
     variable retries
+    variable probe_step
+    if {$check_step eq ""} {
+        set check_step $probe_step
+    }
     set target [expr {$invariant/($trim_vin - [need SIGNOFF_VOUT])}]
     lassign $solve_codes code_a code_b
-    variable probe_step
     set ton_a [ton $handle $trim_vin $code_a $probe_step]
     set ton_b [ton $handle $trim_vin $code_b $probe_step]
     set slope [trim::slope $code_a $ton_a $code_b $ton_b]
     set code [trim::solve $code_a $ton_a $code_b $ton_b $target]
-    set checked [ton $handle $trim_vin $code]
+    set checked [ton $handle $trim_vin $code $check_step]
     for {set try 0} {$try < $retries} {incr try} {
         set next [trim::neighbour $code $checked $target $slope]
         if {$next eq ""} {
             break
         }
-        set ton_next [ton $handle $trim_vin $next]
+        set ton_next [ton $handle $trim_vin $next $check_step]
         if {[trim::nearer $target $code $checked $next $ton_next] != $next} {
             break
         }

@@ -21,7 +21,7 @@ proc sweep::vins {} {
 }
 
 proc sweep::error_pct {ton vin vout} {
-    format %.4f [expr {100*($ton*($vin - $vout)/$oneshot::invariant - 1)}]
+    format %.4f [oneshot::error_pct $ton $vin $vout]
 }
 
 proc main {} {
@@ -32,7 +32,7 @@ proc main {} {
 
     # transistors at the code that the trim search solves
     set handle [oneshot::start [file join $folder model_sweep.cir] "bort ton at the solved code for the sweep"]
-    lassign [oneshot::solve $handle] code checked
+    lassign [oneshot::solve $handle $oneshot::step] code checked
     set rows {}
     foreach vin $sweep::transistor_vins {
         if {$vin == $oneshot::trim_vin} {

@@ -7,7 +7,11 @@ proc main {} {
     set handle [oneshot::start [file join [oneshot::need SIGNOFF_DIR] ton_trim.cir] "bort ton with trim search"]
 
     set ton_mid [oneshot::ton $handle $vin $oneshot::mid_code]
-    lassign [oneshot::solve $handle] code checked
+    if {$vin == $oneshot::trim_vin} {
+        lassign [oneshot::solve $handle $oneshot::step] code checked
+    } else {
+        lassign [oneshot::solve $handle] code checked
+    }
     if {$vin == $oneshot::trim_vin} {
         set ton $checked
     } else {
@@ -25,7 +29,7 @@ proc main {} {
 proc tilt {} {
     set vout [oneshot::need SIGNOFF_VOUT]
     set handle [oneshot::start [file join [oneshot::need SIGNOFF_DIR] ton_tilt.cir] "bort ton over vin, one trim code"]
-    lassign [oneshot::solve $handle] code checked
+    lassign [oneshot::solve $handle $oneshot::step] code checked
     set errors {}
     foreach vin $oneshot::tilt_vins {
         if {$vin == $oneshot::trim_vin} {
