@@ -17,6 +17,6 @@ test error-sign {a long pulse reads positive, a short one negative} -body {
 
 test error-garbled {a word for Ton fails} -body {
     sweep::error_pct long 2.4 1.2
-} -returnCodes error -match glob -result {*non-numeric*}
+} -returnCodes error -match glob -result {*ton 'long' is not a number*}
 
 cleanupTests
