@@ -20,7 +20,8 @@ Vtrig20 tr1 tr2 pulse(0 {vdd} 3.47u 200p 200p 5n 3u)
 Vtrig100 tr2 tr3 pulse(0 {vdd} 3.55u 200p 200p 5n 3u)
 Vtrig400 tr3 0 pulse(0 {vdd} 3.85u 200p 200p 5n 3u)
 
-.tran 200p 21.4u
+* 400 ps steps keep each width within 0.25 % of a 200 ps run in half the time, 1 ns steps do not
+.tran 200p 21.4u 0 400p
 .save v(trig) v(out) v(en) v(vin) v(vdd) v(vout_src)
 
 .control

@@ -22,7 +22,8 @@ Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out 0 200f
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
-.tran 200p 3u
+* 1 ns steps read the pulse within 3 ns of 200 ps runs, against a bound of 250 ns
+.tran 200p 3u 0 1n
 .save v(out) v(vin) v(vdd)
 
 .control
