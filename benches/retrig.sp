@@ -23,7 +23,7 @@ let vhalf = op1.vh
 let vmid = vdd_v/2
 let tstop = op1.ts
 destroy all
-tran 20p $&tstop
+tran 50p $&tstop
 meas tran t_trig when v(trig)=$&vmid rise=1
 meas tran t_end when v(out)=$&vhalf fall=1
 wrdata retrig_0 v(trig) v(out) v(vin) v(vdd) v(vout_src)
@@ -47,7 +47,7 @@ while case < 5
   let t_d = t_a + 2.2n
   let stop = 1n*ceil((t_last + offsets[case] + 1.5*(t_last - t_first) + 20n)/1n)
   alter @vtrig[pwl] = [ 0 0 10n 0 10.2n $&vdd_v 12n $&vdd_v 12.2n 0 $&t_a 0 $&t_b $&vdd_v $&t_c $&vdd_v $&t_d 0 ]
-  tran 20p $&stop
+  tran 50p $&stop
   let file = case + 1
   set name = "retrig_$&file"
   wrdata $name v(trig) v(out) v(vin) v(vdd) v(vout_src)

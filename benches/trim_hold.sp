@@ -36,7 +36,7 @@ Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out 0 200f
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
-.tran 20p {10n + 3*period + 3*ton_nom}
+.tran 50p {10n + 3*period + 3*ton_nom}
 .save v(out) v(vin)
 
 .control
