@@ -1,0 +1,26 @@
+# Run time of the sign-off
+
+## Cause
+The last CI run before this change took 29 min 59 s on 8 cores. The trim search under mismatch (bench ton_trim, 78 runs) took 113 of the 188 CPU minutes of the rows of signoff/bort.toml, and the sixteen-code trim bench 18 more. Most of a pulse's cost was its time step. Without a largest step, ngspice takes the print step of `tran 20p` as its largest step, so a 206 ns run at vin 1.7 V took at least 10,300 steps, most of them on the linear part of the ramp.
+
+## Steps and their accuracy
+Each figure below is from one bench at tt, on the extracted core with bort_ctl and bort_drv as schematics, with the other benches of the session running on the same machine.
+
+| bench | was | now | figure at the old step | at the new step | time, old / new |
+|---|---|---|---|---|---|
+| ton_trim, Ton at vin 1.7 V, code 8 | 20 ps | 50 ps | 105.794 ns | 105.812 ns | 81 s / 40 s |
+| ton_trim, Ton at vin 3.6 V, code 8 | 20 ps | 50 ps | 23.8548 ns | 23.8534 ns | 40 s / 26 s |
+| ton_trim, runs that only choose the code | 20 ps | 200 ps | 105.794 ns | 105.861 ns | 81 s / 19 s |
+| ton, ton_err_pct at vin 1.7 / 2.4 / 3.6 V | 20 ps | 50 ps | -4.69 / -2.07 / 3.16 % | -4.67 / -2.06 / 3.15 % | |
+| trim, range down / up / step | 20 ps | 50 ps | 25.81 / 25.65 / 3.493 % | 25.81 / 25.63 / 3.487 % | |
+| enable, worst width against the settled one | 200 ps | 400 ps | -0.08 % | +0.16 % | 15.0 / 8.6 min |
+| sag, pulse at ss_cold, vsag 1.0 / 1.1 V | 200 ps | 1 ns | 144.0 / 148.6 ns | 147.1 / 151.0 ns | |
+| retrig, trim_hold | 20 ps | 50 ps | 0 bad, -0.012 % | 0 bad, -0.011 % | |
+
+Commands: `ngspice` on the ton_trim deck of a run folder with `tran STEP STOP` for the Ton rows, and `signoff sim signoff/bort.toml BENCH --corner tt` for the others. The old figures of ton, trim, sag and trim_hold are those of the last CI run.
+
+Steps that were tried and not kept: enable at 600 ps (worst width -1.35 %) and 1 ns (+4.4 %, two pulses judged wrong); powerup at 2 ns (longest pulse 0.87 % against 0.62 % at 1 ns) and 5 ns (1.90 %). Both stay at their old steps where those failed.
+
+## Runs saved
+- The trim search's two probes (codes 4 and 12 at vin 2.4 V) place the code on a line only, so they run at 200 ps. The check of the solved code runs at 50 ps where its Ton is reported (the row's vin is 2.4 V, the tilt bench, the sweep) and at 200 ps where it only confirms the code.
+- review_trim_down_corners, review_trim_up_corners and review_trim_step_corners are taken at vin 2.4 V, the trim vin, so at tt they share the run of trim_down, trim_up and trim_step instead of repeating the sixteen codes.
