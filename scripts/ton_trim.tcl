@@ -14,6 +14,8 @@ proc main {} {
     }
     if {$vin == $oneshot::trim_vin} {
         set ton $checked
+    } elseif {$code == $oneshot::mid_code} {
+        set ton $ton_mid
     } else {
         set ton [oneshot::ton $handle $vin $code]
     }
