@@ -79,8 +79,12 @@ does not change that pulse. It takes effect when the pulse ends, so the next
 pulse has the new width (rows case_trim_hold and case_trim_next).
 
 While ``vdd`` is absent, or falls below about 1.4 V, the output is held low
-from ``vin``. ``vref`` must be at its level before ``vdd`` reaches 1 V,
-because the supply detector compares ``vdd``/3 with it.
+from ``vin``, and so it is while ``vref`` is under about 0.39 V (0.33 V at
+ff_hot, 0.45 V at ss_cold). The supply detector compares ``vdd``/3 with
+``vref``, so a reference that rises in proportion with ``vdd`` gives no
+measure of ``vdd``. With such a reference the one-shot can start at a ``vdd``
+as low as 1.0 V at ff_hot, and its first pulses then differ from the settled
+width (case_powerup_vref).
 
 Pins
 ----

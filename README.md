@@ -49,12 +49,12 @@ bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places 
 | vss | ground | 0 V | |
 | en | input | vdd | enable, active high; may be tied to vdd |
 | trig | input | vdd | a rising edge fires one pulse; it must stay high at least 2 ns |
-| vref | input | 0.5 V | ramp threshold and the supply detector's reference; it must be at its level before vdd reaches 1 V |
+| vref | input | 0.5 V | ramp threshold and the supply detector's reference; the one-shot is held off while it is under about 0.39 V (0.33 to 0.45 V over the corners) |
 | ibias | input | 1 uA | sunk by the cell from a source on vdd |
 | t0 to t3 | input | vdd | trim code, binary, mid code 8 |
 | out | output | vin | gate drive into 200 fF |
 
-Triggers are ignored until vdd has passed about 1.45 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for 1.8 to 2.4 us after en rises while the generator settles, and for a few nanoseconds after each pulse ends. Any en low, however short, restarts that hold-off. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, the output is held low from vin.
+Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for 1.8 to 2.4 us after en rises while the generator settles, and for a few nanoseconds after each pulse ends. Any en low, however short, restarts that hold-off. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, and its first pulses then differ from the settled width (case_powerup_vref, on the pending list).
 
 ## Results
 
