@@ -64,8 +64,8 @@ XMinp da x sp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 XMinn g vout sn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low vgs, area for offset
 XRsp sp tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
 XRsn sn tail vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 190 kohm
-XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
-XMldo g da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ area for offset, mirror pole near 9 mhz
+XMlda da da vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=5.6 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ area for offset, mirror pole near 5 mhz
+XMldo g da vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=5.6 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ area for offset, mirror pole near 5 mhz
 
 * g held at the bias input while en is low
 XMghn g enb ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only

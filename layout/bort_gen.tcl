@@ -105,12 +105,12 @@ set devices {
     mpac2 plv 4 1 {pa vpc pm -}
     mcd2 plv 4 1 {vdd vdd vdd -}
 
-    mld1 p18 0.5 4 {vdd vdd vdd vdd}
-    mlda1 p18 0.5 4 {da da vdd -}
-    mldo1 p18 0.5 4 {g da vdd -}
-    mldo2 p18 0.5 4 {g da vdd -}
-    mlda2 p18 0.5 4 {da da vdd -}
-    mld2 p18 0.5 4 {vdd vdd vdd -}
+    mld1 p18 0.7 5.6 {vdd vdd vdd vdd}
+    mlda1 p18 0.7 5.6 {da da vdd -}
+    mldo1 p18 0.7 5.6 {g da vdd -}
+    mldo2 p18 0.7 5.6 {g da vdd -}
+    mlda2 p18 0.7 5.6 {da da vdd -}
+    mld2 p18 0.7 5.6 {vdd vdd vdd -}
 }
 
 # rows, left to right from their start; a number is a gap in um
