@@ -97,10 +97,16 @@ XMbo vc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 XCkick vc en sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ about 150 ff, vc near 1 v at once with the wiring; bottom plate on en
 
 * wide-swing cascoded mirror to the ramp
-XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, pa pole for start-up
+XMpa pm pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18 $ area for matching
 XMpac pa vpc pm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low vsg
-XMpo qo pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for matching, pa pole for start-up
+XMpo qo pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.277 as=3.277 pd=23.18 ps=23.18 $ area for matching
 XMpoc iramp vpc qo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low vsg
+
+* mirror bleed while en is low
+* About 0.2 uA through the mirror's input holds pa near its working level, so that the
+* large mirror gate does not slew from vdd after enable.
+XMmz pa enb mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+XMmb mb ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 0.2 ua from the mib diode
 
 * comparator bias, off with en
 XMcm icd ibd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as mib

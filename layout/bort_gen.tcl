@@ -47,6 +47,7 @@ set devices {
     mtgo n18 0.42 0.15 {tg enb vss -}
     mtgn n18 0.42 0.15 {ibd en tg -}
     mtz n18 0.42 0.15 {tail enb tb -}
+    mmz n18 0.42 0.15 {pa enb mb -}
     mghn n18 0.42 0.15 {g enb ibias -}
     mbo n18 0.42 1 {vc enb vss -}
     mcs n18 0.42 0.15 {icomp en icd -}
@@ -57,6 +58,7 @@ set devices {
     mib n5 4 2 {ibd ibd vss -}
     mcm n5 4 2 {icd ibd vss -}
     mtb n5 0.84 2 {tb ibd vss -}
+    mmb n5 0.84 2 {mb ibd vss -}
     mtail n5 3 2 {tail tg vss -}
     mbc n5 1 11 {vc vc vss -}
 
@@ -92,12 +94,12 @@ set devices {
     mghp plv 0.42 0.35 {g en ibias vdd}
     mbp plv 0.55 8 {vpc vpc vdd -}
     mbq plv 0.55 8 {vc vpc vdd -}
-    mpd1 plv 4 8 {vdd vdd vdd vdd}
-    mpa1 plv 4 8 {pm pa vdd -}
-    mpo1 plv 4 8 {qo pa vdd -}
-    mpo2 plv 4 8 {qo pa vdd -}
-    mpa2 plv 4 8 {pm pa vdd -}
-    mpd2 plv 4 8 {vdd vdd vdd -}
+    mpd1 plv 5.65 11.3 {vdd vdd vdd vdd}
+    mpa1 plv 5.65 11.3 {pm pa vdd -}
+    mpo1 plv 5.65 11.3 {qo pa vdd -}
+    mpo2 plv 5.65 11.3 {qo pa vdd -}
+    mpa2 plv 5.65 11.3 {pm pa vdd -}
+    mpd2 plv 5.65 11.3 {vdd vdd vdd -}
     mcd1 plv 4 1 {vdd vdd vdd vdd}
     mpac1 plv 4 1 {pa vpc pm -}
     mpoc1 plv 4 1 {qo vpc iramp -}
@@ -116,8 +118,8 @@ set devices {
 # rows, left to right from their start; a number is a gap in um
 # x is kept short, so the devices on it sit at the right end of both rows
 set rows {
-    n 0 {mls1n mls2n mhs mhn 3 men1n mtgo mtgn mcs mtz 3
-         mib mcm mtb mtail 2 msd1 ms1 mc1 ms2 mc2 mb mc3 ms3 mc4 ms4 msd2 2
+    n 0 {mls1n mls2n mhs mhn 3 men1n mtgo mtgn mcs mtz mmz 3
+         mib mcm mtb mmb mtail 2 msd1 ms1 mc1 ms2 mc2 mb mc3 ms3 mc4 ms4 msd2 2
          mid1 minp1 minn1 minn2 minp2 mid2 mbc 3 mbo mcc msc mghn 2 mxc}
     p 0 {men1p 3 mtgp mbp mbq 2
           mpd1 mpa1 mpo1 mpo2 mpa2 mpd2 2 mcd1 mpac1 mpoc1 mpoc2 mpac2 mcd2 3 mghp 3
