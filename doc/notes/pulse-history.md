@@ -9,7 +9,7 @@ A pulse that starts shortly after the previous one ended is longer than a lone p
 | ss_cold | 1.7 / 3.6 V | 0.224 / 0.111 % | `signoff sim signoff/bort.toml history --corner ff_hot,ss_cold -j 2 --at vin=1.7,3.6` |
 | ff_hot | 1.7 / 3.6 V | 1.128 / 0.597 % | same |
 
-These are from the generator of the first drawing. With the larger ramp mirror and its bleed (see Ramp current mismatch of bort_gen) the same tt run reads 0.966 % and 0.623 %, within 0.01 points of the figures above.
+The corner runs overlapped the change of the OTA loads, so they hold the generator of the first drawing or that change. With the larger ramp mirror and its bleed (see Ramp current mismatch of bort_gen) the same tt run reads 0.966 % and 0.623 %, within 0.01 points of the figures above.
 
 ## Where the extra width comes from
 The pair was rerun by hand from the run folder at tt, vin 1.7 V, with the generator's x, g, pa, vpc, qo, vc and pm, the comparator's bias pin icomp, and the ramp written out. Aligned at the ramp's release, the two pulses differ as follows.
