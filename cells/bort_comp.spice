@@ -5,12 +5,14 @@
 XMen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
-* input connect, about 3 ns after en
+* input connect, about 4 ns after en
 * The pair's gate is held at ground while the comparator turns on and joins the ramp only once the
 * tail and loads have settled. Turn-on then draws its gate charge from ground, not from the released ramp.
-XMd1n ed1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall sets the delay
-XMd1p ed1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset
-XMdc vss ed1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ timing load
+* The delay is timed by a bias-mirror current into tc, which keeps it within 1.3 ns over the corners.
+XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the delay, 4.1 ns at ff_hot for the ramp kick
+XMtr tc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMd1n ed1 tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMd1p ed1 tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd2n ed2 ed1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd2p ed2 ed1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 XMk1p connb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en low disconnects at once
@@ -23,13 +25,13 @@ XMis gate conn inp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMid inp connb inp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, takes back the switch's channel charge
 XMih gate connb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* bias diode and switched tail, 32:1
+* bias diode and switched tail
 XMb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit for 1 ua
 XMbyp vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate bypass, see below
 * The switch lifts top by about 0.4 V, which reaches ibias through the tail source's gate. The bypass
 * holds ibias, so that the tail settles within the connect delay at ff_hot instead of about 10 ns.
 XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mv drop at 34 ua
-XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 units, about 19 ua drawn at tt, as the narrow unit has the lower threshold
+XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 28 ua at tt, as the narrow diode has the lower threshold
 
 * preamplifier
 * The pair's well is on vdd, not on the tail. With the well on the tail, the tail's rise at turn-on
@@ -42,14 +44,16 @@ XM2 d2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=3
 * diode loads
 * long loads lift the preamplifier gain above 1. No cross-coupled share is used, because it
 * pulled the idle side to ground at the start of the ramp and its recovery cost 0.4 ns.
+* No bleed feeds the loads either, since its current lowers the gain and the tail is worth more.
 XMl1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ gain, and headroom at ff
 XMl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches xml1
 
-* load bleeds
-* 3 uA into each load keeps the starved diode near threshold, so that it recovers quickly as the ramp nears vref.
-* It also lifts d2 from ground during the connect delay, which is most of the decision time after turn-on.
-XMbl1 d1 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units, four trip early at ff_hot
-XMbl2 d2 ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units
+* starved load boost
+* While the gate is held, d2 is charged from a mirror so that it sits near its working level at the connect.
+* Only d2 is boosted, because d1 carries the tail then and any later step on d1 reaches the ramp through xm1.
+XMbst nb ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 14 ua, d2 near 0.6 v at the connect at ss_cold
+XMbsw d2 conn nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off from the connect on
+XMbdm d1 vdd d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matches the switch on d1
 
 * preamplifier off clamps
 XMc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -60,11 +64,11 @@ XMc2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMp3 ps bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tail current at ss
 XMs4 ps4 enb ps vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ low drop against the lvt half
 XMs5 ps5 enb ps vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ matches xms4
-XMp4 bias d1 ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak half, short for delay
-XMp5 o d2 ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xmp4
-XMn4 bias d1 ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2 for offset
-XMn5 o d2 ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xmn4
-XMn3 ns bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as one half
+XMp4 bias d1 ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ weak half, short for delay
+XMp5 o d2 ps5 vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ matches xmp4
+XMn4 bias d1 ns vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, its gate is most of d1
+XMn5 o d2 ns vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xmn4
+XMn3 ns bias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ strong tail, pulls ns down at the decision
 
 * second stage off state
 * bias is held at ground and o at vdd, so that the nmos tail opens only after the pmos half is up and o never dips
@@ -72,15 +76,12 @@ XMn3 ns bias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 XMcb bias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMco o en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* output inverters and clamp
-* each stage is skewed toward the decision's edge, since enb clears out directly
-XMo1 x o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip near o at balance, so no early trip at ff
-XMo2 x o vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ high trip, answers the first part of o's fall
-XMo3 y x vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low trip for the rising x
-XMo4 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
-XMo5 out y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* output gate
+* out is a nor of o and enb, one stage, since an inverter pair after it cost 0.3 ns at ss_cold.
+* Its trip sits above o at balance, so the pull-down is kept narrow to avoid an early trip at ff_hot.
+XMo5 out o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the trip with xmo7
 XMo6 out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMo7 nor y vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, rising edge
+XMo7 nor o vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, rising edge
 XMo8 out enb nor vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series pair, rising edge
 
 .ends

@@ -33,8 +33,9 @@ set kind {
 # the pair, the loads and the tail source are drawn as halves that the tracks join
 set devices {
     men1 n18 0.42 0.15 {enb en vss -}
-    md1n n18 0.42 4 {ed1 en vss -}
-    mdc n18 2 2 {vss ed1 vss vss}
+    mtr n18 0.42 0.15 {tc enb vss -}
+    md1n n18 0.42 0.15 {ed1 tc vss -}
+    mtie n18 0.42 2 {vss vss vss vss}
     md2n n18 0.42 0.15 {ed2 ed1 vss -}
     mk1n n18 0.84 0.15 {connb en kn -}
     mk2n n18 0.84 0.15 {kn ed2 vss -}
@@ -52,17 +53,16 @@ set devices {
     ml1b nlv 1.2 1.2 {d1 d1 vss -}
     mld2 nlv 1.2 1.2 {vss vss vss -}
 
-    mn4 nlv 6 0.5 {bias d1 ns -}
-    mn3 nlv 4 0.35 {ns bias vss -}
-    mn5 nlv 6 0.5 {ns d2 o -}
+    mn4 nlv 5 0.35 {bias d1 ns -}
+    mn3 nlv 6 0.35 {ns bias vss -}
+    mn5 nlv 5 0.35 {ns d2 o -}
     mcb n18 0.42 0.15 {bias enb vss -}
-    mo1 n18 0.84 0.15 {x o vss -}
-    mo3 n18 1.26 0.15 {y x vss -}
-    mo5 n18 0.42 0.15 {out y vss -}
+    mo5 n18 0.84 0.15 {out o vss -}
     mo6 n18 0.42 0.15 {out enb vss -}
 
     men2 p18 0.84 0.15 {enb en vdd -}
-    md1p p18 0.42 0.15 {ed1 en vdd -}
+    md1p p18 0.42 0.15 {ed1 tc vdd -}
+    mts plv 3.5 0.5 {tc ibias top -}
     md2p p18 0.84 0.15 {ed2 ed1 vdd -}
     mk1p p18 0.84 0.15 {connb en vdd -}
     mk2p p18 0.84 0.15 {connb ed2 vdd -}
@@ -72,7 +72,10 @@ set devices {
     msw p18 4 0.15 {top enb vdd -}
     mta plv 8 0.5 {tail ibias top -}
     mtb plv 8 0.5 {tail ibias top -}
-    mbl1 plv 1.5 0.5 {d1 ibias top -}
+    mtc plv 8 0.5 {tail ibias top -}
+    mbsa plv 6 0.5 {nb ibias top -}
+    mbsb plv 6 0.5 {nb ibias top -}
+    mbdm p18 0.84 0.15 {d1 vdd d1 -}
 
     mpd1 plv 8 0.35 {vdd vdd vdd -}
     m1a plv 8 0.35 {d1 gate tail -}
@@ -81,31 +84,29 @@ set devices {
     m1b plv 8 0.35 {d1 gate tail -}
     mpd2 plv 8 0.35 {vdd vdd vdd -}
 
-    mbl2 plv 1.5 0.5 {d2 ibias top -}
-    mp4 plv 0.84 0.35 {bias d1 ps4 -}
+    mbsw p18 0.84 0.15 {d2 conn nb -}
+    mp4 plv 1.05 0.35 {bias d1 ps4 -}
     ms4 p18 3.36 0.15 {ps4 enb ps -}
     mp3 plv 1.68 0.35 {ps bias vdd -}
     ms5 p18 3.36 0.15 {ps5 enb ps -}
-    mp5 plv 0.84 0.35 {ps5 d2 o -}
+    mp5 plv 1.05 0.35 {ps5 d2 o -}
     mco p18 0.42 0.15 {o en vdd -}
-    mo2 p18 2.52 0.15 {x o vdd vdd}
-    mo4 p18 0.84 0.15 {y x vdd -}
-    mo7 p18 2.52 0.15 {vdd y nor -}
+    mo7 p18 2.52 0.15 {vdd o nor vdd}
     mo8 p18 2.52 0.15 {nor enb out -}
 }
 
 # rows, left to right; a number is a gap in um
 set rows {
-    n {men1 md1n mdc md2n mk1n mk2n mk3n 1 mid mis mih 1
+    n {men1 mtr md1n mtie md2n mk1n mk2n mk3n 1 mid mis mih 1
        mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mcb mn4 mn3 mn5}
-    p {men2 md1p md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mbl1
-       mpd1 m1a m2a m2b m1b mpd2 mbl2 mp4 ms4 mp3 ms5}
+    p {men2 md1p mts md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mtc mbsa mbsb mbdm
+       mpd1 m1a m2a m2b m1b mpd2 mbsw mp4 ms4 mp3 ms5}
 }
 
 # output chain, drawn right of the rows as facing columns across a gap of its own
-# each column holds an nmos below and a pmos above, and only o, x, y, out and nor use the gap
+# each column holds an nmos below and a pmos above, and only o, out and nor use the gap
 # the pmos devices' other nets rise to their tracks in the rows' upper channel, the nmos devices' fall to rails
-set chain {{- mp5} {- mco} {mo1 mo2} {mo3 mo4} {mo5 mo7} {mo6 mo8}}
+set chain {{- mp5} {- mco} {mo5 mo7} {mo6 mo8}}
 set outer(n) {vss enb}
 set outer(p) {vdd en enb d2 ps5}
 set links {vss c1 enb c1}
@@ -282,6 +283,23 @@ foreach c {c1 c2} {
 set rowy(n) 0.0
 set base(c1) [expr {$half(n) + 1.5}]
 set rowy(p) [expr {$base(c1) + ($count(c1) - 1) * $pitch + 1.2 + ($count(c2) - 1) * $pitch + 1.5 + $half(p)}]
+# the pmos row moves up when the output chain's pmos devices need more room than the channel gives
+set reach 0
+set tallest 0.0
+foreach column $chain {
+    foreach item $column {
+        if {$item eq "-"} continue
+        set pol [lindex [dict get $kind [lindex $dev($item) 0]] 1]
+        if {$pol eq "p"} {set tallest [expr {max($tallest, 2 * [halfy $item])}]}
+        foreach {net px dy} [pads $item 0] {
+            if {[info exists track($net,c1)] && $net ni $outer($pol) && $net ne "nor"} {
+                set reach [expr {max($reach, $track($net,c1))}]
+            }
+        }
+    }
+}
+set need [expr {$base(c1) + $reach * $pitch + 1.5 + $tallest + 0.8 + ($count(c2) - 1) * $pitch + 1.5 + $half(p)}]
+set rowy(p) [expr {max($rowy(p), $need)}]
 set base(c2) [expr {$rowy(p) - $half(p) - 1.5}]
 
 proc tracky {net c} {
