@@ -9,7 +9,7 @@ XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * The pair's gate is held at ground while the comparator turns on and joins the ramp only once the
 * tail and loads have settled. Turn-on then draws its gate charge from ground, not from the released ramp.
 * The delay is timed by a bias-mirror current into tc, which keeps it within 1.3 ns over the corners.
-XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the delay, 4.1 ns at ff_hot for the ramp kick
+XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ sets the delay, 4.2 ns at ff_hot for the ramp kick
 XMtr tc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd1n ed1 tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd1p ed1 tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -51,7 +51,7 @@ XMl2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1.2 ad=0.696 as=0.696 pd=
 * starved load boost
 * While the gate is held, d2 is charged from a mirror so that it sits near its working level at the connect.
 * Only d2 is boosted, because d1 carries the tail then and any later step on d1 reaches the ramp through xm1.
-XMbst nb ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 14 ua, d2 near 0.6 v at the connect at ss_cold
+XMbst nb ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 18 ua, d2 near 0.65 v at the connect at ss_cold
 XMbsw d2 conn nb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off from the connect on
 XMbdm d1 vdd d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy, matches the switch on d1
 
@@ -61,7 +61,7 @@ XMc2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * self-biased second stage
 * the pmos halves are kept weak, so that the trip point follows the diode level rather than vdd
-XMp3 ps bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tail current at ss
+XMp3 ps bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tail current at ss
 XMs4 ps4 enb ps vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ low drop against the lvt half
 XMs5 ps5 enb ps vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ matches xms4
 XMp4 bias d1 ps4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ weak half, short for delay

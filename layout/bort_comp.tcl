@@ -62,7 +62,7 @@ set devices {
 
     men2 p18 0.84 0.15 {enb en vdd -}
     md1p p18 0.42 0.15 {ed1 tc vdd -}
-    mts plv 3.5 0.5 {tc ibias top -}
+    mts plv 4.5 0.5 {tc ibias top -}
     md2p p18 0.84 0.15 {ed2 ed1 vdd -}
     mk1p p18 0.84 0.15 {connb en vdd -}
     mk2p p18 0.84 0.15 {connb ed2 vdd -}
@@ -73,8 +73,8 @@ set devices {
     mta plv 8 0.5 {tail ibias top -}
     mtb plv 8 0.5 {tail ibias top -}
     mtc plv 8 0.5 {tail ibias top -}
-    mbsa plv 6 0.5 {nb ibias top -}
-    mbsb plv 6 0.5 {nb ibias top -}
+    mbsa plv 8 0.5 {nb ibias top -}
+    mbsb plv 8 0.5 {nb ibias top -}
     mbdm p18 0.84 0.15 {d1 vdd d1 -}
 
     mpd1 plv 8 0.35 {vdd vdd vdd -}
@@ -87,7 +87,7 @@ set devices {
     mbsw p18 0.84 0.15 {d2 conn nb -}
     mp4 plv 1.05 0.35 {bias d1 ps4 -}
     ms4 p18 3.36 0.15 {ps4 enb ps -}
-    mp3 plv 1.68 0.35 {ps bias vdd -}
+    mp3 plv 1.5 0.35 {ps bias vdd -}
     ms5 p18 3.36 0.15 {ps5 enb ps -}
     mp5 plv 1.05 0.35 {ps5 d2 o -}
     mco p18 0.42 0.15 {o en vdd -}
