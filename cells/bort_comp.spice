@@ -9,7 +9,7 @@ XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * The pair's gate is held at ground while the comparator turns on and joins the ramp only once the
 * tail and loads have settled. Turn-on then draws its gate charge from ground, not from the released ramp.
 * The delay is timed by a bias-mirror current into tc, which keeps it within 1.3 ns over the corners.
-XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ sets the delay, 4.2 ns at ff_hot for the ramp kick
+XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sets the delay, 4.0 ns at ff_hot for the ramp start
 XMtr tc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd1n ed1 tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd1p ed1 tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

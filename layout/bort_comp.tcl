@@ -62,7 +62,7 @@ set devices {
 
     men2 p18 0.84 0.15 {enb en vdd -}
     md1p p18 0.42 0.15 {ed1 tc vdd -}
-    mts plv 4.5 0.5 {tc ibias top -}
+    mts plv 5 0.5 {tc ibias top -}
     md2p p18 0.84 0.15 {ed2 ed1 vdd -}
     mk1p p18 0.84 0.15 {connb en vdd -}
     mk2p p18 0.84 0.15 {connb ed2 vdd -}
