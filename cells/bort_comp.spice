@@ -8,8 +8,8 @@ XMen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * input connect, about 4 ns after en
 * The pair's gate is held at ground while the comparator turns on and joins the ramp only once the
 * tail and loads have settled. Turn-on then draws its gate charge from ground, not from the released ramp.
-* The delay is timed by a bias-mirror current into tc, which keeps it within 1.3 ns over the corners.
-XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sets the delay, 4.0 ns at ff_hot for the ramp start
+* The delay is timed by a bias-mirror current into tc, which keeps its spread over the corners to 1.7 ns.
+XMts tc ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sets the delay, 4.1 ns at ff_hot for the ramp start
 XMtr tc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd1n ed1 tc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMd1p ed1 tc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -30,8 +30,8 @@ XMb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.1
 XMbyp vdd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate bypass, see below
 * The switch lifts top by about 0.4 V, which reaches ibias through the tail source's gate. The bypass
 * holds ibias, so that the tail settles within the connect delay at ff_hot instead of about 10 ns.
-XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few mv drop at 34 ua
-XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 28 ua at tt, as the narrow diode has the lower threshold
+XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 23 mv drop with the tail alone at tt
+XMt tail ibias top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 27 ua at tt, as the narrow diode has the lower threshold
 
 * preamplifier
 * The pair's well is on vdd, not on the tail. With the well on the tail, the tail's rise at turn-on

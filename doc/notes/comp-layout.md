@@ -158,3 +158,73 @@ The early trip at ff_hot is gone, and every delay but the fast one at ff_hot is 
 
 ### Outcome
 No drawing or size change met a row that the second drawing misses. The third drawing is kept for its margins. ss_cold stays out of reach of layout and connect timing. It needs the preamplifier's tail current and gain, within the iavg budget at tt. The tail mirror's width bin is the first place to look, with current taken from the second stage to pay for it.
+
+## Fourth drawing
+The outcome above pointed at the preamplifier. Its tail current turned out to be worth more than the load bleeds, and most of the comp_start time at ss_cold was spent outside the decision itself. The fourth drawing changes the circuit in four places.
+
+| change | was | now | reason |
+|---|---|---|---|
+| tail source xmt | 2 × 8/0.5 (19 uA at tt) | 3 × 8/0.5 (27 uA) | preamplifier gain and speed |
+| load bleeds xmbl1, xmbl2 | 2 × 1.5/0.5 (3 uA each) | removed | their current lowered the gain |
+| starved load boost | | xmbst 2 × 8/0.5 into d2 through xmbsw, gated by conn, dummy xmbdm on d1 | d2 was still near 0.35 V at the connect at ss_cold |
+| connect timing | 0.42/4 pull-down on ed1 with a 2/2 timing load | bias mirror xmts (5/0.5) charging tc, minimum inverter to ed1 | 4.1 ns after en at ff_hot and 5.8 ns at ss_cold, against 4.1 and 6.4 ns |
+| output | inverter, inverter, nor | one nor of o and enb (xmo5 0.84, xmo7 and xmo8 2.52) | the inverter pair cost 0.3 ns at ss_cold |
+| second stage | nmos halves 6/0.5, nmos tail 4/0.35, pmos halves 0.84/0.35, pmos tail 1.68/0.35 | 5/0.35, 6/0.35, 1.05/0.35, 1.5/0.35 | less gate capacitance on d1 and d2, more current at the decision |
+
+The boost acts only while the gate is held, so nothing of it reaches the ramp. Only d2 is boosted, because d1 carries the tail current then, and a later step on d1 would reach the ramp through the channel of xm1. The layout keeps the two rows and the channel. The tail and boost halves sit in the pmos row, the chain keeps two columns, and a 0.42/2 nmos with a vss ring ties the substrate of the nmos row where the old timing load did. `signoff run signoff/bort_comp.toml` passes DRC and LVS, and the cell is 2659 um² (2377 before).
+
+### Figures
+From `signoff sim signoff/bort.toml comp_delay` and `comp_start --corner tt,ss_cold,ff_hot`, `signoff sim signoff/bort_cross_drawn.toml comp_start`, and `signoff sim signoff/bort.toml comp_history --corner tt,ss_cold,ff_hot`, all on the extraction of each drawing.
+
+| figure | tt | ss_cold | ff_hot | third drawing tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| delay_fast_ns (limit 0 to 2.5, 1.5 at tt) | 1.67 | 2.62 | 1.20 | 2.01 / 3.10 / 1.44 |
+| delay_slow_ns (at least −1) | 1.47 | 3.76 | −0.20 | 1.95 / 4.44 / 0.19 |
+| ready_ns (limit 10) | 8.09 | 10.33 | 7.23 | 9.49 / 13.04 / 8.16 |
+| glitch_mv | 5.5 | 4.7 | 95.1 | 12.1 / 10.6 / 13.3 |
+| icomp_on_ua | 47.0 | 28.3 | 77.4 | 47.7 / 29.4 / 80.2 |
+| cin_ff | 30.6 | 30.4 | 31.9 | 26.8 / 26.7 / 28.1 |
+
+The delay now spans 1.2 to 3.8 ns over the corners and both ramps (1.4 to 4.4 ns before). The glitch at ff_hot comes from o dipping to 1.19 V at turn-on, which the nor, unlike the old inverter pair, passes to out. It stays far below the latch's threshold. The larger tail raises the input capacitance by about 4 fF.
+
+### Current, offset and the ramp
+`signoff sim signoff/bort.toml power --corner tt --at vin=3.6` gives iavg 38.45 uA (39.05 uA before). A copy of that deck with a 0 V source in the comparator's supply puts the comparator's share at 16.27 uA (16.60 uA before, of which 1.0 uA is the bias diode). Most of it is the second stage, which draws about 22 uA at tt while the ramp is below vref, and the turn-on.
+
+A dc sweep of inp with 20 fixed mismatch seeds at tt (a local deck on the extraction) puts the offset at −5.3 mV mean and 6.6 mV standard deviation, against −8.5 and 9.3 mV for the third drawing over the same seeds.
+
+The ton bench (`signoff sim signoff/bort.toml ton --corner tt --at vin=1.7,3.6`) gives ramp_kick_mv of −4.09 and −16.68 mV at vin 1.7 and 3.6 V (−13.27 and −20.93 before), ramp_dev_mv of −2.93 and 3.31 mV (−2.42 and 3.73), and ton_err_pct of −4.59 and 3.17% (−4.69 and 3.16). At ff_hot, from a copy of its decks with the new extraction, ramp_dev_mv is −4.64 and 4.98 mV at vin 1.7 and 3.6 V (−4.45 and 4.88 before), and ramp_kick_mv 0.88 and −15.05 mV (−5.35 and −15.45). review_ramp_start at ff_hot, vin 3.6 V, therefore keeps only 0.02 mV of margin. The connect source sets it, as these runs on the previous extraction with xmts resized show:
+
+| xmts | ramp_dev_mv at ff_hot, vin 1.7 / 3.6 V |
+|---|---|
+| 3.5/0.5 | / 6.32 |
+| 4.5/0.5 | −4.26 / 5.39 |
+| 5/0.5 | −4.68 / 4.93 |
+| 5.5/0.5 | −5.02 / 4.57 |
+
+A wider source closes the connect earlier, which lowers the figure at vin 3.6 V and raises its size at 1.7 V.
+
+### Pulse history
+comp_history fires two 27 ns pulses of comp_en with a 40 ns gap at vin 3.6 V and compares the comparator's delay on the second with the first. The second is 81 ps faster at tt, 53 ps at ss_cold and 101 ps at ff_hot (−23, −16 and −29 ps for the third drawing, local run of the same deck). The bias pin is 12.7 to 17.8 mV lower 10 ns into the second pulse. Opening the tail switch at the end of a pulse pulls top down, which reaches ibias through the gates of the tail, boost and connect sources, and ibias recovers from the bias diode over a few hundred nanoseconds. The larger tail and the boost put 2.3 times the old gate area on ibias. A bypass of 9/6 instead of 6/6, tried on a copy of the extraction, gave −71 and −90 ps at tt and ff_hot. It was not drawn, because a stiffer ibias moved the ramp's start at ff_hot in the earlier work on the kick.
+
+### Attempts
+Unless a signoff run is named, each line is a local run of the fast case of comp_delay, its slow case at ff_hot and the first case of comp_start, on a copy of the third drawing's extraction with devices resized (wiring kept, new devices with estimated wiring). The columns are delay_fast_ns at tt / ss_cold / ff_hot, delay_slow_ns at ff_hot and ready_ns at tt / ss_cold / ff_hot.
+
+| attempt | delay_fast_ns | slow, ff_hot | ready_ns | outcome |
+|---|---|---|---|---|
+| third drawing | 2.01 / 3.10 / 1.44 | 0.19 | 9.49 / 13.04 / 8.16 | |
+| tail ×1.5 | 1.85 / 2.94 / 1.20 | −0.04 | 8.88 / 12.38 / 7.43 | kept, icomp_on_ua 51.7 at tt |
+| pmos halves ×2 | 1.91 / 2.89 / 1.43 | 0.33 | 9.56 / 12.84 / 8.53 | 8 uA more at tt for 0.2 ns |
+| pmos tail ×2, or with the halves | 2.10 / 2.99 / 1.95, 2.06 / 2.78 / 2.34 | 2.20, 4.15 | 9.66 / 12.83 / 9.42, 9.84 / 12.66 / 19.90 | late trip at ff_hot |
+| nmos halves at half width | 2.13 / 3.02 / 2.22 | 3.30 | 9.16 / 12.38 / 15.66 | late trip at ff_hot |
+| nmos halves at l 0.35 | 1.90 / 2.99 / 1.31 | 0.04 | 9.23 / 12.70 / 7.84 | kept |
+| loads at w 0.6 or l 2.4 | 2.07 / 3.22 / 1.20, 2.23 / 3.32 / 1.40 | −0.74, −0.44 | 9.52 / 13.10 / 7.79, 10.49 / 13.99 / 8.79 | not kept |
+| no bleeds | 2.16 / 3.11 / 1.77 | 1.16 | 10.89 / 14.66 / 9.85 | kept once the boost and the tail took over |
+| boost on d2 of 4, 8 and 16 units | 2.04 / 3.13 / 1.47 | 0.20 | ready at ss_cold 12.40, 12.00, 11.66 | kept |
+| nmos diode from o to bias, switched by en | 1.78 / 2.88 / 1.14 | −0.47 | 8.43 / 11.03 / 7.52 | no gain, 5 uA more at tt |
+| one nor stage at the output | 1.63 / 2.68 / 1.09 | −0.19 | 8.29 / 10.70 / 7.52 | kept |
+| tail ×2 with the above | 1.49 / 2.51 / 0.89 | −0.79 | 7.36 / 9.66 / 6.50 | ramp_dev_mv 6.12 at ff_hot, vin 3.6 V (copy of the ton deck), back to ×1.5 |
+
+On the fourth drawing's own extraction, a wider pull-up in the nor (3.78 or 5.04) or a narrower pull-down (0.55) moved the trip at ff_hot by 0.7 to 1.3 ns early and left ss_cold within 0.05 ns. The remaining delay at ss_cold is the preamplifier's lag (0.7 ns) and o's fall from 1.55 V with about 15 mV across d1 and d2. ready_ns at ss_cold keeps about 2 ns for the tail to rise after the connect, because the held gate leaves the tail at the level of ground plus one source-gate voltage.
+
+### Open
+review_comp_delay_typ (1.67 ns against 1.5 ns), review_comp_delay at ss_cold (2.62 ns against 2.5 ns), comp_ready and comp_alone_ready at ss_cold (10.33 ns against 10 ns) and review_comp_history at ff_hot (−101 ps against 100 ps) stay open. cross_comp_ready is met at every crossing.
