@@ -8,7 +8,7 @@ Ven en_src 0 {vdd}
 Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)
 
 .tran 20p {tstop}
-.save v(out) v(vin) v(vdd) v(vout_src) v(vref_src) v(xdut.ramp) v(xdut.rst)
+.save v(out) v(vin) v(vdd) v(vout_src) v(vref_src) v(xdut.xramp.cap) v(xdut.rst)
 
 .control
 run
@@ -26,9 +26,9 @@ echo "ton_err_pct = $&ton_err_pct"
 meas tran t_rel when v(xdut.rst)=$&vmid fall=1
 let t_a = t_rel + 1n
 let t_b = t_rel + 6n
-meas tran v_a find v(xdut.ramp) at=$&t_a
-meas tran v_b find v(xdut.ramp) at=$&t_b
-meas tran v_0 find v(xdut.ramp) at=$&t_rel
+meas tran v_a find v(xdut.xramp.cap) at=$&t_a
+meas tran v_b find v(xdut.xramp.cap) at=$&t_b
+meas tran v_0 find v(xdut.xramp.cap) at=$&t_rel
 let slope = (v_b - v_a)/5n
 let ramp_dev_mv = 1000*(v_a - v_0 - slope*1n)
 echo "ramp_dev_mv = $&ramp_dev_mv"
@@ -36,10 +36,10 @@ echo "ramp_dev_mv = $&ramp_dev_mv"
 * least-squares line through the ramp between 30 and 70% of vref, extrapolated back to the release
 let v_lo = 0.3*v(vref_src)[0]
 let v_hi = 0.7*v(vref_src)[0]
-meas tran t_lo when v(xdut.ramp)=$&v_lo rise=1 from=$&t_rel
-meas tran t_hi when v(xdut.ramp)=$&v_hi rise=1 from=$&t_rel
-let tv = time*v(xdut.ramp)
-meas tran s_v integ v(xdut.ramp) from=$&t_lo to=$&t_hi
+meas tran t_lo when v(xdut.xramp.cap)=$&v_lo rise=1 from=$&t_rel
+meas tran t_hi when v(xdut.xramp.cap)=$&v_hi rise=1 from=$&t_rel
+let tv = time*v(xdut.xramp.cap)
+meas tran s_v integ v(xdut.xramp.cap) from=$&t_lo to=$&t_hi
 meas tran s_tv integ tv from=$&t_lo to=$&t_hi
 let span = t_hi - t_lo
 let t_mean = (t_lo + t_hi)/2

@@ -1,17 +1,22 @@
 # writes cells/bort_ramp.spice: tclsh cells/bort_ramp_netlist.tcl > cells/bort_ramp.spice
-set unit 2.52
+set unit 2.74
+set length 2.52
 set nfet "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
+set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$length"
+
+# Each leg of the series resistor sets the advance, about 5 um a nanosecond, and must equal
+# the leg that layout/bort_ramp.tcl draws.
+set leg 12.0
 
 puts "* bort_ramp"
 puts ".subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss"
 puts ""
-puts "* Every trim bit is 2^k copies of one cell: an upper unit from the ramp to the cell's middle"
-puts "* node m, a lower unit from m to n, and the bit's switch from n to ground. Off, n floats and"
-puts "* the cell leaves only a small residue on the ramp. m has no other dc path than its keeper,"
-puts "* an nfet held off whose leakage sets m to ground. A reset switched by rst put its channel"
-puts "* charge on m at release, and through the upper unit 12 mV on the ramp. Every parasitic"
-puts "* of a cell is repeated with it, so the steps stay equal."
+puts "* Every trim bit is 2^k copies of one cell: an upper unit from the array's node cap to the"
+puts "* cell's middle node m, a lower unit from m to n, and the bit's switch from n to ground. Off,"
+puts "* n floats and the cell leaves only a small residue on cap. m has no other dc path than its"
+puts "* keeper, an nfet held off whose leakage sets m to ground. A reset switched by rst put its"
+puts "* channel charge on m at release, and through the upper unit 12 mV on the ramp. Every"
+puts "* parasitic of a cell is repeated with it, so the steps stay equal."
 puts "* This file is written by bort_ramp_netlist.tcl."
 
 set notes {
@@ -27,7 +32,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
         set m m${bit}_$copy
         set n n${bit}_$copy
         set first [expr {$bit == 0}]
-        puts "XCa${bit}_$copy ramp $m $mim[expr {$first ? [dict get $notes a] : {}}]"
+        puts "XCa${bit}_$copy cap $m $mim[expr {$first ? [dict get $notes a] : {}}]"
         puts "XCb${bit}_$copy $m $n $mim"
         puts "XMs${bit}_$copy $n t$bit vss vss $nfet[expr {$first ? [dict get $notes s] : {}}]"
         puts "XMk${bit}_$copy $m vss vss vss $nfet[expr {$first ? [dict get $notes r] : {}}]"
@@ -35,7 +40,20 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 puts ""
-puts "* reset switch, ron*c near 0.7 ns advances the crossing against the end-path delay"
-puts "XM0 ramp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \$ longer injects more charge at release"
+puts "* base unit, the first of the pair row: its plate is kept like a cell's m, so it adds only"
+puts "* about 2 fF, which centres code 8 without changing the step"
+puts "XCbase cap m_base $mim"
+puts "XMk_base m_base vss vss vss $nfet"
+
+puts ""
+puts "* series resistor"
+puts "* The ramp leads cap by the drop across it, so the comparator sees vref a fixed Rs*C early,"
+puts "* which cancels the delay from the crossing to out falling. Rs tracks the generator's"
+puts "* resistor, so the trim code that sets R*C sets the advance too."
+puts "XRs0 ramp rs vss sky130_fd_pr__res_high_po_0p35 l=$leg"
+puts "XRs1 rs cap vss sky130_fd_pr__res_high_po_0p35 l=$leg"
+puts ""
+puts "* reset on the array, so that the resistor does not slow its discharge"
+puts "XM0 cap rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \$ longer injects more charge at release"
 puts ""
 puts ".ends"

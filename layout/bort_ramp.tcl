@@ -52,12 +52,13 @@ proc nfet {name x y l line rail drain_top} {
 
 # mim array
 # One row of fifteen pairs in a ring of dummies, so that no cell has another above or
-# below it whose middle nodes could couple to its own. A pair is an upper unit (ramp to m) left of a lower
+# below it whose middle nodes could couple to its own. A pair is an upper unit (cap to m) left of a lower
 # unit (m to n). The keeper of m sits under the upper unit and the bit's switch (n to vss)
 # under the lower one. The bits are mirrored about bit 0 in the centre.
-set unit 2.52
+set unit 2.74
+set length 2.52
 set half_x [expr {$unit/2 + 0.93}]
-set half_y [expr {$unit/2 + 0.2}]
+set half_y [expr {$length/2 + 0.2}]
 set plate_left [expr {-$unit/2 - 0.535}]
 set strip [expr {$half_x - 0.26}]
 set slots {3 3 2 3 2 3 1 0 1 3 2 3 2 3 3}
@@ -106,12 +107,21 @@ for {set row 0} {$row < 3} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set left [lindex $column_x $column]
         box ${left}um ${bottom}um ${left}um ${bottom}um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_${row}_$column w $unit l $unit
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c_${row}_$column w $unit l $length
         set x [expr {$left + $half_x}]
+
+        # the first unit of the pair row is the base: top plate on the join, bottom plate kept
+        if {$row == 1 && $column == 0} {
+            via via2 m2 m3 [expr {$x + $strip}] $via_y
+            via via1 m1 m2 [expr {$x + $strip}] $via_y 0.13 0.17
+            nfet xmk_base [expr {$x + $strip - 0.585}] $fet_y 0.15 "" $rail_low [expr {$via_y + 0.17}]
+            rect m4 [expr {$x - 1.2}] [expr {$y + 0.5}] [expr {$x - 0.6}] [expr {$join_low + 0.4}]
+            continue
+        }
 
         if {$row != 1 || $column == 0 || $column == $columns - 1} {
             # dummy, both plates on vss
-            rect m4 [expr {$x + $plate_left}] [expr {$y - $unit/2 + 0.195}] [expr {$x + $half_x - 0.02}] [expr {$y + $unit/2 - 0.195}]
+            rect m4 [expr {$x + $plate_left}] [expr {$y - $length/2 + 0.195}] [expr {$x + $half_x - 0.02}] [expr {$y + $length/2 - 0.195}]
             if {$row == 1} {
                 via via2 m2 m3 [expr {$x + $strip}] $via_y
                 via via1 m1 m2 [expr {$x + $strip}] $via_y 0.13 0.17
@@ -153,7 +163,8 @@ via via1 m1 m2 -1.25 $shield_y 0.13 0.17
 
 # ramp join, out to the reset
 rect m4 -4.0 $join_low [expr {$right + 3.0}] [expr {$join_low + 0.4}]
-tag ramp m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
+# labelled, so that the extraction keeps the name that the ton bench probes
+tag cap m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
 
 # ramp reset left of the array, its m3 landing well clear of every capm
 set drain [nfet xmreset -4.5 $fet_y 0.35 [dict get $lines rst] $rail_low $via_y]
@@ -165,6 +176,46 @@ rect m4 [expr {$drain - 0.25}] $via_y [expr {$drain + 0.25}] [expr {$join_low + 
 # vdd has no device here
 rect m1 -3.0 0.5 -2.5 1.0
 tag vdd m1 -3.0 0.5 -2.5 1.0
+
+# series resistor, two legs between dummy legs in the kit's guard ring, left of the reset
+# Each leg's length sets the advance, about 5 um a nanosecond, and must equal the leg of
+# cells/bort_ramp_netlist.tcl.
+set leg 12.0
+
+# corner placed so that the legs' heads land at the join's height
+set top [expr {$join_low + 0.2}]
+set x0 -10.0
+set y0 [expr {$top - $leg - 3.645}]
+box ${x0}um ${y0}um ${x0}um ${y0}um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrs l $leg nx 4
+lassign [lmap v [cellname property [instance list celldef xrs] FIXED_BBOX] {expr {$v * 0.005}}] x1 y1 x2 y2
+set cx [expr {$x0 - $x1}]
+set cy [expr {$y0 - $y1}]
+set head [expr {$cy + $leg/2.0 + 1.0}]
+set foot [expr {$cy - $leg/2.0 - 1.0}]
+set legs [lmap k {-1.5 -0.5 0.5 1.5} {expr {$cx + 0.83*$k}}]
+set ring_left [expr {$cx + $x1}]
+set ring_right [expr {$cx + $x2}]
+
+# dummies on the ring, and the ring on the lower rail
+foreach x [list [lindex $legs 0] [lindex $legs 3]] ring [list $ring_left $ring_right] {
+    foreach y [list $foot $head] {
+        rect m1 [expr {min($x, $ring) - 0.125}] [expr {$y - 0.15}] [expr {max($x, $ring) + 0.125}] [expr {$y + 0.15}]
+        rect mcon [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
+    }
+}
+rect mcon [expr {$ring_right - 0.085}] [expr {$rail_low + 0.115}] [expr {$ring_right + 0.085}] [expr {$rail_low + 0.285}]
+rect m1 [expr {$ring_right - 0.16}] $rail_low -5.0 [expr {$rail_low + 0.4}]
+
+# legs in series at the foot, the ramp out to the left, cap over to the join
+rect m1 [expr {[lindex $legs 1] - 0.125}] [expr {$foot - 0.15}] [expr {[lindex $legs 2] + 0.125}] [expr {$foot + 0.15}]
+via via1 m1 m2 [lindex $legs 1] $head 0.13 0.17
+rect m2 [expr {$cx - 3.0}] [expr {$head - 0.17}] [lindex $legs 1] [expr {$head + 0.17}]
+tag ramp m2 [expr {$cx - 3.0}] [expr {$head - 0.17}] [expr {$cx - 2.6}] [expr {$head + 0.17}]
+via via1 m1 m2 [lindex $legs 2] $head 0.13 0.17
+rect m2 [lindex $legs 2] [expr {$head - 0.17}] $drain [expr {$head + 0.17}]
+via via2 m2 m3 $drain $head 0.15 0.25
+via via3 m3 m4 $drain $head 0.16 0.25
 
 select top cell
 save bort_ramp
