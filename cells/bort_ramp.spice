@@ -86,10 +86,16 @@ XMk_base m_base vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * The ramp leads cap by the drop across it, so the comparator sees vref a fixed Rs*C early,
 * which cancels the delay from the crossing to out falling. Rs tracks the generator's
 * resistor, so the trim code that sets R*C sets the advance too.
-XRs0 ramp rs vss sky130_fd_pr__res_high_po_0p35 l=12.0
-XRs1 rs cap vss sky130_fd_pr__res_high_po_0p35 l=12.0
+XRs0 ramp r1 vss sky130_fd_pr__res_high_po_0p35 l=6.0
+XRs1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=6.0
+XRs2 r2 tap vss sky130_fd_pr__res_high_po_0p35 l=6.0
+XRs3 tap cap vss sky130_fd_pr__res_high_po_0p35 l=6.0
 
-* reset on the array, so that the resistor does not slow its discharge
-XM0 cap rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer injects more charge at release
+* reset
+* It holds the tap three quarters of the way along Rs, so the mirror current leaves the ramp
+* as far ahead of cap at release as it runs once the ramp and the array share the current.
+* Held at cap, the lead fell after release and cap rose 3 mV early at vin 3.6 V. The last
+* leg adds 1.5 ns to the array's discharge, against about 10 ns before ready.
+XM0 tap rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer injects more charge at release
 
 .ends

@@ -4,9 +4,9 @@ set length 2.52
 set nfet "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$length"
 
-# Each leg of the series resistor sets the advance, about 5 um a nanosecond, and must equal
-# the leg that layout/bort_ramp.tcl draws.
-set leg 12.0
+# Each of the four legs of the series resistor sets the advance, about 2.5 um a nanosecond,
+# and must equal the leg that layout/bort_ramp.tcl draws.
+set leg 6.0
 
 puts "* bort_ramp"
 puts ".subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss"
@@ -50,10 +50,16 @@ puts "* series resistor"
 puts "* The ramp leads cap by the drop across it, so the comparator sees vref a fixed Rs*C early,"
 puts "* which cancels the delay from the crossing to out falling. Rs tracks the generator's"
 puts "* resistor, so the trim code that sets R*C sets the advance too."
-puts "XRs0 ramp rs vss sky130_fd_pr__res_high_po_0p35 l=$leg"
-puts "XRs1 rs cap vss sky130_fd_pr__res_high_po_0p35 l=$leg"
+puts "XRs0 ramp r1 vss sky130_fd_pr__res_high_po_0p35 l=$leg"
+puts "XRs1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=$leg"
+puts "XRs2 r2 tap vss sky130_fd_pr__res_high_po_0p35 l=$leg"
+puts "XRs3 tap cap vss sky130_fd_pr__res_high_po_0p35 l=$leg"
 puts ""
-puts "* reset on the array, so that the resistor does not slow its discharge"
-puts "XM0 cap rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \$ longer injects more charge at release"
+puts "* reset"
+puts "* It holds the tap three quarters of the way along Rs, so the mirror current leaves the ramp"
+puts "* as far ahead of cap at release as it runs once the ramp and the array share the current."
+puts "* Held at cap, the lead fell after release and cap rose 3 mV early at vin 3.6 V. The last"
+puts "* leg adds 1.5 ns to the array's discharge, against about 10 ns before ready."
+puts "XM0 tap rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 \$ longer injects more charge at release"
 puts ""
 puts ".ends"

@@ -166,8 +166,9 @@ rect m4 -4.0 $join_low [expr {$right + 3.0}] [expr {$join_low + 0.4}]
 # labelled, so that the extraction keeps the name that the ton bench probes
 tag cap m4 -4.0 $join_low -3.5 [expr {$join_low + 0.4}]
 
-# ramp reset left of the array, its m3 landing well clear of every capm
-set drain [nfet xmreset -4.5 $fet_y 0.35 [dict get $lines rst] $rail_low $via_y]
+# ramp reset left of the array, its m3 landing well clear of every capm; its riser holds the
+# resistor's tap and stops short of the join
+set drain [nfet xmreset -5.4 $fet_y 0.35 [dict get $lines rst] $rail_low $via_y]
 via via1 m1 m2 $drain $via_y 0.13 0.17
 via via2 m2 m3 $drain $via_y 0.15 0.25
 via via3 m3 m4 $drain $via_y 0.16 0.25
@@ -177,28 +178,28 @@ rect m4 [expr {$drain - 0.25}] $via_y [expr {$drain + 0.25}] [expr {$join_low + 
 rect m1 -3.0 0.5 -2.5 1.0
 tag vdd m1 -3.0 0.5 -2.5 1.0
 
-# series resistor, two legs between dummy legs in the kit's guard ring, left of the reset
-# Each leg's length sets the advance, about 5 um a nanosecond, and must equal the leg of
+# series resistor, four legs between dummy legs in the kit's guard ring, left of the reset
+# Each leg's length sets the advance, about 2.5 um a nanosecond, and must equal the leg of
 # cells/bort_ramp_netlist.tcl.
-set leg 12.0
+set leg 6.0
 
 # corner placed so that the legs' heads land at the join's height
 set top [expr {$join_low + 0.2}]
-set x0 -10.0
+set x0 -11.7
 set y0 [expr {$top - $leg - 3.645}]
 box ${x0}um ${y0}um ${x0}um ${y0}um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrs l $leg nx 4
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrs l $leg nx 6
 lassign [lmap v [cellname property [instance list celldef xrs] FIXED_BBOX] {expr {$v * 0.005}}] x1 y1 x2 y2
 set cx [expr {$x0 - $x1}]
 set cy [expr {$y0 - $y1}]
 set head [expr {$cy + $leg/2.0 + 1.0}]
 set foot [expr {$cy - $leg/2.0 - 1.0}]
-set legs [lmap k {-1.5 -0.5 0.5 1.5} {expr {$cx + 0.83*$k}}]
+set legs [lmap k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {expr {$cx + 0.83*$k}}]
 set ring_left [expr {$cx + $x1}]
 set ring_right [expr {$cx + $x2}]
 
 # dummies on the ring, and the ring on the lower rail
-foreach x [list [lindex $legs 0] [lindex $legs 3]] ring [list $ring_left $ring_right] {
+foreach x [list [lindex $legs 0] [lindex $legs 5]] ring [list $ring_left $ring_right] {
     foreach y [list $foot $head] {
         rect m1 [expr {min($x, $ring) - 0.125}] [expr {$y - 0.15}] [expr {max($x, $ring) + 0.125}] [expr {$y + 0.15}]
         rect mcon [expr {$ring - 0.085}] [expr {$y - 0.085}] [expr {$ring + 0.085}] [expr {$y + 0.085}]
@@ -207,15 +208,30 @@ foreach x [list [lindex $legs 0] [lindex $legs 3]] ring [list $ring_left $ring_r
 rect mcon [expr {$ring_right - 0.085}] [expr {$rail_low + 0.115}] [expr {$ring_right + 0.085}] [expr {$rail_low + 0.285}]
 rect m1 [expr {$ring_right - 0.16}] $rail_low -5.0 [expr {$rail_low + 0.4}]
 
-# legs in series at the foot, the ramp out to the left, cap over to the join
-rect m1 [expr {[lindex $legs 1] - 0.125}] [expr {$foot - 0.15}] [expr {[lindex $legs 2] + 0.125}] [expr {$foot + 0.15}]
+# legs in series
+foreach {first y} [list 1 $foot 2 $head 3 $foot] {
+    rect m1 [expr {[lindex $legs $first] - 0.125}] [expr {$y - 0.15}] [expr {[lindex $legs [expr {$first + 1}]] + 0.125}] [expr {$y + 0.15}]
+}
+
+# the ramp out to the left, cap over to the join
 via via1 m1 m2 [lindex $legs 1] $head 0.13 0.17
-rect m2 [expr {$cx - 3.0}] [expr {$head - 0.17}] [lindex $legs 1] [expr {$head + 0.17}]
-tag ramp m2 [expr {$cx - 3.0}] [expr {$head - 0.17}] [expr {$cx - 2.6}] [expr {$head + 0.17}]
-via via1 m1 m2 [lindex $legs 2] $head 0.13 0.17
-rect m2 [lindex $legs 2] [expr {$head - 0.17}] $drain [expr {$head + 0.17}]
-via via2 m2 m3 $drain $head 0.15 0.25
-via via3 m3 m4 $drain $head 0.16 0.25
+rect m2 [expr {$cx - 3.8}] [expr {$head - 0.17}] [lindex $legs 1] [expr {$head + 0.17}]
+tag ramp m2 [expr {$cx - 3.8}] [expr {$head - 0.17}] [expr {$cx - 3.4}] [expr {$head + 0.17}]
+via via1 m1 m2 [lindex $legs 4] $head 0.13 0.17
+set landing -3.6
+rect m2 [lindex $legs 4] [expr {$head - 0.17}] $landing [expr {$head + 0.17}]
+via via2 m2 m3 $landing $head 0.15 0.25
+via via3 m3 m4 $landing $head 0.16 0.25
+
+# tap up to the reset's riser, from below the contacts
+set tap [expr {([lindex $legs 3] + [lindex $legs 4])/2.0}]
+set drop [expr {$foot - 1.45}]
+rect m1 [expr {$tap - 0.15}] $drop [expr {$tap + 0.15}] $foot
+via via1 m1 m2 $tap $drop 0.13 0.17
+via via2 m2 m3 $tap $drop 0.15 0.25
+via via3 m3 m4 $tap $drop 0.16 0.25
+rect m4 [expr {$tap - 0.25}] $drop [expr {$tap + 0.25}] [expr {$via_y + 0.6}]
+rect m4 [expr {$tap - 0.25}] [expr {$via_y + 0.2}] $drain [expr {$via_y + 0.6}]
 
 select top cell
 save bort_ramp
