@@ -1,5 +1,5 @@
 # writes cells/bort_ramp.spice: tclsh cells/bort_ramp_netlist.tcl > cells/bort_ramp.spice
-set unit 2.74
+set unit 2.78
 set length 2.52
 set nfet "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$length"

@@ -55,7 +55,7 @@ proc nfet {name x y l line rail drain_top} {
 # below it whose middle nodes could couple to its own. A pair is an upper unit (cap to m) left of a lower
 # unit (m to n). The keeper of m sits under the upper unit and the bit's switch (n to vss)
 # under the lower one. The bits are mirrored about bit 0 in the centre.
-set unit 2.74
+set unit 2.78
 set length 2.52
 set half_x [expr {$unit/2 + 0.93}]
 set half_y [expr {$length/2 + 0.2}]

@@ -61,3 +61,19 @@ The whole-circuit rows still held at every corner with the new cell's schematic 
 
 ## Open
 The remaining figure is negative, so it is not charge from the turn-on. It is the input capacitance's fall as XM1 leaves triode, with the ramp's own release (−1 to −5 mV). A static input capacitance adds to the ramp capacitor in Ton exactly as a capacitor does, with the same 1/(vin − vout), so the trim removes it. Flattening it needs the pair out of triode at a 0 V input, that is load diodes near 0.5 V at 30 uA or a pair of higher threshold, and neither fits the second stage's input level or the headroom at ss_cold. review_ramp_kick stays open at tt, ss_cold and ff_hot. review_ramp_start at ff_hot, 1.7 V sits at −5.0 mV, which is the release dip of the ramp that the turn-on charge had been hiding.
+
+## With the series resistor in the ramp
+The ramp now leads the array's node cap by the drop across a series resistor (note on Ton over vin and the series resistor), and review_ramp_kick and review_ramp_start read cap. Bench ton at tt (`signoff sim signoff/bort.toml ton --corner tt --at vin=1.7,2.4,3.6`, extracted core) and, marked local, the same decks run by hand with the extracted cell edited:
+
+| attempt | ramp_kick_mv, vin 1.7 / 2.4 / 3.6 V |
+|---|---|
+| no resistor, read on the ramp (before) | -13.27 / -17.75 / -20.93 |
+| 1. two legs of 10 um, reset on cap | -14.50 / -21.32 / -28.03 |
+| 2. two legs of 12.8 um, reset on cap | -14.99 / -22.33 / -29.34 |
+| 3. an nfet on rst across the first quarter of Rs (local) | -18.60 / / -33.81 |
+| 4. reset on a tap at seven eighths of Rs (local) | -15.13 / / -30.19 |
+| 5. reset on a tap at three quarters of Rs (drawn) | -15.71 / -23.43 / -31.71 |
+
+At ss_cold and ff_hot, attempt 2 gave -8.89 / -17.54 and -7.89 / -29.34 mV (vin 1.7 / 3.6 V).
+
+Every change that raises the ramp above cap when the comparator joins makes the figure more negative. The comparator's gate is held at ground until about 3 ns after comp_en and then joins the ramp, which by then is I·Rs plus 2 to 3 ns of ramp above ground. The charge that the gate takes from the ramp grows with that level, so it grows with vin, and the ramp's own nodes cannot return it. A fixed charge put on the ramp at release (from an inverted rst through a small capacitor) would move every figure by the same amount, while the figure spans 16 mV between vin 1.7 and 3.6 V against a window of 10 mV, so it was not tried. The row stays open. It needs the comparator's gate to join the ramp while the reset still holds it, or to be held near the ramp's level rather than at ground before it joins.
