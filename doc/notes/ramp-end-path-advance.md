@@ -61,4 +61,17 @@ With the reset on cap, the whole mirror current ran through Rs while the reset w
 The bypass switch puts its channel charge on the ramp at release, which costs 5 mV at 1.7 V. The tap at three quarters was drawn. The reset transistor was moved left, so that its riser holds the tap and stops short of the array's join.
 
 ## Result
-To be completed from the final runs.
+The figures of the drawn cell (unit 2.78 um, four legs of 6 um, reset on the tap) on the extracted core, except where a row says otherwise:
+
+| figure | run | before | now |
+|---|---|---|---|
+| ton_err_pct, code 8, vin 1.7 / 2.0 / 2.4 / 3.0 / 3.6 V | `signoff sim signoff/bort.toml ton --corner tt --at vin=1.7,2.0,2.4,3.0,3.6` | -4.69 / / -2.07 / / +3.16 | +1.84 / +1.26 / +0.77 / +0.22 / -0.24 |
+| ton_err_pct, code 13, same vin | `signoff sim signoff/bort.toml ton_trim --corner ff_hot --at vin=1.7,2.0,2.4,3.0,3.6 --samples 0` | spread 6.1 | +0.78 / -0.04 / -0.91 / -2.01 / -3.03 |
+| ton_err_pct, code 4, same vin, unit 2.74 um | the same at ss_cold | spread 12.2 | -0.66 / -0.31 / +0.37 / +1.45 / +2.54 |
+| range_down_pct / range_up_pct / step_max_pct | `signoff sim signoff/bort.toml trim --corner tt --at vin=2.4` | 25.81 / 25.65 / 3.49 | 25.40 / 25.17 / 3.44 |
+| review_ramp_start, vin 1.7 / 3.6 V | bench ton, tt | -2.42 / +3.73 (on the ramp) | -2.73 / +1.68 (on cap) |
+| ramp_cap_code8, tt / ss_cold / ff_hot | `signoff run signoff/bort_ramp.toml` | | 123.4 / 136.9 / 111.3 fF |
+
+The spread of ton_err_pct over vin is 2.1 points at tt (code 8, which the trim search solves there within a step), 3.2 at ss_cold and 3.8 at ff_hot. ss_cold was run one unit width earlier (2.74 um), which moves its code-4 pulse by about 1 % and its spread by far less. ff_hot is over-advanced and ss_cold under-advanced, so a shorter leg trades one against the other, and a spread of the end path over the corners below about 1.2 ns would bring both under 2 points. One nanosecond of residual delay is about 3.4 points between vin 1.7 and 3.6 V.
+
+The intercept row is still open, and its figure is larger than before (note on the ramp intercept and the comparator's turn-on). The planted layout fault still applies to the script, and ties the shields to the tap.
