@@ -5,7 +5,11 @@ Vvref vref_src 0 0.5
 Xdut bort_fake
 .subckt bort_fake
 Vrst rst 0 pwl(0 1.8 9.9n 1.8 10.1n 0)
-Vramp ramp 0 pwl(0 0 10n 0 10.2n {kick+slope*0.2n} 60n {kick+slope*50n})
+Xramp ramp_fake
+.ends
+* the ramp's array node, where the bench reads it
+.subckt ramp_fake
+Vcap cap 0 pwl(0 0 10n 0 10.2n {kick+slope*0.2n} 60n {kick+slope*50n})
 .ends
 .tran 20p 60n
 .end
