@@ -8,8 +8,9 @@ that shows the fault absent. Rows 1 to 9 and C1 to C3 come from the plan's
 reviews. R2 to R13 come from a review of the first landed circuit, C4 and C5
 and L1 and L2 from the repairs of the comparator and the layouts, V1 to V6
 from a review of the changed control, driver and generator, M1 to M3 from the
-Verilog-A view and its loop, T1 to T3 from the trim hold latches, and G1, S1 and S2 from the repairs of
-the generator's start-up and of the vdd sag. Rows named ``review_*`` and ``case_*`` are the
+Verilog-A view and its loop, T1 to T3 from the trim hold latches, G1, S1 and S2 from the repairs of
+the generator's start-up and of the vdd sag, and R14 to R24 from a review of the drawn
+core. R20, the generator's area, is left to the drawing of the whole one-shot. Rows named ``review_*`` and ``case_*`` are the
 project's own, in ``signoff/bort.toml``. A row that is still missed is on
 ``signoff/pending`` with its figure.
 
@@ -390,3 +391,84 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        fast pull-up's gate as well.
      - ``case_vdd_sag`` (bench sag), ``review_hold_out``,
        ``review_hold_lost``
+   * - R14
+     - Ton tilts over vin by a fixed end-path delay of 2.0 to 3.7 ns: the
+       error spread over vin 1.7 to 3.6 V was 7.7 points at tt, 12.2 at
+       ss_cold and 6.1 at ff_hot.
+     - ton_typ, ton_corners margin
+     - bort_ramp: a res_high_po resistor of about 28 kOhm between the ramp
+       node and the array, so the comparator sees the array plus I·R and
+       trips about 2.6 ns early at every vin. The reset acts on a tap three
+       quarters along it. Code 8 re-centred with a 2.78 um unit and a base
+       unit.
+     - ``review_ton_tilt`` (bench ton_tilt), ``review_ton_typ_margin``
+   * - R15
+     - The ramp's capacitance is half wiring and comparator input, so the
+       line through the ramp sits 5 to 21 mV below it at release.
+     - review_ramp_kick
+     - Not mended. The comparator's gate joins the ramp after release and
+       draws a charge that grows with vin, which the series resistor makes
+       worse (-31.5 mV at tt, vin 3.6 V). Attempts in the note on the
+       comparator and the ramp's intercept.
+     - ``review_ramp_kick`` (pending)
+   * - R16
+     - iavg 39.05 uA against 40, with no budget by block.
+     - iavg margin
+     - A budget by block and supply from bench budget, in the README. The
+       comparator draws 16 uA of iavg, mostly its second stage while the
+       ramp is below vref, not the 6.4 uA estimated. Not brought to 34 uA.
+     - ``review_iavg_margin`` (pending), bench budget
+   * - R17
+     - ton_sigma 3.21 % at vin 1.7 V, from an offset of about 13 mV against
+       VIN - VOUT.
+     - ton_sigma margin
+     - bort_gen: OTA loads 1.4/5.6 and mirror mains 11.3/11.3, with a
+       0.2 uA bleed through the mirror input while en is low. The clamp's
+       offset is 6 mV sigma; the sink, twin and mirror near weak inversion
+       share the rest. 3.26 % on 17 samples.
+     - ``review_sigma_low`` (pending), bench gen_share
+   * - R18
+     - The drawn comparator is slow at ss_cold: comp_ready 13.04 ns.
+     - comp_ready, end-path spread
+     - A fourth drawing: larger tail without load bleeds, a boost on d2
+       before the connect, a connect timed from the bias mirror, one NOR
+       output gate. comp_ready 10.33 ns at ss_cold, review_comp_delay
+       2.62 ns, cross_comp_ready met.
+     - ``comp_ready``, ``review_comp_delay``, ``review_comp_delay_typ``
+       (pending), ``cross_comp_ready``
+   * - R19
+     - The sign-off takes 30 min on 8 cores, 113 CPU minutes of it in the
+       trim search.
+     - CI time
+     - Largest time steps of 50 ps for the pulse decks and 200 ps for the
+       search's code-choosing runs, coarser steps for enable and sag, and
+       the trim review rows at the trim vin. Figures and their accuracy in
+       the note on the sign-off's run time.
+     - the CI run named in the README
+   * - R21
+     - An empty file and a patch leftover are committed.
+     - housekeeping
+     - Removed, and ``.gitignore`` keeps such files out.
+     - none
+   * - R22
+     - A pulse 40 ns after the previous one is 0.6 to 1.1 % longer.
+     - Ton history
+     - Probed: both terms sit in the comparator, its bias pin kicked 13 to
+       26 mV low at turn-off and its tail's off level. Not mended.
+     - ``review_ton_history``, ``review_comp_history`` (pending)
+   * - R23
+     - vref rising with vdd let the one-shot run from vdd 0.90 V and fire a
+       pulse of 22 times the settled width.
+     - inductor peak current at power-up
+     - bort_ctl: vref must pass an absolute threshold (0.33 to 0.45 V over
+       the corners) as well as vdd/3 > vref. Clean at ss_cold, nearly so at
+       tt, not at ff_hot, where the threshold is reached at vdd 1.0 V.
+     - ``case_powerup_vref``, ``case_powerup_vref_longest`` (pending at
+       ff_hot), ``case_powerup``
+   * - R24
+     - Ton drifts -4.3 to +6.9 % over -20 to 85 C with the code held.
+     - Ton over temperature
+     - Not mended. Half is res_high_po's coefficient, and half sits on the
+       ramp node like a current lost at 85 C. Three compensations of the
+       generator tried and not kept.
+     - ``review_ton_temp`` (pending)
