@@ -2,7 +2,7 @@
 
 BORT is the adaptive on-time one-shot of a light-load PFM buck on SKY130. Each rising edge on `trig` fires one high-side gate pulse on `out`, from `vin` to ground, whose width holds the inductor peak near 7.5 mA with a 7.4 uH coil. A current I = (VIN − VOUT)/R charges a capacitor C from zero, and the pulse ends when the ramp crosses VREF, so Ton = R·C·VREF/(VIN − VOUT) and Ton·(VIN − VOUT) = 55.5 ns·V (23.1 ns at 3.6 V, 46.3 ns at 2.4 V, 111 ns at 1.7 V).
 
-The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim, released by an NMOS reset switch. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
+The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of about 28 kOhm, released by an NMOS reset switch on a tap of that resistor. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
 
 ## Block diagram
 
@@ -14,12 +14,12 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
          OTA out ── g ── MS, MC; Miller C and nulling R to x
 
  vdd ── PMOS cascoded 1:1 mirror ── MCC ── MC ── vss
-              └── ramp ──┬── unit-pair MIM array ── bort_trim latches (held while q) ── t[3:0]
-                         ├── reset switch (rst)
+              └── ramp ──┬── series R ── cap ── unit-pair MIM array ── bort_trim latches (held while q) ── t[3:0]
+                         │       └── tap ── reset switch (rst)
  vref ── comparator(−)   │
          comparator(+) ──┘── trip       (pair joined to the ramp 3 ns after comp_en)
 
- en, vok (vdd/3 against vref) ── run latch ── run: generator enable, latch reset, 2 us hold-off
+ en, vok (vdd/3 against vref, vref present) ── run latch ── run: generator enable, latch reset, 2 us hold-off
  trig ── arm and set (gated by ready) ──┐
  trip or not run ────────────────────── SR latch ── q ── level shifter ── out (200 fF, vin to 0)
                                            └── comp_en at q, rst released as out rises
@@ -30,9 +30,9 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
 | cell | file | contents |
 |---|---|---|
 | bort_gen | cells/bort_gen.spice, layout/bort_gen.tcl | SWEN and its enable shifter with a vdd-absent hold, x hold switch and x clamp, resistor, OTA, sink and twin with cascodes and the cascode kick at enable, compensation, ramp mirror, bias |
-| bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | fifteen unit pairs whose lower plate floats while their bit is off, their switches and keepers, reset switch |
-| bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads, input held at ground until the turn-on has settled, self-biased second stage, static output held low while off |
-| bort_ctl | cells/bort_ctl.spice | supply detector, run latch, arm and set gating, reset-dominant latch, comp_en and rst drivers, ready hold-off, 2 us enable hold |
+| bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | series resistor against the end-path delay, a base unit and fifteen unit pairs whose lower plate floats while their bit is off, their switches and keepers, reset switch on the resistor's tap |
+| bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads, input held at ground until a bias-timed connect, a boost on one load before it, self-biased second stage, static NOR output held low while off |
+| bort_ctl | cells/bort_ctl.spice | supply detector and vref presence, run latch, arm and set gating, reset-dominant latch, comp_en and rst drivers, ready hold-off, 2 us enable hold |
 | bort_drv | cells/bort_drv.spice | thick-oxide level shifter, output buffer, hold that keeps out low while vdd is absent, lost or below its range |
 | bort_trim | rtl/bort_trim.sv, flow/ | four latches that pass the trim code to the ramp while no pulse runs and hold it during a pulse, routed from sky130_fd_sc_hd cells by the stock OpenROAD flow (`make flow` writes build/flow/bort_trim.spice) |
 | bort | cells/bort.spice | top cell, with estimated wire loads between the blocks |
