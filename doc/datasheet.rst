@@ -18,12 +18,18 @@ cascode bias copies that current into a wide-swing cascoded PMOS mirror, which
 charges the ramp.
 
 The ramp is an array of cap_mim_m3_1 unit pairs with a 4-bit binary trim,
-held at ground by an NMOS reset switch between pulses. A continuous-time
-comparator checks the ramp against ``vref``. It is biased only while a pulse
-runs, and its input joins the ramp about 3 ns after its bias is switched on,
-once its turn-on has settled.
+behind a res_high_po resistor of about 28 kOhm, and is held at ground by an
+NMOS reset switch on a tap of that resistor between pulses. The comparator
+sees the array voltage plus the resistor's drop, so it trips about R·C
+(2.6 ns at tt) early. This cancels the fixed delay of the comparator, latch
+and driver, which would otherwise tilt Ton·(VIN − VOUT) over ``vin``. A
+continuous-time comparator checks the ramp against ``vref``. It is biased
+only while a pulse runs, and its input joins the ramp 4 to 6 ns after its
+bias is switched on, timed by a current from its bias mirror, once its
+turn-on has settled.
 
-The control block takes ``en`` and a supply detector once, in a run latch that
+The control block takes ``en`` and a supply detector, which also requires
+``vref`` to be present, once, in a run latch that
 starts the generator, releases the pulse latch and times a hold-off. The pulse
 latch is set by the trigger and reset by the comparator. A thick-oxide level
 shifter and output stage drive ``out``, with a hold that keeps it low while
