@@ -56,6 +56,24 @@ bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places 
 
 Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for 1.8 to 2.4 us after en rises while the generator settles, and for a few nanoseconds after each pulse ends. Any en low, however short, restarts that hold-off. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, and its first pulses then differ from the settled width (case_powerup_vref, on the pending list).
 
+## Supply current
+
+Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on the design of this README's results (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.30 uA) taken out, as the rows iidle and iavg take them.
+
+| block | supply | idle, uA | average, uA | what draws it |
+|---|---|---|---|---|
+| bort_gen | vdd | 9.41 | 9.41 | the ramp mirror's input and output legs, each at the resistor current (3.6 uA at vin 3.6 V), its cascode bias legs and the OTA's tail |
+| bort_gen | vin | 3.65 | 3.65 | the resistor current, (VIN − VOUT)/R |
+| ibias pin | vdd | 1.00 | 1.00 | the bias current, sunk by bort_gen |
+| bort_comp | vdd | 1.00 | 15.97 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
+| bort_ctl | vdd | 2.24 | 6.00 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
+| bort_drv | vin | 0.12 | 1.89 | idle, the hold's sense load; with pulses, the shifter's contention and the buffers' crowbar |
+| bort_trim | vdd | 0.00 | 0.62 | the clock tree on q |
+| bort_ramp | vdd | 0.00 | 0.00 | |
+| total | | 17.42 | 38.54 | |
+
+The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 11 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16 of the 38.5 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref.
+
 ## Results
 
 Every figure below is from the last run of `bash .ci/run` on a fresh clone of commit 14057be with 8 cores (29 min 59 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
