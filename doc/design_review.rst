@@ -462,9 +462,12 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - inductor peak current at power-up
      - bort_ctl: vref must pass an absolute threshold (0.33 to 0.45 V over
        the corners) as well as vdd/3 > vref. Clean at ss_cold, nearly so at
-       tt, not at ff_hot, where the threshold is reached at vdd 1.0 V.
-     - ``case_powerup_vref``, ``case_powerup_vref_longest`` (pending at
-       ff_hot), ``case_powerup``
+       tt, not at ff_hot, where the threshold is reached at vdd 1.0 V. The
+       review of the change found it worse at vdd 1.62 V and 85 C (release
+       at 0.81 V, first pulse over 1 us) and on power-down with vref
+       falling with vdd. A maximum on-time is proposed and not built.
+     - ``case_powerup_vref``, ``case_powerup_vref_longest``,
+       ``case_powerup_vref_hot`` (pending), ``case_powerup``
    * - R24
      - Ton drifts -4.3 to +6.9 % over -20 to 85 C with the code held.
      - Ton over temperature

@@ -21,3 +21,13 @@ Runs: `signoff sim signoff/bort.toml powerup --corner C --at vreframp=1,2`, sche
 
 ## What remains
 No ratio of vdd and vref can tell a vref rising in proportion with vdd from a settled one, so case 1 needs an absolute level on vdd itself, near 1.45 V at every corner, and a MOS threshold spreads too far over the corners for that (0.33 to 0.45 V here). The two ff_hot cases stay on the pending list.
+
+## Review of the change
+A fresh review of the detector worked the cases below on the schematic bort_ctl with the extracted core, and the findings are taken as they stand.
+
+- The threshold falls with temperature and with vdd. With vref rising with vdd to a final vdd of 1.62 V at 85 C, vok rises at vdd 0.81 V or less at ff, tt and ss, and the first pulse is 1.19 us at ff (+5805 %), 1.34 us at tt (+2655 %) and 1.04 us at ss (+662 %), which at vin 3.6 V would take the coil to 70 to 387 mA. The row case_powerup_vref_hot holds this case and is pending.
+- Power-down with vref falling in proportion with vdd (ff, 85 C, vdd 1.62 V to 0 over 10 us, vin 3.6 V): vok falls only at vdd 0.585 V, and the pulses at vdd 1.25 to 1.0 V are 22 % to 1390 % long. No bench of the project holds this case yet.
+- vref rising after vdd over 20 us instead of 5 us: pulses 8 % short at tt and up to 19 % short at ff_hot while vref passes from the threshold to 0.5 V. The pulses are short, so the coil is safe.
+- No fault was found in the threshold's margin with mismatch (0.4645 to 0.4765 V over 12 samples at ss, -20 C, vdd 1.98 V, 23.5 mV under 0.5 V at worst), in the comparator's kick on vref through the pin's 1 kOhm (vref within 0.494 to 0.501 V, vok and run undisturbed), or in chatter with vref falling slowly through the threshold.
+
+The review proposes a maximum on-time in bort_ctl that resets the latch about 250 to 300 ns after it is set, whatever the state of the supplies, which bounds the coil current in every case above, and a hold-off gated by the generator's own settling instead of a fixed 2 us. Neither was built in this round.
