@@ -89,8 +89,9 @@ from ``vin``, and so it is while ``vref`` is under about 0.39 V (0.33 V at
 ff_hot, 0.45 V at ss_cold). The supply detector compares ``vdd``/3 with
 ``vref``, so a reference that rises in proportion with ``vdd`` gives no
 measure of ``vdd``. With such a reference the one-shot can start at a ``vdd``
-as low as 1.0 V at ff_hot, and its first pulses then differ from the settled
-width (case_powerup_vref).
+as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final ``vdd`` of 1.62 V,
+and its first pulse can then last over 1 us (case_powerup_vref,
+case_powerup_vref_hot).
 
 Pins
 ----
