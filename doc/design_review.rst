@@ -475,3 +475,28 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        ramp node like a current lost at 85 C. Three compensations of the
        generator tried and not kept.
      - ``review_ton_temp`` (pending)
+   * - R25
+     - A fresh review of the fourth comparator drawing with mismatch: on the
+       4.5 mV/ns ramp the delay spans -2.67 to +6.36 ns over 8 samples at
+       tt (about 12 mV sigma of trip offset), and -1.64 ns at ff, 85 C,
+       vdd 1.62 V, so review_comp_early fails in 1 of 8 and 2 of 4 samples.
+     - ton_sigma at vin 1.7 V, early trips
+     - Not mended in this round. The preamplifier's gain near 1 passes the
+       second stage's mismatch (xmp4, xmp5) to the input undivided; a
+       sampled row on the comparator's delay is proposed.
+     - ``review_sigma_low`` (pending); no sampled comparator row yet
+   * - R26
+     - The same review: a trigger 7 to 15 ns after the previous pulse gives
+       a pulse 0.9 to 1.2 % long at tt, vin 3.6 V, and the array holds
+       2.4 mV at a 7 ns gap because it discharges through the resistor's
+       last leg.
+     - Ton history
+     - Not mended; the history term is the one of R22.
+     - ``review_ton_history`` (pending)
+   * - R27
+     - The same review: the tilt of the series resistor holds at the
+       crossings (0.65 to 2.85 points), but the trim code reaches 15 at both
+       passives-low crossings, with -3.22 % left at vin 2.4 V at ff, -20 C.
+     - trim range at a crossing
+     - Not mended; within ton_corners' 8 % there.
+     - runs of the review; no row
