@@ -20,7 +20,7 @@ let vdd_v = op1.vd
 let vmid = vdd_v/2
 let tstop = op1.ts
 destroy all
-tran 20p $&tstop
+tran 50p $&tstop
 meas tran t_trig when v(trig)=$&vmid rise=1
 meas tran t_up when v(out)=$&vhalf rise=1
 meas tran t_dn when v(out)=$&vhalf fall=1
@@ -31,13 +31,14 @@ let width_lone = tran1.t_dn - tran1.t_up
 destroy all
 
 * second trigger placed so that its pulse starts 40 ns after the first one ended
-let t_a = t_end + 40n - lag - 0.1n
+* on a 10 ps grid, since an unaligned breakpoint near a time step stops the run at ff_hot
+let t_a = 10p*ceil((t_end + 40n - lag - 0.1n)/10p)
 let t_b = t_a + 0.2n
 let t_c = t_a + 5n
 let t_d = t_a + 5.2n
 let stop = 1n*ceil((t_end + 60n + 1.5*width_lone)/1n)
 alter @vtrig[pwl] = [ 0 0 10n 0 10.2n $&vdd_v 15n $&vdd_v 15.2n 0 $&t_a 0 $&t_b $&vdd_v $&t_c $&vdd_v $&t_d 0 ]
-tran 20p $&stop
+tran 50p $&stop
 meas tran t_up2 when v(out)=$&vhalf rise=2
 meas tran t_dn2 when v(out)=$&vhalf fall=2
 meas tran t_dn1 when v(out)=$&vhalf fall=1

@@ -13,5 +13,5 @@ Vreq req_src 0 pulse(0 {vdd} 10n 200p 200p {hold} 10u)
 Rreq req_src req 1k
 
 Nbort vin vout vref req out 0 bort_view
-.model bort_view bort r={r} c={c} vos={vos} offset={offset} delay={delay} vlogic={vdd}
+.model bort_view bort r={r} c={c} vos={vos} offset={offset} delay={delay} rs={rs} vlogic={vdd}
 Cload out 0 200f

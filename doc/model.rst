@@ -9,7 +9,8 @@ parts, each written as its equation:
 - the resistor current, I = (V(vin) - V(vout) - vos)/r;
 - a ramp that integrates I on c while the output is high, with a smooth
   reset through rreset while the request is low;
-- a tanh threshold of the ramp against V(vref) + offset;
+- a tanh threshold of the ramp plus I·rs against V(vref) + offset, rs being
+  the ramp's series resistor, whose drop leads the array;
 - an RC delay of time constant delay/ln 2 between the threshold and the
   output, which drives out to V(vin) through rout.
 
@@ -20,7 +21,7 @@ transistors release theirs when out rises. Once the threshold trips, out falls
 one delay later, the ramp stops and holds above vref, and out stays low until
 the request falls. Ton at out's half swing is therefore
 
-    Ton = c (V(vref) + offset)/I + delay
+    Ton = c (V(vref) + offset)/I - rs c + delay
 
 The view contains no ``cross``, ``timer``, ``transition``, ``idtmod`` or
 ``absdelay``, because OpenVAF compiles them and then computes them wrongly.
@@ -83,6 +84,10 @@ Parameters
      - V
      - 0
      - comparator offset, positive for a late trip
+   * - rs
+     - Ohm
+     - 0
+     - series resistor of the ramp, as the lead it gives the comparator
    * - delay
      - s
      - 2e-9
@@ -147,6 +152,10 @@ parameters.
        bort_comp and 200 fF, a trigger and a trip edge 30 ns later
      - comparator delay + advance + start + end, with start the release less
        out's rise and end out's fall less the trip, both at vin 3.6 V
+
+The series resistor makes the advance negative, about -3 ns. The view then
+takes rs = -advance/c, and the advance leaves the delay, which stays
+positive. A positive advance goes to the delay with rs at 0.
 
 The start and end paths are taken at vin 3.6 V, because the fixed times weigh
 most where Ton is shortest. Their sum is about 1 ns lower at vin 1.7 V (the

@@ -11,6 +11,7 @@ module bort(vin, vout, vref, req, out, vss);
     parameter real c = 134e-15 from (0:inf);
     parameter real offset = 0 from (-0.2:0.2);
     parameter real delay = 2e-9 from (0:inf);
+    parameter real rs = 0 from [0:inf);
 
     // edges of the continuous parts
     parameter real vlogic = 1.8 from (0:inf);
@@ -24,7 +25,8 @@ module bort(vin, vout, vref, req, out, vss);
     analog begin
         current = (V(vin, vss) - V(vout, vss) - vos)/r;
         request = 0.5*(1 + tanh((V(req, vss) - 0.5*vlogic)/(share*vlogic)));
-        threshold = 0.5*(1 + tanh((V(ramp, vss) - V(vref, vss) - offset)/vsharp));
+        // the comparator sees the array through the series resistor, whose current flows between pulses too
+        threshold = 0.5*(1 + tanh((V(ramp, vss) + current*rs - V(vref, vss) - offset)/vsharp));
         gate = 0.5*(1 + tanh((V(drive, vss) - 0.5)/share));
         target = request*(1 - threshold);
         tau = delay/ln(2);

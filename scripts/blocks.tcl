@@ -91,6 +91,20 @@ proc blocks::capacitance {vref i_lo t_lo i_hi t_hi} {
     dict create c $c advance [expr {$t_hi - $c*$vref/$i_hi}]
 }
 
+# A ramp that crosses early leads by the series resistor's drop, which the view takes as rs = -advance/c.
+# A late one adds its advance to the delay.
+proc blocks::lead {c advance} {
+    number c $c
+    number advance $advance
+    if {$c <= 0} {
+        error "blocks: the ramp capacitance must be positive"
+    }
+    if {$advance < 0} {
+        return [dict create rs [expr {-$advance/$c}] late 0.0]
+    }
+    dict create rs 0.0 late $advance
+}
+
 # Comparator delays d = offset/slope + delay on two ramp slopes give the offset and the delay.
 proc blocks::threshold {slope_lo delay_lo slope_hi delay_hi} {
     foreach name {slope_lo delay_lo slope_hi delay_hi} {
@@ -235,12 +249,13 @@ proc blocks::parameters {handle folder code} {
     set ramp [run_ramp $handle $folder $resistor $paths $code]
     set start [dict get $paths hi start]
     set end [dict get $paths hi end]
-    set delay [expr {[dict get $ramp comp_delay] + [dict get $ramp advance] + $start + $end}]
+    set lead [lead [dict get $ramp c] [dict get $ramp advance]]
+    set delay [expr {[dict get $ramp comp_delay] + [dict get $lead late] + $start + $end}]
     if {$delay <= 0} {
         error "blocks: the paths add up to [format %.3g $delay] s, and the view needs a positive delay"
     }
     dict create r [dict get $resistor r] vos [dict get $resistor vos] \
-        c [dict get $ramp c] offset [dict get $ramp offset] delay $delay \
+        c [dict get $ramp c] offset [dict get $ramp offset] delay $delay rs [dict get $lead rs] \
         residual [dict get $resistor residual] advance [dict get $ramp advance] \
         comp_delay [dict get $ramp comp_delay] \
         release_lo [dict get $paths lo release] release_hi [dict get $paths hi release] \
@@ -257,7 +272,7 @@ proc blocks::view_ton {handle folder parameters vin} {
     set deck [open $path w]
     puts $deck "bort verilog-a view"
     puts $deck ".param vin=$vin vout=$vout vref=[oneshot::need SIGNOFF_VREF] vdd=[oneshot::need SIGNOFF_VDD]"
-    foreach name {r vos c offset delay} {
+    foreach name {r vos c offset delay rs} {
         puts $deck ".param $name=[dict get $parameters $name]"
     }
     puts $deck ".param hold=[expr {[string trimright $stop n]*1e-9 - 20e-9}]"

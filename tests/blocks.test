@@ -114,4 +114,23 @@ test threshold-garbled {a missing delay is refused} -body {
     blocks::threshold 4.5e6 {} 22e6 1e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+
+test lead-early {an early crossing of 2.6 ns on 124 fF is 21 kohm in series} -body {
+    set lead [blocks::lead 124e-15 -2.6e-9]
+    list [format %.1f [expr {[dict get $lead rs]/1e3}]] [dict get $lead late]
+} -result {21.0 0.0}
+
+test lead-late {a late crossing goes to the delay, with no series resistor} -body {
+    set lead [blocks::lead 124e-15 0.4e-9]
+    list [dict get $lead rs] [format %.2f [expr {[dict get $lead late]*1e9}]]
+} -result {0.0 0.40}
+
+test lead-garbled {a missing advance fails} -body {
+    blocks::lead 124e-15 {}
+} -returnCodes error -match glob -result {*advance '' is not a number*}
+
+test lead-no-capacitance {a capacitance of zero fails} -body {
+    blocks::lead 0 -1e-9
+} -returnCodes error -match glob -result {*capacitance must be positive*}
+
 cleanupTests
