@@ -76,63 +76,86 @@ The standing branches are the technique's own. The resistor current and its two 
 
 ## Results
 
-Every figure below is from the last run of `bash .ci/run` on a fresh clone of commit 14057be with 8 cores (29 min 59 s), read from its `build/signoff/bort/spec/values.csv` by `make results`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the run of `bash .ci/run` on a fresh clone of commit 96fe533, the merged design of this round, with 8 cores that two design reviews shared (1 h 12 min), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. That run's model bench stopped on a negative delay, because the ramp's series resistor makes the advance negative, so model_agree and review_model_ton are missing from the table. With the view's series-resistor term added since, `signoff sim signoff/bort.toml model --corner tt,ss_cold,ff_hot --at vin=1.7` gives model_agree 0.66 to 1.00 % and the view's Ton +2.97 % at tt, vin 1.7 V (113.37 ns transistors, 114.31 ns view). review_ton_history gave no value in that run (a time step too small at ff_hot, vin 1.7 V, since mended); `signoff sim signoff/bort.toml history --corner ff_hot,tt --at vin=1.7` gives +1.20 % and +1.55 %. case_powerup_vref_hot was added after the run; its own bench gives +3244 %, +856 % and +7263 % at tt, ss_cold and ff_hot. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ton_typ | at least -5, at most 5 | -4.69 / -2.071 / 3.156 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| ton_corners | at least -8, at most 8 | -1.326 / -0.3432 / 1.23 / 3.773 / 6.393 (vin 1.7/2.0/2.4/3.0/3.6) | -6.554 / -4.765 / -2.195 / 1.705 / 5.611 (vin 1.7/2.0/2.4/3.0/3.6) | -0.7956 / -0.0453 / 1.169 / 3.175 / 5.263 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
-| ton_sigma | at most 0.04 | 0.03212 / 0.01978 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
-| ton_sigma_trimmed | at most 0.025 | 0.01394 / 0.0107 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
-| trim_down | at least 25 | 25.81 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| trim_up | at least 25 | 25.65 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| trim_step | at most 3.5 | 3.493 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| delay | at most 5 | 2.765 / 1.157 (vin 1.7/3.6) | 3.509 / 1.389 (vin 1.7/3.6) | 2.284 / 1.057 (vin 1.7/3.6) | ns | schematic | met on the schematic |
-| out_high | at most 50 | 0.285 / 0 (vin 1.7/3.6) | 0.531 / 0 (vin 1.7/3.6) | 0.188 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| out_low | at most 50 | 0.0001278 / 1.905e-05 (vin 1.7/3.6) | 5.067e-05 / 3.285e-05 (vin 1.7/3.6) | 0.0004307 / 2.017e-05 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| iavg | at most 40 | 39.05 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle | at most 24 | 17.04 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle_stretch | at most 12 | 17.04 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
-| clamp_pm | at least 50 | 72.27 / 91.56 (vin 1.7/3.6) | 75.85 / 89.44 (vin 1.7/3.6) | 66.26 / 83.84 (vin 1.7/3.6) | deg | configured | met |
-| gen_settle | at most 1 | 0.5306 / 0.5721 (vin 1.7/3.6) | 0.6049 / 0.783 (vin 1.7/3.6) | 0.5084 / 0.6112 (vin 1.7/3.6) | us | configured | met |
-| comp_ready | at most 10 | 9.488 | 13.04 | 8.164 | ns | configured | missed |
+| ton_typ | at least -5, at most 5 | 2.134 / 0.9358 / 0.09483 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| ton_corners | at least -8, at most 8 | 2.134 / 1.463 / 0.9358 / 0.4394 / 0.0948 (vin 1.7/2.0/2.4/3.0/3.6) | 1.448 / 1.554 / 2.014 / 2.862 / 3.846 (vin 1.7/2.0/2.4/3.0/3.6) | 1.161 / 0.3544 / -0.4071 / -1.273 / -2.012 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
+| ton_sigma | at most 0.04 | 0.02284 / 0.01713 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| ton_sigma_trimmed | at most 0.025 | 0.01046 / 0.009546 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
+| trim_down | at least 25 | 25.22 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| trim_up | at least 25 | 25.05 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| trim_step | at most 3.5 | 3.423 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| delay | at most 5 | 2.76 / 1.156 (vin 1.7/3.6) | 3.513 / 1.394 (vin 1.7/3.6) | 2.288 / 1.063 (vin 1.7/3.6) | ns | schematic | met on the schematic |
+| out_high | at most 50 | 0.279 / 0 (vin 1.7/3.6) | 0.538 / 0 (vin 1.7/3.6) | 0.177 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| out_low | at most 50 | 0.000247 / 0.003768 (vin 1.7/3.6) | 0.0001083 / 0.001379 (vin 1.7/3.6) | 0.0003762 / 0.003282 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| iavg | at most 40 | 38.54 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle | at most 24 | 17.42 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle_stretch | at most 12 | 17.42 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
+| clamp_pm | at least 50 | 69.98 / 89.03 (vin 1.7/3.6) | 71.93 / 85.55 (vin 1.7/3.6) | 64.07 / 81.14 (vin 1.7/3.6) | deg | configured | met |
+| gen_settle | at most 1 | 0.5853 / 0.6462 (vin 1.7/3.6) | 0.6752 / 0.709 (vin 1.7/3.6) | 0.6419 / 0.6713 (vin 1.7/3.6) | us | configured | met |
+| comp_ready | at most 10 | 8.085 | 10.33 | 7.227 | ns | configured | missed |
 | function_typ | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
 | function_corners | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) |  | schematic | met on the schematic |
-| model_agree | at least -4, at most 4 | 1.032 / 0.4875 / 0.2581 (vin 1.7/2.4/3.6) | 1.291 / 0.449 / 0.2963 (vin 1.7/2.4/3.6) | 0.7081 / 0.2643 / 0.0417 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  |  | configured | met |
 | flow_setup | at least 0 | 10.02 |  |  | ns | configured | met |
 | flow_hold | at least 0 | 4.69 |  |  | ns | configured | met |
-| review_hold_out | at most 50 | 17.36 (vin 3.6) | 22.12 (vin 3.6) | 11.79 (vin 3.6) | mV | schematic | met on the schematic |
-| review_hold_x | at most 1.98 | 1.761 (vin 3.6) | 1.732 (vin 3.6) | 1.759 (vin 3.6) | V | schematic | met on the schematic |
-| review_comp_delay | at least 0, at most 2.5 | 2.011 | 3.105 | 1.439 | ns | configured | missed |
-| review_comp_early | at least -1 | 1.945 | 4.435 | 0.1908 | ns | configured | met |
-| review_comp_delay_typ | at most 1.5 | 2.011 |  |  | ns | configured | missed |
+| review_hold_out | at most 50 | 17.36 (vin 3.6) | 22.12 (vin 3.6) | 11.78 (vin 3.6) | mV | schematic | met on the schematic |
+| review_hold_x | at most 1.98 | 1.742 (vin 3.6) | 1.711 (vin 3.6) | 1.747 (vin 3.6) | V | schematic | met on the schematic |
+| review_comp_delay | at least 0, at most 2.5 | 1.671 | 2.617 | 1.198 | ns | configured | missed |
+| review_comp_early | at least -1 | 1.467 | 3.758 | -0.2005 | ns | configured | met |
+| review_comp_delay_typ | at most 1.5 | 1.671 |  |  | ns | configured | missed |
 | review_retrigger | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| review_ramp_start | at least -5, at most 5 | -2.419 / 3.732 (vin 1.7/3.6) | -1.117 / 2.748 (vin 1.7/3.6) | -4.453 / 4.88 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| review_ramp_kick | at least -5, at most 5 | -13.27 / -20.93 (vin 1.7/3.6) | -8.382 / -13.02 (vin 1.7/3.6) | -5.349 / -15.45 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
-| review_trim_down_corners | at least 25 | 25.81 | 31.19 | 19.9 | % | schematic | missed on the schematic (stretch) |
-| review_trim_up_corners | at least 25 | 25.65 | 30.95 | 19.76 | % | schematic | missed on the schematic (stretch) |
-| review_trim_step_corners | at most 3.5 | 3.493 | 4.203 | 2.718 | % | schematic | missed on the schematic (stretch) |
+| review_ramp_start | at least -5, at most 5 | -3.14 / 1.439 (vin 1.7/3.6) | -1.659 / 0.3487 (vin 1.7/3.6) | -4.597 / 2.967 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| review_ramp_kick | at least -5, at most 5 | -6.92 / -27.7 (vin 1.7/3.6) | -7.881 / -21.13 (vin 1.7/3.6) | -3.561 / -32.88 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
+| review_trim_down_corners | at least 25 | 25.22 (vin 2.4) | 28.84 (vin 2.4) | 20.79 (vin 2.4) | % | schematic | missed on the schematic (stretch) |
+| review_trim_up_corners | at least 25 | 25.05 (vin 2.4) | 28.52 (vin 2.4) | 20.63 (vin 2.4) | % | schematic | missed on the schematic (stretch) |
+| review_trim_step_corners | at most 3.5 | 3.423 (vin 2.4) | 3.912 (vin 2.4) | 2.822 (vin 2.4) | % | schematic | missed on the schematic (stretch) |
 | case_enable | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| case_gen_hold | at most 1.98 | 1.235 | 1.321 | 1.205 | V | configured | met |
-| review_hold_lost | at most 10 | 4.6 (vin 3.6) | 5.59 (vin 3.6) | 4.12 (vin 3.6) | ns | schematic | met on the schematic |
-| case_vdd_sag | at most 250 | 13 / 13.85 / 15.06 / 20.8 (vsag 0.8/0.9/1.0/1.1) | 15.85 / 21.06 / 144.0 / 148.6 (vsag 0.8/0.9/1.0/1.1) | 11.96 / 12.61 / 13.43 / 14.45 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
+| case_gen_hold | at most 1.98 | 1.243 | 1.335 | 1.207 | V | configured | met |
+| review_hold_lost | at most 10 | 4.35 (vin 3.6) | 6.47 (vin 3.6) | 3.76 (vin 3.6) | ns | schematic | met on the schematic |
+| case_vdd_sag | at most 250 | 12.56 / 13.87 / 15.08 / 21.26 (vsag 0.8/0.9/1.0/1.1) | 15.91 / 21.16 / 147.0 / 151.8 (vsag 0.8/0.9/1.0/1.1) | 11.58 / 12.57 / 13.44 / 14.41 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
 | case_vok | at least 1.3, at most 1.58 | 1.463 | 1.419 | 1.508 | V | schematic | met on the schematic |
-| case_vok_mismatch | at least 1.3, at most 1.58 | 1.389 to 1.502 (30 values) |  |  | V | schematic | met on the schematic |
+| case_vok_mismatch | at least 1.3, at most 1.58 | 1.388 to 1.502 (30 values) |  |  | V | schematic | met on the schematic |
 | case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
-| case_powerup_longest | at most 2 | 0.622 | 0 | 0.121 | % | schematic | met on the schematic |
-| case_powerup_x | at most 1.98 | 1.435 | 1.237 | 1.782 | V | schematic | met on the schematic |
-| case_trim_between | at least -8, at most 8 | -1.031 (vin 1.8) | -5.988 (vin 1.8) | -0.5679 (vin 1.8) | % | schematic | met on the schematic |
-| case_enable_x | at most 1.98 | 1.842 (vin 3.6) | 1.904 (vin 3.6) | 1.791 (vin 3.6) | V | schematic | met on the schematic |
-| review_model_ton | at least -5, at most 5 | -3.706 / -1.594 / 3.422 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| case_trim_hold | at least -0.5, at most 0.5 | -0.0002934 / -0.01168 (vin 3.6/3.6) | 0.0004208 / -0.003855 (vin 3.6/3.6) | -0.0001457 / -0.01839 (vin 3.6/3.6) | % | schematic | met on the schematic |
-| case_trim_next | at least 10 | 21.93 (vin 3.6) | 25.07 (vin 3.6) | 18.17 (vin 3.6) | % | schematic | met on the schematic |
+| case_powerup_longest | at most 2 | 0 | 0 | 0.132 | % | schematic | met on the schematic |
+| case_powerup_x | at most 1.98 | 1.447 | 1.237 | 1.784 | V | schematic | met on the schematic |
+| case_trim_between | at least -8, at most 8 | 1.869 (vin 1.8) | 1.44 (vin 1.8) | 0.8592 (vin 1.8) | % | schematic | met on the schematic |
+| case_enable_x | at most 1.98 | 1.845 (vin 3.6) | 1.908 (vin 3.6) | 1.793 (vin 3.6) | V | schematic | met on the schematic |
+| case_trim_hold | at least -0.5, at most 0.5 | -0.0003888 / -0.006434 (vin 3.6/3.6) | -0.001011 / -9.992e-14 (vin 3.6/3.6) | -0.003604 / 0.002956 (vin 3.6/3.6) | % | schematic | met on the schematic |
+| case_trim_next | at least 10 | 20.2 (vin 3.6) | 23.11 (vin 3.6) | 16.62 (vin 3.6) | % | schematic | met on the schematic |
+| review_ton_tilt | at most 4 | 2.039 | 2.399 | 3.173 | points | schematic | met on the schematic |
+| review_ton_typ_margin | at least -3, at most 3 | 2.134 / 0.9358 / 0.09483 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| review_iavg_margin | at most 34 | 38.54 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
+| review_sigma_low | at most 0.027 | 0.02284 (vin 1.7) |  |  |  | schematic | met on the schematic |
+| case_powerup_vref | at most 0 | 1 / 0 (vreframp 1/2) | 0 / 0 (vreframp 1/2) | 3 / 0 (vreframp 1/2) |  | schematic | missed on the schematic |
+| case_powerup_vref_longest | at most 2 | 0.003 / 0 (vreframp 1/2) | 0.269 / 0.048 (vreframp 1/2) | 613.9 / 0 (vreframp 1/2) | % | schematic | missed on the schematic |
+| review_ton_temp | at least -3, at most 3 | 4.8 / 4.558 / 3.944 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
+| review_comp_history | at least -100, at most 100 | -80.57 (vin 3.6) | -53.05 (vin 3.6) | -101.2 (vin 3.6) | ps | configured | missed |
 <!-- results end -->
 
 The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up and comparator start-up). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
+
+## Margin rows
+
+Rows of the project's own hold figures well inside the specification's limits, so that the blocks still to come have room. Each gates once met, and the unmet ones are on the pending list with their figures.
+
+| row | bench | holds |
+|---|---|---|
+| review_ton_tilt | ton_tilt (`tclsh scripts/ton_trim.tcl tilt`) | largest minus least Ton error over vin 1.7 to 3.6 V at the code solved at 2.4 V, at most 4 points |
+| review_ton_typ_margin | ton | ton_typ within ±3 % |
+| review_iavg_margin | power | iavg at most 34 uA |
+| review_sigma_low | ton_trim | ton_sigma at vin 1.7 V at most 2.7 % |
+| review_ton_history | history | a pulse 40 ns after the last against a lone one, ±0.5 % |
+| review_comp_history | comp_history | the comparator's delay 40 ns after a pulse, ±100 ps |
+| review_ton_temp | ton_temp | Ton at -20 and 85 C against 27 C with code 8 held, ±3 % |
+| case_powerup_vref, case_powerup_vref_longest, case_powerup_vref_hot | powerup | power-up with vref rising with vdd or after it, and with vdd 1.62 V at 85 C |
+
+The benches budget (supply current by block) and gen_share (the ramp current's mismatch by device) have no row and are run by hand.
 
 ## Trim hold logic
 
@@ -175,7 +198,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count, with the judgement of each row of the two benches. It builds the view, the layouts and the trim hold logic first, and ends with an error while a row of those benches misses, as review_ramp_kick of the ton bench does now (on the pending list). `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-That run took 29 min 59 s on 8 cores, 1579 s of it in the rows of `signoff/bort.toml`, with the 60 mismatch samples of ton_trim and the 30 of the supply detector, and 124 s in the five planted faults. It ended SIGNOFF OPEN on bort, bort_comp and bort_cross_drawn, every failing row on the pending list, SIGNOFF PASS on bort_cross, bort_gen and bort_ramp, and all five planted faults caught. Its CPU time was not recorded, and it was not timed on two cores (`taskset -c 0,1`). The run of the last round took 157 min of CPU for 21 min 26 s, so this one would take well over an hour on two cores.
+That run took 1 h 12 min on 8 cores, 397 min of CPU, while two design reviews used two to four of the cores. Its rows of `signoff/bort.toml` took 3922 s and its five planted faults 259 s. It ended SIGNOFF FAIL on bort, because the model bench stopped (mended since, above) and the fault gen_segment_short aims at the model's row, SIGNOFF OPEN on bort_comp, and SIGNOFF PASS on bort_cross, bort_cross_drawn, bort_gen and bort_ramp; four of the five planted faults were caught. Summed from the run folders' times, and so inflated by the shared cores, the trim search (ton_trim, 78 runs) took 211 min, enable 40, trim 37, pulses 33, powerup 29 (nine runs now, with the vref cases), history 25 and model 22. The aim of 22 min on 8 cores is missed, because the larger comparator, the new margin benches and the power-up cases more than took up what the coarser time steps saved (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`), where it would take well over three hours.
 
 `make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot (Debian's gnuplot-nox, which `make check` does not need) from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
 

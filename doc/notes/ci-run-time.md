@@ -24,3 +24,6 @@ Steps that were tried and not kept: enable at 600 ps (worst width -1.35 %) and 1
 ## Runs saved
 - The trim search's two probes (codes 4 and 12 at vin 2.4 V) place the code on a line only, so they run at 200 ps. The check of the solved code runs at 50 ps where its Ton is reported (the row's vin is 2.4 V, the tilt bench, the sweep) and at 200 ps where it only confirms the code.
 - review_trim_down_corners, review_trim_up_corners and review_trim_step_corners are taken at vin 2.4 V, the trim vin, so at tt they share the run of trim_down, trim_up and trim_step instead of repeating the sixteen codes.
+
+## Result
+The CI run of commit 96fe533 on a fresh clone took 1 h 12 min on 8 cores and 397 min of CPU, with two design reviews using two to four of the cores for most of it, so the wall time is high. The aim of 22 min was not reached. The steps above saved about half of each search run, but the same round enlarged the comparator's preamplifier, added the tilt, history, temperature and comparator-history benches, and ran the power-up bench in three vref cases at every corner (nine runs of 10 to 15 us at 1 ns). The trim search under mismatch is still most of the time (78 runs, 211 min summed from the run folders' times on the shared cores). What remains to try is a search that shares its code between the rows' vin values, which the rows' structure (one run per vin) does not allow without a cache, and a shorter run after the pulse has ended.
