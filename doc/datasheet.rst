@@ -174,94 +174,105 @@ The Limit and Status columns are the sign-off run's own words. Rows marked
 
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the sign-off run of bash .ci/run on a fresh clone of commit 14057be (29 min 59 s on 8 cores).
+Typed from the CI run of commit 96fe533 on a fresh clone. That run's model bench stopped on a negative delay, which the view's series-resistor term has mended since, so the model rows read not measured here. `signoff sim signoff/bort.toml model --corner tt,ss_cold,ff_hot --at vin=1.7` gives the model within 0.66 to 1.00 % of the extracted transistors, and the view's own Ton +2.97 % at tt.
 
-==========================================================  =================================  ===================  =========  =========  =========  ====  ==========================  ===========  =================================
-Parameter                                                   Conditions                         Corners              Min        Typ        Max        Unit  Limit                       Source       Status
-==========================================================  =================================  ===================  =========  =========  =========  ====  ==========================  ===========  =================================
+===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
+Parameter                                                                                    Conditions                         Corners              Min        Typ       Max        Unit    Limit                       Source       Status
+===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
 **Pulse width**
-Ton error against 55.5 ns V, code 8                         vin 1.7                            tt                              -4.69                 %     at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                         vin 2.4                            tt                              -2.071                %     at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                         vin 3.6                            tt                              3.156                 %     at least -5, at most 5      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                             vin 1.7                            tt, ss_cold, ff_hot  -6.554     -1.326     -0.7956    %     at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                             vin 2.0                            tt, ss_cold, ff_hot  -4.765     -0.3432    -0.0453    %     at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                             vin 2.4                            tt, ss_cold, ff_hot  -2.195     1.23       1.23       %     at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                             vin 3.0                            tt, ss_cold, ff_hot  1.705      3.773      3.773      %     at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                             vin 3.6                            tt, ss_cold, ff_hot  5.263      6.393      6.393      %     at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                             vin 1.8                            tt, ss_cold, ff_hot  -5.988     -1.031     -0.5679    %     at least -8, at most 8      schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                       vin 1.7, sigma/mean of 30 samples  tt                              0.03212                     at most 0.04                schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                       vin 3.6, sigma/mean of 30 samples  tt                              0.01978                     at most 0.04                schematic    met on the schematic
-Ton sigma over mean, each sample trimmed                    vin 1.7, sigma/mean of 30 samples  tt                              0.01394                     at most 0.025               schematic    met on the schematic (stretch)
-Ton sigma over mean, each sample trimmed                    vin 3.6, sigma/mean of 30 samples  tt                              0.0107                      at most 0.025               schematic    met on the schematic (stretch)
-Model Ton against the extracted transistors                 vin 1.7                            tt, ss_cold, ff_hot  0.7081     1.032      1.291      %     at least -4, at most 4      model        met on the schematic
-Model Ton against the extracted transistors                 vin 2.4                            tt, ss_cold, ff_hot  0.2643     0.4875     0.4875     %     at least -4, at most 4      model        met on the schematic
-Model Ton against the extracted transistors                 vin 3.6                            tt, ss_cold, ff_hot  0.0417     0.2581     0.2963     %     at least -4, at most 4      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code  vin 1.7                            tt                              -3.706                %     at least -5, at most 5      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code  vin 2.4                            tt                              -1.594                %     at least -5, at most 5      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code  vin 3.6                            tt                              3.422                 %     at least -5, at most 5      model        met on the schematic
+Ton error against 55.5 ns V, code 8                                                          vin 1.7                            tt                              2.134                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                          vin 2.4                            tt                              0.9358               %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                          vin 3.6                            tt                              0.09483              %       at least -5, at most 5      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 1.7                            tt, ss_cold, ff_hot  1.161      2.134     2.134      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 2.0                            tt, ss_cold, ff_hot  0.3544     1.463     1.554      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 2.4                            tt, ss_cold, ff_hot  -0.4071    0.9358    2.014      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 3.0                            tt, ss_cold, ff_hot  -1.273     0.4394    2.862      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 3.6                            tt, ss_cold, ff_hot  -2.012     0.0948    3.846      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 1.8                            tt, ss_cold, ff_hot  0.8592     1.869     1.869      %       at least -8, at most 8      schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                        vin 1.7, sigma/mean of 30 samples  tt                              0.02284                      at most 0.04                schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                        vin 3.6, sigma/mean of 30 samples  tt                              0.01713                      at most 0.04                schematic    met on the schematic
+Ton sigma over mean, each sample trimmed                                                     vin 1.7, sigma/mean of 30 samples  tt                              0.01046                      at most 0.025               schematic    met on the schematic (stretch)
+Ton sigma over mean, each sample trimmed                                                     vin 3.6, sigma/mean of 30 samples  tt                              0.009546                     at most 0.025               schematic    met on the schematic (stretch)
+Model Ton against the extracted transistors                                                                                                                                                  at least -4, at most 4                   not measured
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                                                                                                                   at least -5, at most 5                   not measured
 **Trim**
-Range below the centre, code 0                              vin 2.4                            tt                              25.81                 %     at least 25                 schematic    met on the schematic
-Range above the centre, code 15                             vin 2.4                            tt                              25.65                 %     at least 25                 schematic    met on the schematic
-Largest step                                                vin 2.4                            tt                              3.493                 %     at most 3.5                 schematic    met on the schematic
-Range below the centre, code 0                                                                 tt, ss_cold, ff_hot  19.9       25.81      31.19      %     at least 25                 schematic    missed on the schematic (stretch)
-Range above the centre, code 15                                                                tt, ss_cold, ff_hot  19.76      25.65      30.95      %     at least 25                 schematic    missed on the schematic (stretch)
-Largest step                                                                                   tt, ss_cold, ff_hot  2.718      3.493      4.203      %     at most 3.5                 schematic    missed on the schematic (stretch)
-Pulse width, code moved during the pulse                    vin 3.6                            tt, ss_cold, ff_hot  -0.01839              0.0004208  %     at least -0.5, at most 0.5  schematic    met on the schematic
-Change of the next pulse, code moved                        vin 3.6                            tt, ss_cold, ff_hot  18.17      21.93      25.07      %     at least 10                 schematic    met on the schematic
+Range below the centre, code 0                                                               vin 2.4                            tt                              25.22                %       at least 25                 schematic    met on the schematic
+Range above the centre, code 15                                                              vin 2.4                            tt                              25.05                %       at least 25                 schematic    met on the schematic
+Largest step                                                                                 vin 2.4                            tt                              3.423                %       at most 3.5                 schematic    met on the schematic
+Range below the centre, code 0                                                               vin 2.4                            tt, ss_cold, ff_hot  20.79      25.22     28.84      %       at least 25                 schematic    missed on the schematic (stretch)
+Range above the centre, code 15                                                              vin 2.4                            tt, ss_cold, ff_hot  20.63      25.05     28.52      %       at least 25                 schematic    missed on the schematic (stretch)
+Largest step                                                                                 vin 2.4                            tt, ss_cold, ff_hot  2.822      3.423     3.912      %       at most 3.5                 schematic    missed on the schematic (stretch)
+Pulse width, code moved during the pulse                                                     vin 3.6                            tt, ss_cold, ff_hot  -0.006434            0.002956   %       at least -0.5, at most 0.5  schematic    met on the schematic
+Change of the next pulse, code moved                                                         vin 3.6                            tt, ss_cold, ff_hot  16.62      20.2      23.11      %       at least 10                 schematic    met on the schematic
 **Output**
-Trigger to output rising edge                               vin 1.7                            tt, ss_cold, ff_hot  2.284      2.765      3.509      ns    at most 5                   schematic    met on the schematic
-Trigger to output rising edge                               vin 3.6                            tt, ss_cold, ff_hot  1.057      1.157      1.389      ns    at most 5                   schematic    met on the schematic
-Output high, below vin                                      vin 1.7                            tt, ss_cold, ff_hot  0.188      0.285      0.531      mV    at most 50                  schematic    met on the schematic
-Output high, below vin                                      vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV    at most 50                  schematic    met on the schematic
-Output low, above ground                                    vin 1.7                            tt, ss_cold, ff_hot  5.067e-05  0.0001278  0.0004307  mV    at most 50                  schematic    met on the schematic
-Output low, above ground                                    vin 3.6                            tt, ss_cold, ff_hot  1.905e-05  1.905e-05  3.285e-05  mV    at most 50                  schematic    met on the schematic
+Trigger to output rising edge                                                                vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76      3.513      ns      at most 5                   schematic    met on the schematic
+Trigger to output rising edge                                                                vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156     1.394      ns      at most 5                   schematic    met on the schematic
+Output high, below vin                                                                       vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279     0.538      mV      at most 50                  schematic    met on the schematic
+Output high, below vin                                                                       vin 3.6                            tt, ss_cold, ff_hot  0          0         0          mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                     vin 1.7                            tt, ss_cold, ff_hot  0.0001083  0.000247  0.0003762  mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                     vin 3.6                            tt, ss_cold, ff_hot  0.001379   0.003768  0.003768   mV      at most 50                  schematic    met on the schematic
 **Supply current**
-Average, retrigger every 100 ns, load charge excluded       vin 3.6                            tt                              39.05                 uA    at most 40                  schematic    met on the schematic
-Idle, en high                                               vin 3.6                            tt                              17.04                 uA    at most 24                  schematic    met on the schematic
-Idle, en high, stretch                                      vin 3.6                            tt                              17.04                 uA    at most 12                  schematic    missed on the schematic (stretch)
+Average, retrigger every 100 ns, load charge excluded                                        vin 3.6                            tt                              38.54                uA      at most 40                  schematic    met on the schematic
+Idle, en high                                                                                vin 3.6                            tt                              17.42                uA      at most 24                  schematic    met on the schematic
+Idle, en high, stretch                                                                       vin 3.6                            tt                              17.42                uA      at most 12                  schematic    missed on the schematic (stretch)
 **Stability and start-up**
-Clamp loop phase margin                                     vin 1.7                            tt, ss_cold, ff_hot  66.26      72.27      75.85      deg   at least 50                 extracted    met
-Clamp loop phase margin                                     vin 3.6                            tt, ss_cold, ff_hot  83.84      91.56      91.56      deg   at least 50                 extracted    met
-Generator within 1 % of final after en                      vin 1.7                            tt, ss_cold, ff_hot  0.5084     0.5306     0.6049     us    at most 1                   extracted    met
-Generator within 1 % of final after en                      vin 3.6                            tt, ss_cold, ff_hot  0.5721     0.5721     0.783      us    at most 1                   extracted    met
-Comparator decision after its bias is switched on                                              tt, ss_cold, ff_hot  8.164      9.488      13.04      ns    at most 10                  extracted    missed
+Clamp loop phase margin                                                                      vin 1.7                            tt, ss_cold, ff_hot  64.07      69.98     71.93      deg     at least 50                 extracted    met
+Clamp loop phase margin                                                                      vin 3.6                            tt, ss_cold, ff_hot  81.14      89.03     89.03      deg     at least 50                 extracted    met
+Generator within 1 % of final after en                                                       vin 1.7                            tt, ss_cold, ff_hot  0.5853     0.5853    0.6752     us      at most 1                   extracted    met
+Generator within 1 % of final after en                                                       vin 3.6                            tt, ss_cold, ff_hot  0.6462     0.6462    0.709      us      at most 1                   extracted    met
+Comparator decision after its bias is switched on                                                                               tt, ss_cold, ff_hot  7.227      8.085     10.33      ns      at most 10                  extracted    missed
 **Comparator and ramp**
-Comparator delay, 22 mV/ns ramp                                                                tt, ss_cold, ff_hot  1.439      2.011      3.105      ns    at least 0, at most 2.5     extracted    missed
-Comparator delay, 22 mV/ns ramp                                                                tt                              2.011                 ns    at most 1.5                 extracted    missed
-Comparator delay, 4.5 mV/ns ramp                                                               tt, ss_cold, ff_hot  0.1908     1.945      4.435      ns    at least -1                 extracted    met
-Ramp deviation 1 ns after release                           vin 1.7                            tt, ss_cold, ff_hot  -4.453     -2.419     -1.117     mV    at least -5, at most 5      schematic    met on the schematic
-Ramp deviation 1 ns after release                           vin 3.6                            tt, ss_cold, ff_hot  2.748      3.732      4.88       mV    at least -5, at most 5      schematic    met on the schematic
-Ramp intercept at release                                   vin 1.7                            tt, ss_cold, ff_hot  -13.27     -13.27     -5.349     mV    at least -5, at most 5      schematic    missed on the schematic
-Ramp intercept at release                                   vin 3.6                            tt, ss_cold, ff_hot  -20.93     -20.93     -13.02     mV    at least -5, at most 5      schematic    missed on the schematic
+Comparator delay, 22 mV/ns ramp                                                                                                 tt, ss_cold, ff_hot  1.198      1.671     2.617      ns      at least 0, at most 2.5     extracted    missed
+Comparator delay, 22 mV/ns ramp                                                                                                 tt                              1.671                ns      at most 1.5                 extracted    missed
+Comparator delay, 4.5 mV/ns ramp                                                                                                tt, ss_cold, ff_hot  -0.2005    1.467     3.758      ns      at least -1                 extracted    met
+Ramp deviation 1 ns after release                                                            vin 1.7                            tt, ss_cold, ff_hot  -4.597     -3.14     -1.659     mV      at least -5, at most 5      schematic    met on the schematic
+Ramp deviation 1 ns after release                                                            vin 3.6                            tt, ss_cold, ff_hot  0.3487     1.439     2.967      mV      at least -5, at most 5      schematic    met on the schematic
+Ramp intercept at release                                                                    vin 1.7                            tt, ss_cold, ff_hot  -7.881     -6.92     -3.561     mV      at least -5, at most 5      schematic    missed on the schematic
+Ramp intercept at release                                                                    vin 3.6                            tt, ss_cold, ff_hot  -32.88     -27.7     -21.13     mV      at least -5, at most 5      schematic    missed on the schematic
 **Function**
-Correct pulses of four triggers                             vin 1.7                            tt                              4                           at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                             vin 3.6                            tt                              4                           at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                             vin 1.7                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                             vin 3.6                            tt, ss_cold, ff_hot  4          4          4                at least 4, at most 4       schematic    met on the schematic
-Wrong pulses, second trigger near the pulse end             vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic    met on the schematic
-Wrong pulses after en rises or glitches                     vin 3.6                            tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic    met on the schematic
-Highest x after en rises                                    vin 3.6                            tt, ss_cold, ff_hot  1.791      1.842      1.904      V     at most 1.98                schematic    met on the schematic
-Wrong pulses while vdd ramps, en tied to vdd                                                   tt, ss_cold, ff_hot  0          0          0                at most 0                   schematic    met on the schematic
-Longest pulse over the settled width, vdd ramp                                                 tt, ss_cold, ff_hot  0          0.622      0.622      %     at most 2                   schematic    met on the schematic
-Highest x while vdd ramps                                                                      tt, ss_cold, ff_hot  1.237      1.435      1.782      V     at most 1.98                schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 1.7                            tt                              4                            at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 3.6                            tt                              4                            at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 1.7                            tt, ss_cold, ff_hot  4          4         4                  at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 3.6                            tt, ss_cold, ff_hot  4          4         4                  at least 4, at most 4       schematic    met on the schematic
+Wrong pulses, second trigger near the pulse end                                              vin 3.6                            tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    met on the schematic
+Wrong pulses after en rises or glitches                                                      vin 3.6                            tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    met on the schematic
+Highest x after en rises                                                                     vin 3.6                            tt, ss_cold, ff_hot  1.793      1.845     1.908      V       at most 1.98                schematic    met on the schematic
+Wrong pulses while vdd ramps, en tied to vdd                                                                                    tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    met on the schematic
+Longest pulse over the settled width, vdd ramp                                                                                  tt, ss_cold, ff_hot  0          0         0.132      %       at most 2                   schematic    met on the schematic
+Highest x while vdd ramps                                                                                                       tt, ss_cold, ff_hot  1.237      1.447     1.784      V       at most 1.98                schematic    met on the schematic
 **Supply loss**
-Output while vdd is absent or lost                          vin 3.6                            tt, ss_cold, ff_hot  11.79      17.36      22.12      mV    at most 50                  schematic    met on the schematic
-Highest x while vdd is absent or lost                       vin 3.6                            tt, ss_cold, ff_hot  1.732      1.761      1.761      V     at most 1.98                schematic    met on the schematic
-vdd falling during a pulse, to out low                      vin 3.6                            tt, ss_cold, ff_hot  4.12       4.6        5.59       ns    at most 10                  schematic    met on the schematic
-Highest x, vdd at 0 V                                                                          tt, ss_cold, ff_hot  1.205      1.235      1.321      V     at most 1.98                extracted    met
-Pulse with vdd sagging below its range                      vsag 0.8                           tt, ss_cold, ff_hot  11.96      13         15.85      ns    at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                      vsag 0.9                           tt, ss_cold, ff_hot  12.61      13.85      21.06      ns    at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                      vsag 1.0                           tt, ss_cold, ff_hot  13.43      15.06      144.0      ns    at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                      vsag 1.1                           tt, ss_cold, ff_hot  14.45      20.8       148.6      ns    at most 250                 schematic    met on the schematic
-Supply detector threshold                                                                      tt, ss_cold, ff_hot  1.419      1.463      1.508      V     at least 1.3, at most 1.58  schematic    met on the schematic
-Supply detector threshold, mismatch                                                            tt, 30 samples       1.389                 1.502      V     at least 1.3, at most 1.58  schematic    met on the schematic
+Output while vdd is absent or lost                                                           vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36     22.12      mV      at most 50                  schematic    met on the schematic
+Highest x while vdd is absent or lost                                                        vin 3.6                            tt, ss_cold, ff_hot  1.711      1.742     1.747      V       at most 1.98                schematic    met on the schematic
+vdd falling during a pulse, to out low                                                       vin 3.6                            tt, ss_cold, ff_hot  3.76       4.35      6.47       ns      at most 10                  schematic    met on the schematic
+Highest x, vdd at 0 V                                                                                                           tt, ss_cold, ff_hot  1.207      1.243     1.335      V       at most 1.98                extracted    met
+Pulse with vdd sagging below its range                                                       vsag 0.8                           tt, ss_cold, ff_hot  11.58      12.56     15.91      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                       vsag 0.9                           tt, ss_cold, ff_hot  12.57      13.87     21.16      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                       vsag 1.0                           tt, ss_cold, ff_hot  13.44      15.08     147.0      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                       vsag 1.1                           tt, ss_cold, ff_hot  14.41      21.26     151.8      ns      at most 250                 schematic    met on the schematic
+Supply detector threshold                                                                                                       tt, ss_cold, ff_hot  1.419      1.463     1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Supply detector threshold, mismatch                                                                                             tt, 30 samples       1.388                1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
 **Trim hold logic**
-Self-checking logic testbench failures                                                         tt                              0                           at most 0                   RTL, routed  met
-Unknown outputs after reset                                                                    tt                              0                           at most 0                   RTL, routed  met
-Routing, DRC and antenna violations of the logic                                               tt                              0                           at most 0                   routed       met
-Worst setup slack, slow and fast, 5% derate                                                    tt                              10.02                 ns    at least 0                  routed       met
-Worst hold slack, slow and fast, 5% derate                                                     tt                              4.69                  ns    at least 0                  routed       met
-==========================================================  =================================  ===================  =========  =========  =========  ====  ==========================  ===========  =================================
+Self-checking logic testbench failures                                                                                          tt                              0                            at most 0                   RTL, routed  met
+Unknown outputs after reset                                                                                                     tt                              0                            at most 0                   RTL, routed  met
+Routing, DRC and antenna violations of the logic                                                                                tt                              0                            at most 0                   routed       met
+Worst setup slack, slow and fast, 5% derate                                                                                     tt                              10.02                ns      at least 0                  routed       met
+Worst hold slack, slow and fast, 5% derate                                                                                      tt                              4.69                 ns      at least 0                  routed       met
+**Other rows**
+Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                       tt, ss_cold, ff_hot  2.039      2.039     3.173      points  at most 4                   schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 1.7                            tt                              2.134                %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 2.4                            tt                              0.9358               %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 3.6                            tt                              0.09483              %       at least -3, at most 3      schematic    met on the schematic
+Average current, retrigger every 100 ns, less the load charge, with margin to iavg           vin 3.6                            tt                              38.54                uA      at most 34                  schematic    missed on the schematic
+Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma            vin 1.7, sigma/mean of 30 samples  tt                              0.02284                      at most 0.027               schematic    met on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 1                         tt, ss_cold, ff_hot  0          1         3                  at most 0                   schematic    missed on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 2                         tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 1                         tt, ss_cold, ff_hot  0.003      0.003     613.9      %       at most 2                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 2                         tt, ss_cold, ff_hot  0          0         0.048      %       at most 2                   schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 1.7                            tt                              4.8                  %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 2.4                            tt                              4.558                %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 3.6                            tt                              3.944                %       at least -3, at most 3      schematic    missed on the schematic
+Comparator delay of a pulse 40 ns after the previous one, against the first pulse            vin 3.6                            tt, ss_cold, ff_hot  -101.2     -80.57    -53.05     ps      at least -100, at most 100  extracted    missed
+===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
 
 .. characteristics end
 
