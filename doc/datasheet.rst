@@ -172,9 +172,14 @@ The Source column gives the netlist of each figure:
 The Limit and Status columns are the sign-off run's own words. Rows marked
 (stretch) gate nothing.
 
+The table's model rows read not measured, because the model bench of that run stopped on a negative
+delay, which the view's series-resistor term has mended since. ``signoff sim signoff/bort.toml model
+--corner tt,ss_cold,ff_hot --at vin=1.7`` gives the view within 0.66 to 1.00 % of the extracted
+transistors, and its own Ton +2.97 % at tt.
+
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the CI run of commit 96fe533 on a fresh clone. That run's model bench stopped on a negative delay, which the view's series-resistor term has mended since, so the model rows read not measured here. `signoff sim signoff/bort.toml model --corner tt,ss_cold,ff_hot --at vin=1.7` gives the model within 0.66 to 1.00 % of the extracted transistors, and the view's own Ton +2.97 % at tt.
+Typed from the CI run of commit 96fe533 on a fresh clone.
 
 ===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
 Parameter                                                                                    Conditions                         Corners              Min        Typ       Max        Unit    Limit                       Source       Status
