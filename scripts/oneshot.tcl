@@ -126,6 +126,15 @@ proc oneshot::solve {handle {check_step ""}} {
     list $code $checked
 }
 
+# Ton at the solved code, taken from the check where vin is the trim vin
+proc oneshot::trimmed {handle vin code checked} {
+    variable trim_vin
+    if {$vin == $trim_vin} {
+        return $checked
+    }
+    ton $handle $vin $code
+}
+
 # Ton error against the invariant, in percent
 proc oneshot::error_pct {ton vin vout} {
     variable invariant

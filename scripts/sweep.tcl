@@ -35,11 +35,7 @@ proc main {} {
     lassign [oneshot::solve $handle $oneshot::step] code checked
     set rows {}
     foreach vin $sweep::transistor_vins {
-        if {$vin == $oneshot::trim_vin} {
-            set ton $checked
-        } else {
-            set ton [oneshot::ton $handle $vin $code]
-        }
+        set ton [oneshot::trimmed $handle $vin $code $checked]
         lappend rows [list $corner extracted $vin [format %.4f [expr {1e9*$ton}]] [sweep::error_pct $ton $vin $vout]]
     }
 

@@ -34,11 +34,7 @@ proc tilt {} {
     lassign [oneshot::solve $handle $oneshot::step] code checked
     set errors {}
     foreach vin $oneshot::tilt_vins {
-        if {$vin == $oneshot::trim_vin} {
-            set ton $checked
-        } else {
-            set ton [oneshot::ton $handle $vin $code]
-        }
+        set ton [oneshot::trimmed $handle $vin $code $checked]
         set error [oneshot::error_pct $ton $vin $vout]
         puts "ton_err_pct_[string map {. v} $vin] = [format %.4f $error]"
         lappend errors $error
