@@ -94,7 +94,7 @@ XRs3 tap cap vss sky130_fd_pr__res_high_po_0p35 l=6.0
 * reset
 * It holds the tap three quarters of the way along Rs, so the mirror current leaves the ramp
 * as far ahead of cap at release as it runs once the ramp and the array share the current.
-* Held at cap, the lead fell after release and cap rose 3 mV early at vin 3.6 V. The last
+* Held at cap, the drop across rs fell after release and cap rose 3 mV early at vin 3.6 V. The last
 * leg adds about 1 ns to the array's discharge, against about 10 ns before ready.
 XM0 tap rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer injects more charge at release
 

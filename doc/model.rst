@@ -87,7 +87,7 @@ Parameters
    * - rs
      - Ohm
      - 0
-     - series resistor of the ramp, as the lead it gives the comparator
+     - series resistor of the ramp, whose drop the comparator sees ahead of the array
    * - delay
      - s
      - 2e-9

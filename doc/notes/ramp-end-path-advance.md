@@ -13,7 +13,7 @@ The delay from the ramp's crossing to out falling (comparator, latch and driver,
 
 The leg length is the one number to retune once the comparator changes. It is set in cells/bort_ramp_netlist.tcl and in layout/bort_ramp.tcl, and both must agree.
 
-The reset holds the tap, not the ramp and not cap. While the reset is closed, the mirror current flows through the first three legs, so the ramp sits three quarters of I·Rs above cap. Once released, the current divides between the ramp's own capacitance (the comparator, the mirror and wiring) and the array, and the lead settles near the same fraction. The array discharges through the last leg, which adds about 1 ns to its time constant against about 10 ns before ready.
+The reset holds the tap, not the ramp and not cap. While the reset is closed, the mirror current flows through the first three legs, so the ramp sits three quarters of I·Rs above cap. Once released, the current divides between the ramp's own capacitance (the comparator, the mirror and wiring) and the array, and the drop across Rs settles near the same fraction. The array discharges through the last leg, which adds about 1 ns to its time constant against about 10 ns before ready.
 
 ## Failure
 `signoff sim signoff/bort.toml ton_trim --corner C --at vin=1.7,2.0,2.4,3.0,3.6` on the extracted core had fitted the errors to a delay of 2.48 ns at tt, 3.66 ns at ss_cold and 1.97 ns at ff_hot. The spread of ton_err_pct over the five vin values was 7.7 points at tt, 12.2 at ss_cold and 6.1 at ff_hot. ton_typ read -4.69, -2.07 and +3.16 % at vin 1.7, 2.4 and 3.6 V (`signoff sim signoff/bort.toml ton --corner tt --at vin=1.7,2.4,3.6`, extracted core).
@@ -48,7 +48,7 @@ The advance shortened code 8 by about 5 % at tt. Re-centring with the array alon
 A square unit above 2.6 um, or a unit longer than 2.6 um in l, makes the plate's metal3 wider than 3 um in both directions and fails the wide-metal spacing to the shields (m3.3cd, met3.3d at 2.52 x 2.80 um). Widening in w alone passes, because the plate is already wider than 3 um in that direction. A longer leg lowers code 8 and the step nearly alike, so it does not move the ratio.
 
 ## The start of the ramp
-With the reset on cap, the whole mirror current ran through Rs while the reset was closed, so the ramp sat I·Rs above cap. After release the lead fell toward its running value, and cap rose early. review_ramp_start, read on cap, then gave -1.49 / +1.19 / +5.43 mV at tt (vin 1.7 / 2.4 / 3.6 V), -0.63 / +0.89 at ss_cold and -3.02 / +7.32 at ff_hot (vin 1.7 / 3.6 V), against ±5 mV. Local runs of the tt ton decks with the extracted cell edited:
+With the reset on cap, the whole mirror current ran through Rs while the reset was closed, so the ramp sat I·Rs above cap. After release the drop across Rs fell toward its running value, and cap rose early. review_ramp_start, read on cap, then gave -1.49 / +1.19 / +5.43 mV at tt (vin 1.7 / 2.4 / 3.6 V), -0.63 / +0.89 at ss_cold and -3.02 / +7.32 at ff_hot (vin 1.7 / 3.6 V), against ±5 mV. Local runs of the tt ton decks with the extracted cell edited:
 
 | change | ramp_dev_mv, vin 1.7 / 3.6 V | ton_ns, vin 1.7 / 3.6 V |
 |---|---|---|
