@@ -73,10 +73,12 @@ latch. ``out`` then falls, the ramp is discharged and the comparator is
 switched off.
 
 A trigger is taken only while the one-shot is ready. It is ignored until
-``vdd`` has passed the supply detector's threshold, then for 1.8 to 2.4 us after
+``vdd`` has passed the supply detector's threshold, then for a hold-off after
 ``en`` rises while the generator settles, and for a few nanoseconds after each
 pulse ends. A trigger that arrives while it is ignored is dropped, never held.
-Any low level on ``en``, however short, restarts the hold-off.
+The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with
+slow transistors when hot at low ``vdd``, and shorter after a low level of a
+few nanoseconds on ``en``. Any low level on ``en`` restarts it.
 
 The trim code on ``t0`` to ``t3`` sets the ramp capacitance in fifteen binary
 steps about the centre of the array. Code 8 is the untrimmed setting, and one

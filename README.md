@@ -54,7 +54,7 @@ bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places 
 | t0 to t3 | input | vdd | trim code, binary, mid code 8 |
 | out | output | vin | gate drive into 200 fF |
 
-Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for 1.8 to 2.4 us after en rises while the generator settles, and for a few nanoseconds after each pulse ends. Any en low, however short, restarts that hold-off. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final vdd of 1.62 V, and its first pulse can then last over 1 us (case_powerup_vref and case_powerup_vref_hot, on the pending list).
+Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for a hold-off after en rises while the generator settles, and for a few nanoseconds after each pulse ends. The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with slow transistors when hot at low vdd, and shorter after an en low of a few nanoseconds. Any en low restarts it. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final vdd of 1.62 V, and its first pulse can then last over 1 us (case_powerup_vref and case_powerup_vref_hot, on the pending list).
 
 ## Supply current
 
