@@ -21,9 +21,6 @@ namespace eval datasheet {
             trim_down "Range below the centre, code 0"
             trim_up "Range above the centre, code 15"
             trim_step "Largest step"
-            review_trim_down_corners "Range below the centre, code 0"
-            review_trim_up_corners "Range above the centre, code 15"
-            review_trim_step_corners "Largest step"
             case_trim_hold "Pulse width, code moved during the pulse"
             case_trim_next "Change of the next pulse, code moved"
         }
