@@ -1,49 +1,65 @@
 # writes cells/bort_ramp.spice: tclsh cells/bort_ramp_netlist.tcl > cells/bort_ramp.spice
-set unit 2.78
-set length 2.52
-set nfet "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$length"
+# unit, chain, switch and gate sizes, base count and leg must equal those of layout/bort_ramp.tcl
+set unit 2.0
+set chain 4
+set switch_l 0.15
+set base 6
+set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
+set keeper "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+set switch "sky130_fd_pr__nfet_01v8 w=0.42 l=$switch_l ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+set gate_w 0.42
+set gate_l 0.31
+set area [format %.4g [expr {0.29*$gate_w}]]
+set perimeter [format %.4g [expr {2*$gate_w + 0.58}]]
+set gate "sky130_fd_pr__nfet_01v8_lvt w=$gate_w l=$gate_l ad=$area as=$area pd=$perimeter ps=$perimeter"
 
-# Each of the four legs of the series resistor sets the advance, about 2.5 um a nanosecond,
-# and must equal the leg that layout/bort_ramp.tcl draws.
-set leg 6.0
+# Each of the four legs of the series resistor sets the advance, and must equal the leg that
+# layout/bort_ramp.tcl draws.
+set leg 4.4
 
 puts "* bort_ramp"
 puts ".subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss"
 puts ""
-puts "* Every trim bit is 2^k copies of one cell: an upper unit from the array's node cap to the"
-puts "* cell's middle node m, a lower unit from m to n, and the bit's switch from n to ground. Off,"
-puts "* n floats and the cell leaves only a small residue on cap. m has no other dc path than its"
-puts "* keeper, an nfet held off whose leakage sets m to ground. A reset switched by rst put its"
-puts "* channel charge on m at release, and through the upper unit 12 mV on the ramp. Every"
-puts "* parasitic of a cell is repeated with it, so the steps stay equal."
+puts "* The comparator's input, the mirror's output and the wiring are nearly half of the ramp and"
+puts "* do not follow the MIM corner, so a step of MIM alone would grow and shrink against the ramp."
+puts "* A trim cell therefore has the ramp's own mix: a chain of $chain units in series for its MIM"
+puts "* part, about a quarter unit, and its switch, s and an lvt gate for the rest. The lvt gate is"
+puts "* in weak inversion near vref, as the comparator's input pair is, so the step also follows"
+puts "* that input's rise when fast and hot. An off cell leaves only its switch's drain on cap."
+puts "* Every chain node is kept near ground by an nfet held off."
 puts "* This file is written by bort_ramp_netlist.tcl."
 
-set notes {
-    a " $ unit, sets the step against the fixed ramp load"
-    b ""
-    s " $ minimum, its junction is the off residue"
-    r " $ minimum, off"
-}
+set notes [dict create \
+    switch " $ minimum" \
+    gate " $ sets the step's share of comparator-like capacitance" \
+    unit " $ the kit's smallest unit" \
+    keeper " $ minimum, off"]
 for {set bit 0} {$bit < 4} {incr bit} {
     puts ""
     puts "* bit $bit"
     for {set copy 0} {$copy < (1 << $bit)} {incr copy} {
-        set m m${bit}_$copy
-        set n n${bit}_$copy
+        set cell ${bit}_$copy
         set first [expr {$bit == 0}]
-        puts "XCa${bit}_$copy cap $m $mim[expr {$first ? [dict get $notes a] : {}}]"
-        puts "XCb${bit}_$copy $m $n $mim"
-        puts "XMs${bit}_$copy $n t$bit vss vss $nfet[expr {$first ? [dict get $notes s] : {}}]"
-        puts "XMk${bit}_$copy $m vss vss vss $nfet[expr {$first ? [dict get $notes r] : {}}]"
+        puts "XMs$cell cap t$bit s$cell vss $switch[expr {$first ? [dict get $notes switch] : {}}]"
+        puts "XMc$cell vss s$cell vss vss $gate[expr {$first ? [dict get $notes gate] : {}}]"
+        set top s$cell
+        for {set k 1} {$k <= $chain} {incr k} {
+            set bottom [expr {$k == $chain ? "vss" : "m${cell}_$k"}]
+            puts "XC${cell}_$k $top $bottom $mim[expr {$first && $k == 1 ? [dict get $notes unit] : {}}]"
+            if {$bottom ne "vss"} {
+                puts "XMk${cell}_$k $bottom vss vss vss $keeper[expr {$first && $k == 1 ? [dict get $notes keeper] : {}}]"
+            }
+            set top $bottom
+        }
     }
 }
 
 puts ""
-puts "* base unit, the first of the pair row: its plate is kept like a cell's m, so it adds only"
-puts "* about 2 fF, which centres code 8 without changing the step"
-puts "XCbase cap m_base $mim"
-puts "XMk_base m_base vss vss vss $nfet"
+puts "* base"
+puts "* The count sets the step against the ramp; the generator's resistor then sets code 8."
+for {set copy 0} {$copy < $base} {incr copy} {
+    puts "XCbase$copy cap vss $mim"
+}
 
 puts ""
 puts "* series resistor"

@@ -17,11 +17,14 @@ OTA holds at ``vout`` through an NMOS sink. The resistor current is therefore
 cascode bias copies that current into a wide-swing cascoded PMOS mirror, which
 charges the ramp.
 
-The ramp is an array of cap_mim_m3_1 unit pairs with a 4-bit binary trim,
-behind a res_high_po resistor of about 28 kOhm, and is held at ground by an
-NMOS reset switch on a tap of that resistor between pulses. The comparator
+The ramp is an array of cap_mim_m3_1 units with a 4-bit binary trim, behind a
+res_high_po resistor of about 21 kOhm, and is held at ground by an NMOS reset
+switch on a tap of that resistor between pulses. Each trim step is a chain of
+four units behind its own switch, with an lvt gate on the switched node, so
+that it carries the same mix of MIM, wiring and comparator-like capacitance as
+the whole ramp and keeps its share of Ton over the corners. The comparator
 sees the array voltage plus the resistor's drop, so it trips about R·C
-(2.6 ns at tt) early. This cancels the fixed delay of the comparator, latch
+(2.3 ns at tt) early. This cancels the fixed delay of the comparator, latch
 and driver, which would otherwise tilt Ton·(VIN − VOUT) over ``vin``. A
 continuous-time comparator checks the ramp against ``vref``. It is biased
 only while a pulse runs, and its input joins the ramp 4 to 6 ns after its

@@ -500,3 +500,9 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - trim range at a crossing
      - Not mended; within ton_corners' 8 % there.
      - runs of the review; no row
+   * - R30
+     - Half the ramp is not MIM; the step follows the capacitor corner
+       (range 20.6 % at ff_hot, step 3.89 % at ss_cold).
+     - trim
+     - Steps carry the ramp's mix: four units in series, switch, lvt gate.
+     - ``trim_down``, ``trim_up``, ``trim_step``

@@ -2,7 +2,7 @@
 
 BORT is the adaptive on-time one-shot of a light-load PFM buck on SKY130. Each rising edge on `trig` fires one high-side gate pulse on `out`, from `vin` to ground, whose width holds the inductor peak near 7.5 mA with a 7.4 uH coil. A current I = (VIN − VOUT)/R charges a capacitor C from zero, and the pulse ends when the ramp crosses VREF, so Ton = R·C·VREF/(VIN − VOUT) and Ton·(VIN − VOUT) = 55.5 ns·V (23.1 ns at 3.6 V, 46.3 ns at 2.4 V, 111 ns at 1.7 V).
 
-The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of about 28 kOhm, released by an NMOS reset switch on a tap of that resistor. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
+The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of about 21 kOhm, released by an NMOS reset switch on a tap of that resistor. Nearly half of the ramp is not MIM (the comparator's input, the mirror's output, the wiring), so each trim step carries the same mix: a chain of four MIM units behind a switch, with an lvt gate on the switched node, and its share of the ramp holds over the capacitor and transistor corners. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
 
 ## Block diagram
 
@@ -14,7 +14,7 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
          OTA out ── g ── MS, MC; Miller C and nulling R to x
 
  vdd ── PMOS cascoded 1:1 mirror ── MCC ── MC ── vss
-              └── ramp ──┬── series R ── cap ── unit-pair MIM array ── bort_trim latches (held while q) ── t[3:0]
+              └── ramp ──┬── series R ── cap ── MIM base and trim chains ── bort_trim latches (held while q) ── t[3:0]
                          │       └── tap ── reset switch (rst)
  vref ── comparator(−)   │
          comparator(+) ──┘── trip       (pair joined to the ramp 3 ns after comp_en)
@@ -30,14 +30,14 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
 | cell | file | contents |
 |---|---|---|
 | bort_gen | cells/bort_gen.spice, layout/bort_gen.tcl | SWEN and its enable shifter with a vdd-absent hold, x hold switch and x clamp, resistor, OTA, sink and twin with cascodes and the cascode kick at enable, compensation, ramp mirror, bias |
-| bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | series resistor against the end-path delay, a base unit and fifteen unit pairs whose lower plate floats while their bit is off, their switches and keepers, reset switch on the resistor's tap |
+| bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | series resistor against the end-path delay, six base units, fifteen trim cells (a switch from the array's node, an lvt gate and a chain of four units with their keepers), reset switch on the resistor's tap |
 | bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads, input held at ground until a bias-timed connect, a boost on one load before it, self-biased second stage, static NOR output held low while off |
 | bort_ctl | cells/bort_ctl.spice | supply detector and vref presence, run latch, arm and set gating, reset-dominant latch, comp_en and rst drivers, ready hold-off, 2 us enable hold |
 | bort_drv | cells/bort_drv.spice | thick-oxide level shifter, output buffer, hold that keeps out low while vdd is absent, lost or below its range |
 | bort_trim | rtl/bort_trim.sv, flow/ | four latches that pass the trim code to the ramp while no pulse runs and hold it during a pulse, routed from sky130_fd_sc_hd cells by the stock OpenROAD flow (`make flow` writes build/flow/bort_trim.spice) |
 | bort | cells/bort.spice | top cell, with estimated wire loads between the blocks |
 
-bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places the kit's own device generators (matched devices in common centroid with dummies, the resistor's segments in one row between dummies, the MIM units in a ring of dummies) and joins them with explicit wires. `make layout` writes `build/layout/CELL.gds`, and the benches simulate the cells' extractions. bort_ctl and bort_drv stay schematic.
+bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places the kit's own device generators (matched devices in common centroid with dummies, the resistor's segments in one row between dummies, the MIM units between dummy rows and columns, shielded row from row) and joins them with explicit wires. `make layout` writes `build/layout/CELL.gds`, and the benches simulate the cells' extractions. bort_ctl and bort_drv stay schematic.
 
 ## Pins
 
@@ -58,21 +58,21 @@ Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (th
 
 ## Supply current
 
-Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on the design of this README's results (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.30 uA) taken out, as the rows iidle and iavg take them.
+Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on the chained trim array (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.29 uA) taken out, as the rows iidle and iavg take them.
 
 | block | supply | idle, uA | average, uA | what draws it |
 |---|---|---|---|---|
-| bort_gen | vdd | 9.41 | 9.41 | the ramp mirror's input and output legs, each at the resistor current (3.6 uA at vin 3.6 V), its cascode bias legs and the OTA's tail |
-| bort_gen | vin | 3.65 | 3.65 | the resistor current, (VIN − VOUT)/R |
+| bort_gen | vdd | 10.10 | 10.10 | the ramp mirror's input and output legs, each at the resistor current (3.9 uA at vin 3.6 V), its cascode bias legs and the OTA's tail |
+| bort_gen | vin | 3.93 | 3.93 | the resistor current, (VIN − VOUT)/R |
 | ibias pin | vdd | 1.00 | 1.00 | the bias current, sunk by bort_gen |
-| bort_comp | vdd | 1.00 | 15.97 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
-| bort_ctl | vdd | 2.24 | 6.00 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
+| bort_comp | vdd | 1.00 | 15.92 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
+| bort_ctl | vdd | 2.24 | 5.46 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
 | bort_drv | vin | 0.12 | 1.89 | idle, the hold's sense load; with pulses, the shifter's contention and the buffers' crowbar |
-| bort_trim | vdd | 0.00 | 0.62 | the clock tree on q |
+| bort_trim | vdd | 0.00 | 0.60 | the clock tree on q |
 | bort_ramp | vdd | 0.00 | 0.00 | |
-| total | | 17.42 | 38.54 | |
+| total | | 18.39 | 38.89 | |
 
-The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 11 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16 of the 38.5 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref.
+The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 12 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16 of the 38.9 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref.
 
 ## Results
 

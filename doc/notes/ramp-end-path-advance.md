@@ -5,11 +5,9 @@ The delay from the ramp's crossing to out falling (comparator, latch and driver,
 
 | item | value |
 |---|---|
-| Rs | four legs of 6 um, 0.35 um wide (about 28 kOhm at tt) |
-| advance at tt | about 2.6 ns, about 2.5 um of each leg a nanosecond |
+| Rs | four legs of 4.4 um, 0.35 um wide (about 21 kOhm at tt) |
+| advance at tt | about 2.3 ns, about 2.3 um of each leg a nanosecond |
 | reset | on the tap between the third and fourth legs |
-| unit | 2.78 x 2.52 um (w x l), so the plate's metal3 stays under 3 um in one direction |
-| base | one unit, the first of the pair row, its lower plate kept like a cell's middle node (about 1.5 fF) |
 
 The leg length is the one number to retune once the comparator changes. It is set in cells/bort_ramp_netlist.tcl and in layout/bort_ramp.tcl, and both must agree.
 
@@ -75,3 +73,13 @@ The figures of the drawn cell (unit 2.78 um, four legs of 6 um, reset on the tap
 The spread of ton_err_pct over vin is 2.1 points at tt (code 8, which the trim search solves there within a step), 3.2 at ss_cold and 3.8 at ff_hot. ss_cold was run one unit width earlier (2.74 um), which moves its code-4 pulse by about 1 % and its spread by far less. ff_hot is over-advanced and ss_cold under-advanced, so a shorter leg trades one against the other, and a spread of the end path over the corners below about 1.2 ns would bring both under 2 points. One nanosecond of residual delay is about 3.4 points between vin 1.7 and 3.6 V.
 
 The intercept row is still open, and its figure is larger than before (note on the ramp intercept and the comparator's turn-on). The planted layout fault still applies to the script, and ties the shields to the tap.
+
+## Legs with the chained array
+The array of chained trim cells (see the note on the trim range at the corners) has more capacitance behind Rs, and with 6 um legs it tilted Ton by 4.3 points over vin at tt, code 8. `signoff sim signoff/bort.toml ton_tilt --corner tt,ss_cold,ff_hot`, extracted core:
+
+| legs | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4 x 5.1 um | 2.68 | 1.86 | 4.01 |
+| 4 x 4.4 um | 1.62 | 2.79 | 2.91 |
+
+The advance exceeds the end path at tt and ff_hot and falls short of it at ss_cold, and 4.4 um balances the two ends.

@@ -1,25 +1,25 @@
 # Ramp array on the extracted layout
 
 ## Design
-bort_ramp is drawn by layout/bort_ramp.tcl from the kit's MIM and nfet generators. The fifteen trim cells sit in one row inside a ring of dummy units, with bit 0 in the centre and the other bits mirrored about it. A cell is an upper unit from the ramp to its middle node m, a lower unit from m to n, a keeper on m (an nfet held off) and the bit's switch on n, each under its own unit. Between cells there is a 1.9 um gap with an m3 shield on vss, kept 1.34 um from the upper unit's capm. The upper units reach the ramp through a short m4 stub to a join in the gap above the row, which also takes the base plate and the reset switch.
+bort_ramp is drawn by layout/bort_ramp.tcl from the kit's MIM, nfet and res_high_po generators. Fifteen trim cells of four 2 um units in series lie two to a row, eight rows, on either side of a spine. The spine holds each row's two switches next to the cap line at its centre, the four trim lines on each side (joined below the array) and, for each cell, the stack that takes the first unit's top plate down to the switch. Each chain starts at the spine and ends at a dummy column. The lvt gate of each cell lies under its first unit, and each chain node's keeper under the unit whose bottom plate it keeps. Rows are 5.2 um apart with a vss shield on m3 and m4 between them, kept 1.25 um from the plates and 1.45 um from every capm. The six base units take the row under the cells, their top plates dropping to a cap bus below the row, and rows of dummies close the array at the top and bottom. The series resistor and the reset lie under the spine.
 
-The nets that set the trim, from `signoff extract signoff/bort_ramp.toml bort_ramp` on the drawn cell (unit 2.45 um, base 2.84 um):
+The nets of one cell and of the ramp, from `signoff extract signoff/bort_ramp.toml bort_ramp` on the drawn cell:
 
-| net | extracted | to the ramp | to vss | schematic estimate |
-|---|---|---|---|---|
-| m, each cell | 3.61 fF | 1.12 fF | 1.44 fF | none |
-| n, each cell | 2.72 fF | 0.21 fF | 1.45 fF | none |
-| ramp wiring in the cell | 42.0 fF | | 21.8 fF | 3 fF in the top cell |
-
-The ramp at code 8, from the 2 uA charge of bench ramp_cap on the cell alone (`signoff sim signoff/bort_ramp.toml ramp_cap`, with and without `--schematic`):
-
-| corner | schematic | extracted |
+| net | extracted wiring | to vss |
 |---|---|---|
-| tt | 77.9 fF | 123.7 fF |
-| ss_cold | 92.5 fF | 138.9 fF |
-| ff_hot | 65.0 fF | 110.1 fF |
+| s, each cell | 2.32 fF | 1.07 fF |
+| first chain node | 2.93 fF | 1.49 fF |
+| second chain node | 2.91 fF | 1.40 fF |
+| third chain node | 2.91 fF | 2.15 fF |
+| cap | 18.4 fF | 14.1 fF |
 
-m also couples 0.98 fF to its own n. The m and n figures are equal within 0.04 fF from cell to cell, apart from the two end cells (0.08 fF less from n to the ramp in the last one). Coupling from one cell's m to the next cell's n is 0.03 fF. With a 2.4 um unit and a switched reset on m, the cell alone, charged with 2 uA at tt (a local run of the extracted netlist), stepped by 4.85 to 4.92 fF per code, except 4.72 fF from code 7 to 8, which is the two end cells of bit 3.
+Coupling between the nets of two cells is under 0.01 fF. The cells' values agree within 0.02 % (a local run of the extraction with each cell switched on alone, at tt).
+
+## Planted fault
+The fault ramp_shield_on_ramp ties the shields between the rows by one via at the spine's centre, onto the cap line, instead of by the stacks to vss at the array's ends. The netlist still matches and DRC passes. The bench ton at tt, vin 2.4 V, on a patched copy after `make layout` (run by hand) gave ton_err_pct +25.7 % against +0.4 % clean.
+
+## Earlier arrays
+The array before this one had fifteen bottom-switched unit pairs in one row, 190 um long, whose ramp wiring was 42 fF. Its step followed the capacitor corner (see the note on the trim range at the corners). The notes below are its record.
 
 ## Failures on the way
 The first layout kept the array of the schematic, a lower unit that the bit's switch shorts, and joined each bit's middle nodes with m2 tracks under three rows of units. The extraction gave 9 to 36 fF on each middle net and up to 21 fF between two of them, and 31 fF of wiring on the ramp. A second layout gave each cell its own switches under its upper unit. Its middle nodes still carried 4.0 to 4.3 fF, depending on the row, 0.27 fF to the cell above or below, and the ramp 30 fF. The whole circuit at tt, vin 2.4 V, with that extraction (a local ngspice run of all sixteen codes) stepped by 2.22 to 2.53 % against 3.42 % for the schematic, with range_down 18.1 % and range_up 17.5 %.
@@ -38,9 +38,6 @@ The trim bench (`signoff sim signoff/bort.toml trim --corner C --at vin=2.4`) on
 | ff_hot | 23.53 | 23.39 | 3.17 |
 
 Scaled by the kick's share of Ton at tt, the tt figures become about 25.5, 25.3 and 3.43 % without the kick. The rows hold at tt only; the other corners are printed by the review_trim rows.
-
-## Planted fault
-The fault ramp_shield_on_ramp ties the shields' m2 line to the ramp reset's drain instead of the vss bar. The netlist still matches, and the bench ton at tt on the patched copy, run once by hand after `make layout`, gave ton_typ of +21.5 to +26.6 % against -4.2 to +1.2 % clean. The fault check of `signoff run signoff/bort.toml --only faults` was started but stopped before it reached this fault, because its clean pass runs every bench of the specification.
 
 ## Retune on the final comparator
 With the extracted comparator of its second drawing merged, the unit of 2.45 um and the 2.84 um base gave 21.5 % of range at tt, because the comparator's input (27 fF extracted against 17 fF) and the ramp's wiring (42 fF) add to the fixed capacitance. The unit cannot grow past about 2.6 um, where the plate's metal3 becomes wider than 3 um and takes the wide-metal spacing rule (2.62 and 2.7 um failed DRC). The trim bench at tt, vin 2.4 V, extracted core, with lseg re-centred after each step:

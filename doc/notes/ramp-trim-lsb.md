@@ -10,6 +10,4 @@ A switched-off bottom plate leaves the cell in series with the switch's junction
 Every bit was made 2^k copies of one cell: a unit from the ramp to a middle node and a unit from there to ground, which the bit's switch shorted. The trim bench at tt then gave equal steps of 1.41 ns, and after later retunes 25.52, 25.35 and 3.43 % (range_down_pct, range_up_pct, step_max_pct), all on the schematic.
 
 ## The drawn array
-That array did not survive extraction, as the note on the ramp array's layout records: the parasitics of the drawn middle nodes cut the step to 2.35 % and made it uneven. The cell now keeps the rule of equal copies with the switch at the bottom plate again, so that an off cell floats at n and leaves only a small residue. Every copy has its own reset on m and its own switch on n, both 0.42 um, and the same neighbours, so the residue scales with the bit. The first failure does not return, because bit 0 is the same cell as the others.
-
-The extracted cell alone steps by 4.85 to 4.92 fF, except 4.72 fF from code 7 to 8 (a local charge run of the extracted netlist at tt). The last figure is the two cells at the ends of the row, both of bit 3, whose neighbour on one side is a dummy. It costs 0.05 % of range on each side and no step.
+That array did not survive extraction, as the note on the ramp array's layout records: the parasitics of the drawn middle nodes cut the step to 2.35 % and made it uneven. The next array kept the rule of equal copies with the switch at the bottom plate, so that an off cell floated at n and left only a small residue. That array was replaced in turn by chains behind a top switch, whose cells are also equal copies, one cell for every bit (see the note on the trim range at the corners).
