@@ -184,105 +184,109 @@ transistors, and its own Ton +2.97 % at tt.
 
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the CI run of commit 96fe533 on a fresh clone.
+Typed from the CI run of commit a5ed451 (bash .ci/run on a fresh clone, 8 cores).
 
-===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
-Parameter                                                                                    Conditions                         Corners              Min        Typ       Max        Unit    Limit                       Source       Status
-===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
+===========================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+Parameter                                                                                    Conditions                         Corners              Min        Typ        Max        Unit    Limit                       Source       Status
+===========================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
 **Pulse width**
-Ton error against 55.5 ns V, code 8                                                          vin 1.7                            tt                              2.134                %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                                                          vin 2.4                            tt                              0.9358               %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                                                          vin 3.6                            tt                              0.09483              %       at least -5, at most 5      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 1.7                            tt, ss_cold, ff_hot  1.161      2.134     2.134      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 2.0                            tt, ss_cold, ff_hot  0.3544     1.463     1.554      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 2.4                            tt, ss_cold, ff_hot  -0.4071    0.9358    2.014      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 3.0                            tt, ss_cold, ff_hot  -1.273     0.4394    2.862      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 3.6                            tt, ss_cold, ff_hot  -2.012     0.0948    3.846      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 1.8                            tt, ss_cold, ff_hot  0.8592     1.869     1.869      %       at least -8, at most 8      schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                                                        vin 1.7, sigma/mean of 30 samples  tt                              0.02284                      at most 0.04                schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                                                        vin 3.6, sigma/mean of 30 samples  tt                              0.01713                      at most 0.04                schematic    met on the schematic
-Ton sigma over mean, each sample trimmed                                                     vin 1.7, sigma/mean of 30 samples  tt                              0.01046                      at most 0.025               schematic    met on the schematic (stretch)
-Ton sigma over mean, each sample trimmed                                                     vin 3.6, sigma/mean of 30 samples  tt                              0.009546                     at most 0.025               schematic    met on the schematic (stretch)
-Model Ton against the extracted transistors                                                                                                                                                  at least -4, at most 4                   not measured
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                                                                                                                   at least -5, at most 5                   not measured
+Ton error against 55.5 ns V, code 8                                                          vin 1.7                            tt                              1.5                   %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                          vin 2.4                            tt                              0.4317                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                          vin 3.6                            tt                              -0.06915              %       at least -5, at most 5      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 1.7                            tt, ss_cold, ff_hot  -0.1505    1.5        1.79       %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 2.0                            tt, ss_cold, ff_hot  -0.0027    0.8755     1.007      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 2.4                            tt, ss_cold, ff_hot  0.307      0.4317     0.5304     %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 3.0                            tt, ss_cold, ff_hot  -0.4372    0.0926     1.517      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 3.6                            tt, ss_cold, ff_hot  -1.034     -0.0691    2.637      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                              vin 1.8                            tt, ss_cold, ff_hot  -0.1561    1.244      1.495      %       at least -8, at most 8      schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                        vin 1.7, sigma/mean of 30 samples  tt                              0.02914                       at most 0.04                schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                        vin 3.6, sigma/mean of 30 samples  tt                              0.02069                       at most 0.04                schematic    met on the schematic
+Ton sigma over mean, each sample trimmed                                                     vin 1.7, sigma/mean of 30 samples  tt                              0.01201                       at most 0.025               schematic    met on the schematic (stretch)
+Ton sigma over mean, each sample trimmed                                                     vin 3.6, sigma/mean of 30 samples  tt                              0.01074                       at most 0.025               schematic    met on the schematic (stretch)
+Model Ton against the extracted transistors                                                  vin 1.7                            tt, ss_cold, ff_hot  0.5833     0.7486     0.952      %       at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                                                  vin 2.4                            tt, ss_cold, ff_hot  0.1507     0.2904     0.2904     %       at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                                                  vin 3.6                            tt, ss_cold, ff_hot  -0.2608    -0.1083    -0.1083    %       at least -4, at most 4      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                   vin 1.7                            tt                              2.26                  %       at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                   vin 2.4                            tt                              0.7233                %       at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                   vin 3.6                            tt                              -0.1774               %       at least -5, at most 5      model        met on the schematic
 **Trim**
-Range below the centre, code 0                                                               vin 2.4                            tt                              25.22                %       at least 25                 schematic    met on the schematic
-Range above the centre, code 15                                                              vin 2.4                            tt                              25.05                %       at least 25                 schematic    met on the schematic
-Largest step                                                                                 vin 2.4                            tt                              3.423                %       at most 3.5                 schematic    met on the schematic
-Range below the centre, code 0                                                               vin 2.4                            tt, ss_cold, ff_hot  20.79      25.22     28.84      %       at least 25                 schematic    missed on the schematic (stretch)
-Range above the centre, code 15                                                              vin 2.4                            tt, ss_cold, ff_hot  20.63      25.05     28.52      %       at least 25                 schematic    missed on the schematic (stretch)
-Largest step                                                                                 vin 2.4                            tt, ss_cold, ff_hot  2.822      3.423     3.912      %       at most 3.5                 schematic    missed on the schematic (stretch)
-Pulse width, code moved during the pulse                                                     vin 3.6                            tt, ss_cold, ff_hot  -0.006434            0.002956   %       at least -0.5, at most 0.5  schematic    met on the schematic
-Change of the next pulse, code moved                                                         vin 3.6                            tt, ss_cold, ff_hot  16.62      20.2      23.11      %       at least 10                 schematic    met on the schematic
+Range below the centre, code 0                                                               vin 2.4                            tt, ss_cold, ff_hot  25.32      26.01      26.01      %       at least 25                 schematic    met on the schematic
+Range above the centre, code 15                                                              vin 2.4                            tt, ss_cold, ff_hot  25.21      25.9       25.9       %       at least 25                 schematic    met on the schematic
+Largest step                                                                                 vin 2.4                            tt, ss_cold, ff_hot  3.4        3.475      3.475      %       at most 3.5                 schematic    met on the schematic
+Pulse width, code moved during the pulse                                                     vin 3.6                            tt, ss_cold, ff_hot  -0.0043               0.009005   %       at least -0.5, at most 0.5  schematic    met on the schematic
+Change of the next pulse, code moved                                                         vin 3.6                            tt, ss_cold, ff_hot  20.56      21.3       21.3       %       at least 10                 schematic    met on the schematic
 **Output**
-Trigger to output rising edge                                                                vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76      3.513      ns      at most 5                   schematic    met on the schematic
-Trigger to output rising edge                                                                vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156     1.394      ns      at most 5                   schematic    met on the schematic
-Output high, below vin                                                                       vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279     0.538      mV      at most 50                  schematic    met on the schematic
-Output high, below vin                                                                       vin 3.6                            tt, ss_cold, ff_hot  0          0         0          mV      at most 50                  schematic    met on the schematic
-Output low, above ground                                                                     vin 1.7                            tt, ss_cold, ff_hot  0.0001083  0.000247  0.0003762  mV      at most 50                  schematic    met on the schematic
-Output low, above ground                                                                     vin 3.6                            tt, ss_cold, ff_hot  0.001379   0.003768  0.003768   mV      at most 50                  schematic    met on the schematic
+Trigger to output rising edge                                                                vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76       3.513      ns      at most 5                   schematic    met on the schematic
+Trigger to output rising edge                                                                vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156      1.394      ns      at most 5                   schematic    met on the schematic
+Output high, below vin                                                                       vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279      0.538      mV      at most 50                  schematic    met on the schematic
+Output high, below vin                                                                       vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                     vin 1.7                            tt, ss_cold, ff_hot  0.0001051  0.0002266  0.0003744  mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                     vin 3.6                            tt, ss_cold, ff_hot  0.0001657  0.003573   0.003573   mV      at most 50                  schematic    met on the schematic
 **Supply current**
-Average, retrigger every 100 ns, load charge excluded                                        vin 3.6                            tt                              38.54                uA      at most 40                  schematic    met on the schematic
-Idle, en high                                                                                vin 3.6                            tt                              17.42                uA      at most 24                  schematic    met on the schematic
-Idle, en high, stretch                                                                       vin 3.6                            tt                              17.42                uA      at most 12                  schematic    missed on the schematic (stretch)
+Average, retrigger every 100 ns, load charge excluded                                        vin 3.6                            tt                              38.89                 uA      at most 40                  schematic    met on the schematic
+Idle, en high                                                                                vin 3.6                            tt                              18.39                 uA      at most 24                  schematic    met on the schematic
+Idle, en high, stretch                                                                       vin 3.6                            tt                              18.39                 uA      at most 12                  schematic    missed on the schematic (stretch)
 **Stability and start-up**
-Clamp loop phase margin                                                                      vin 1.7                            tt, ss_cold, ff_hot  64.07      69.98     71.93      deg     at least 50                 extracted    met
-Clamp loop phase margin                                                                      vin 3.6                            tt, ss_cold, ff_hot  81.14      89.03     89.03      deg     at least 50                 extracted    met
-Generator within 1 % of final after en                                                       vin 1.7                            tt, ss_cold, ff_hot  0.5853     0.5853    0.6752     us      at most 1                   extracted    met
-Generator within 1 % of final after en                                                       vin 3.6                            tt, ss_cold, ff_hot  0.6462     0.6462    0.709      us      at most 1                   extracted    met
-Comparator decision after its bias is switched on                                                                               tt, ss_cold, ff_hot  7.227      8.085     10.33      ns      at most 10                  extracted    missed
+Clamp loop phase margin                                                                      vin 1.7                            tt, ss_cold, ff_hot  65.93      71.8       73.85      deg     at least 50                 extracted    met
+Clamp loop phase margin                                                                      vin 3.6                            tt, ss_cold, ff_hot  82.43      90.34      90.34      deg     at least 50                 extracted    met
+Generator within 1 % of final after en                                                       vin 1.7                            tt, ss_cold, ff_hot  0.5699     0.5699     0.6401     us      at most 1                   extracted    met
+Generator within 1 % of final after en                                                       vin 3.6                            tt, ss_cold, ff_hot  0.6435     0.6435     0.7125     us      at most 1                   extracted    met
+Comparator decision after its bias is switched on                                                                               tt, ss_cold, ff_hot  7.227      8.085      10.33      ns      at most 10                  extracted    missed
 **Comparator and ramp**
-Comparator delay, 22 mV/ns ramp                                                                                                 tt, ss_cold, ff_hot  1.198      1.671     2.617      ns      at least 0, at most 2.5     extracted    missed
-Comparator delay, 22 mV/ns ramp                                                                                                 tt                              1.671                ns      at most 1.5                 extracted    missed
-Comparator delay, 4.5 mV/ns ramp                                                                                                tt, ss_cold, ff_hot  -0.2005    1.467     3.758      ns      at least -1                 extracted    met
-Ramp deviation 1 ns after release                                                            vin 1.7                            tt, ss_cold, ff_hot  -4.597     -3.14     -1.659     mV      at least -5, at most 5      schematic    met on the schematic
-Ramp deviation 1 ns after release                                                            vin 3.6                            tt, ss_cold, ff_hot  0.3487     1.439     2.967      mV      at least -5, at most 5      schematic    met on the schematic
-Ramp intercept at release                                                                    vin 1.7                            tt, ss_cold, ff_hot  -7.881     -6.92     -3.561     mV      at least -5, at most 5      schematic    missed on the schematic
-Ramp intercept at release                                                                    vin 3.6                            tt, ss_cold, ff_hot  -32.88     -27.7     -21.13     mV      at least -5, at most 5      schematic    missed on the schematic
+Comparator delay, 22 mV/ns ramp                                                                                                 tt, ss_cold, ff_hot  1.198      1.671      2.617      ns      at least 0, at most 2.5     extracted    missed
+Comparator delay, 22 mV/ns ramp                                                                                                 tt                              1.671                 ns      at most 1.5                 extracted    missed
+Comparator delay, 4.5 mV/ns ramp                                                                                                tt, ss_cold, ff_hot  -0.2005    1.467      3.758      ns      at least -1                 extracted    met
+Ramp deviation 1 ns after release                                                            vin 1.7                            tt, ss_cold, ff_hot  -3.096     -2.06      -0.7404    mV      at least -5, at most 5      schematic    met on the schematic
+Ramp deviation 1 ns after release                                                            vin 3.6                            tt, ss_cold, ff_hot  0.9333     2.429      4.559      mV      at least -5, at most 5      schematic    met on the schematic
+Ramp intercept at release                                                                    vin 1.7                            tt, ss_cold, ff_hot  -6.934     -5.841     -2.671     mV      at least -5, at most 5      schematic    missed on the schematic
+Ramp intercept at release                                                                    vin 3.6                            tt, ss_cold, ff_hot  -27.99     -24.06     -18.44     mV      at least -5, at most 5      schematic    missed on the schematic
 **Function**
-Correct pulses of four triggers                                                              vin 1.7                            tt                              4                            at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                              vin 3.6                            tt                              4                            at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                              vin 1.7                            tt, ss_cold, ff_hot  4          4         4                  at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                              vin 3.6                            tt, ss_cold, ff_hot  4          4         4                  at least 4, at most 4       schematic    met on the schematic
-Wrong pulses, second trigger near the pulse end                                              vin 3.6                            tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    met on the schematic
-Wrong pulses after en rises or glitches                                                      vin 3.6                            tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    met on the schematic
-Highest x after en rises                                                                     vin 3.6                            tt, ss_cold, ff_hot  1.793      1.845     1.908      V       at most 1.98                schematic    met on the schematic
-Wrong pulses while vdd ramps, en tied to vdd                                                                                    tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    met on the schematic
-Longest pulse over the settled width, vdd ramp                                                                                  tt, ss_cold, ff_hot  0          0         0.132      %       at most 2                   schematic    met on the schematic
-Highest x while vdd ramps                                                                                                       tt, ss_cold, ff_hot  1.237      1.447     1.784      V       at most 1.98                schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 1.7                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 3.6                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 1.7                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                              vin 3.6                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
+Wrong pulses, second trigger near the pulse end                                              vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Wrong pulses after en rises or glitches                                                      vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Highest x after en rises                                                                     vin 3.6                            tt, ss_cold, ff_hot  1.8        1.852      1.914      V       at most 1.98                schematic    met on the schematic
+Wrong pulses while vdd ramps, en tied to vdd                                                                                    tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Longest pulse over the settled width, vdd ramp                                                                                  tt, ss_cold, ff_hot  0          0          0.137      %       at most 2                   schematic    met on the schematic
+Highest x while vdd ramps                                                                                                       tt, ss_cold, ff_hot  1.237      1.474      1.793      V       at most 1.98                schematic    met on the schematic
 **Supply loss**
-Output while vdd is absent or lost                                                           vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36     22.12      mV      at most 50                  schematic    met on the schematic
-Highest x while vdd is absent or lost                                                        vin 3.6                            tt, ss_cold, ff_hot  1.711      1.742     1.747      V       at most 1.98                schematic    met on the schematic
-vdd falling during a pulse, to out low                                                       vin 3.6                            tt, ss_cold, ff_hot  3.76       4.35      6.47       ns      at most 10                  schematic    met on the schematic
-Highest x, vdd at 0 V                                                                                                           tt, ss_cold, ff_hot  1.207      1.243     1.335      V       at most 1.98                extracted    met
-Pulse with vdd sagging below its range                                                       vsag 0.8                           tt, ss_cold, ff_hot  11.58      12.56     15.91      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                       vsag 0.9                           tt, ss_cold, ff_hot  12.57      13.87     21.16      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                       vsag 1.0                           tt, ss_cold, ff_hot  13.44      15.08     147.0      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                       vsag 1.1                           tt, ss_cold, ff_hot  14.41      21.26     151.8      ns      at most 250                 schematic    met on the schematic
-Supply detector threshold                                                                                                       tt, ss_cold, ff_hot  1.419      1.463     1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
-Supply detector threshold, mismatch                                                                                             tt, 30 samples       1.388                1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Output while vdd is absent or lost                                                           vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36      22.12      mV      at most 50                  schematic    met on the schematic
+Highest x while vdd is absent or lost                                                        vin 3.6                            tt, ss_cold, ff_hot  1.752      1.783      1.783      V       at most 1.98                schematic    met on the schematic
+vdd falling during a pulse, to out low                                                       vin 3.6                            tt, ss_cold, ff_hot  3.86       4.56       6.4        ns      at most 10                  schematic    met on the schematic
+Highest x, vdd at 0 V                                                                                                           tt, ss_cold, ff_hot  1.208      1.244      1.338      V       at most 1.98                extracted    met
+Pulse with vdd sagging below its range                                                       vsag 0.8                           tt, ss_cold, ff_hot  11.67      12.56      15.8       ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                       vsag 0.9                           tt, ss_cold, ff_hot  12.63      13.89      21.17      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                       vsag 1.0                           tt, ss_cold, ff_hot  13.42      15.08      147.0      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                       vsag 1.1                           tt, ss_cold, ff_hot  14.18      21.26      151.8      ns      at most 250                 schematic    met on the schematic
+Supply detector threshold                                                                                                       tt, ss_cold, ff_hot  1.419      1.463      1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Supply detector threshold, mismatch                                                                                             tt, 30 samples       1.388                 1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
 **Trim hold logic**
-Self-checking logic testbench failures                                                                                          tt                              0                            at most 0                   RTL, routed  met
-Unknown outputs after reset                                                                                                     tt                              0                            at most 0                   RTL, routed  met
-Routing, DRC and antenna violations of the logic                                                                                tt                              0                            at most 0                   routed       met
-Worst setup slack, slow and fast, 5% derate                                                                                     tt                              10.02                ns      at least 0                  routed       met
-Worst hold slack, slow and fast, 5% derate                                                                                      tt                              4.69                 ns      at least 0                  routed       met
+Self-checking logic testbench failures                                                                                          tt                              0                             at most 0                   RTL, routed  met
+Unknown outputs after reset                                                                                                     tt                              0                             at most 0                   RTL, routed  met
+Routing, DRC and antenna violations of the logic                                                                                tt                              0                             at most 0                   routed       met
+Worst setup slack, slow and fast, 5% derate                                                                                     tt                              10.02                 ns      at least 0                  routed       met
+Worst hold slack, slow and fast, 5% derate                                                                                      tt                              4.69                  ns      at least 0                  routed       met
 **Other rows**
-Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                       tt, ss_cold, ff_hot  2.039      2.039     3.173      points  at most 4                   schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 1.7                            tt                              2.134                %       at least -3, at most 3      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 2.4                            tt                              0.9358               %       at least -3, at most 3      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 3.6                            tt                              0.09483              %       at least -3, at most 3      schematic    met on the schematic
-Average current, retrigger every 100 ns, less the load charge, with margin to iavg           vin 3.6                            tt                              38.54                uA      at most 34                  schematic    missed on the schematic
-Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma            vin 1.7, sigma/mean of 30 samples  tt                              0.02284                      at most 0.027               schematic    met on the schematic
-Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 1                         tt, ss_cold, ff_hot  0          1         3                  at most 0                   schematic    missed on the schematic
-Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 2                         tt, ss_cold, ff_hot  0          0         0                  at most 0                   schematic    missed on the schematic
-Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 1                         tt, ss_cold, ff_hot  0.003      0.003     613.9      %       at most 2                   schematic    missed on the schematic
-Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 2                         tt, ss_cold, ff_hot  0          0         0.048      %       at most 2                   schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 1.7                            tt                              4.8                  %       at least -3, at most 3      schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 2.4                            tt                              4.558                %       at least -3, at most 3      schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 3.6                            tt                              3.944                %       at least -3, at most 3      schematic    missed on the schematic
-Comparator delay of a pulse 40 ns after the previous one, against the first pulse            vin 3.6                            tt, ss_cold, ff_hot  -101.2     -80.57    -53.05     ps      at least -100, at most 100  extracted    missed
-===========================================================================================  =================================  ===================  =========  ========  =========  ======  ==========================  ===========  =================================
+Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                       tt, ss_cold, ff_hot  1.569      1.569      2.824      points  at most 4                   schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 1.7                            tt                              1.5                   %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 2.4                            tt                              0.4317                %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 3.6                            tt                              -0.06915              %       at least -3, at most 3      schematic    met on the schematic
+Average current, retrigger every 100 ns, less the load charge, with margin to iavg           vin 3.6                            tt                              38.89                 uA      at most 34                  schematic    missed on the schematic
+Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma            vin 1.7, sigma/mean of 30 samples  tt                              0.02914                       at most 0.027               schematic    missed on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 1                         tt, ss_cold, ff_hot  0          1          4                  at most 0                   schematic    missed on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 2                         tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 1                         tt, ss_cold, ff_hot  0.003      0.003      629.5      %       at most 2                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 2                         tt, ss_cold, ff_hot  0          0          0.125      %       at most 2                   schematic    missed on the schematic
+Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse        vin 1.7                            tt, ss_cold, ff_hot  0.5465     1.445      1.445      %       at least -0.5, at most 0.5  schematic    missed on the schematic
+Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse        vin 3.6                            tt, ss_cold, ff_hot  0.2088     0.7795     0.7795     %       at least -0.5, at most 0.5  schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 1.7                            tt                              4.881                 %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 2.4                            tt                              4.596                 %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 3.6                            tt                              3.907                 %       at least -3, at most 3      schematic    missed on the schematic
+Comparator delay of a pulse 40 ns after the previous one, against the first pulse            vin 3.6                            tt, ss_cold, ff_hot  -101.2     -80.57     -53.05     ps      at least -100, at most 100  extracted    missed
+Longest pulse over the settled width, vref rising with vdd to 1.62 V, 85 C                   temp 85, vdd 1.62, vreframp 1      tt, ss_cold, ff_hot  848.6      3239.7     7507.7     %       at most 2                   schematic    missed on the schematic
+===========================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
 
 .. characteristics end
 
@@ -314,10 +318,12 @@ Trim
 The trim table is from the trim bench at vin 2.4 V and each corner, written to
 doc/results/trim.csv by ``make records`` and typed here by ``make datasheet``.
 The bench holds the whole circuit, so its source is schematic in the sense
-above, with the drawn core extracted. The error is Ton·(VIN − VOUT) against
-55.5 ns·V. The trim rows of the characteristics table (trim_down, trim_up,
-trim_step) are taken about the centre of the array, midway between codes 7 and
-8, at tt. Their review rows print the same figures at each corner's default vin.
+above, with the drawn core extracted. It raises ``en``, waits out the hold-off
+and fires a pulse at code 8 and then one at each code from 0 to 15, 600 ns
+apart, so that every code is measured on a pulse that follows another. The
+error is Ton·(VIN − VOUT) against 55.5 ns·V. The trim rows of the
+characteristics table (trim_down, trim_up, trim_step) are taken about the
+centre of the array, midway between codes 7 and 8, at each corner.
 
 .. trim begin: typed by scripts/datasheet.tcl, do not edit by hand
 
@@ -326,28 +332,28 @@ Typed from doc/results/trim.csv (make records: signoff sim signoff/bort.toml tri
 ====  =======  ======  ============  ===========  ===========  ==========
 Code  tt (ns)  tt (%)  ss_cold (ns)  ss_cold (%)  ff_hot (ns)  ff_hot (%)
 ====  =======  ======  ============  ===========  ===========  ==========
-0     33.05    -28.54  36.88         -20.27       30.39        -34.30
-1     34.58    -25.23  38.96         -15.77       31.48        -31.93
-2     36.13    -21.89  41.06         -11.22       32.59        -29.53
-3     37.65    -18.60  43.12         -6.76        33.68        -27.18
-4     39.20    -15.24  45.23         -2.19        34.79        -24.77
-5     40.73    -11.93  47.31         2.29         35.89        -22.40
-6     42.28    -8.59   49.40         6.82         36.99        -20.01
-7     43.79    -5.31   51.46         11.27        38.08        -17.66
-8     45.29    -2.07   53.50         15.68        39.15        -15.36
-9     46.82    1.23    55.57         20.15        40.24        -12.99
-10    48.35    4.55    57.65         24.64        41.34        -10.62
-11    49.87    7.83    59.70         29.08        42.42        -8.27
-12    51.39    11.12   61.77         33.55        43.51        -5.91
-13    52.92    14.42   63.83         38.01        44.61        -3.55
-14    54.45    17.74   65.90         42.49        45.71        -1.18
-15    55.97    21.01   67.95         46.92        46.79        1.17
+0     33.98    -26.52  40.92         -11.53       29.25        -36.75
+1     35.58    -23.08  42.82         -7.42        30.58        -33.89
+2     37.17    -19.63  44.72         -3.31        31.90        -31.02
+3     38.76    -16.19  46.61         0.78         33.23        -28.16
+4     40.36    -12.74  48.51         4.88         34.55        -25.29
+5     41.95    -9.30   50.40         8.97         35.87        -22.45
+6     43.54    -5.85   52.30         13.07        37.19        -19.59
+7     45.13    -2.42   54.18         17.15        38.51        -16.74
+8     46.73    1.03    56.08         21.25        39.84        -13.86
+9     48.31    4.45    57.95         25.31        41.15        -11.02
+10    49.90    7.89    59.85         29.41        42.48        -8.15
+11    51.49    11.33   61.73         33.47        43.79        -5.32
+12    53.08    14.77   63.61         37.53        45.11        -2.46
+13    54.66    18.18   65.49         41.60        46.43        0.39
+14    56.24    21.60   67.36         45.64        47.74        3.22
+15    57.82    25.02   69.24         49.71        49.05        6.05
 ====  =======  ======  ============  ===========  ===========  ==========
 
 .. trim end
 
-At ff_hot only code 15 lies above the target, so the array has no code to
-spare there. At ss_cold the target lies between codes 4 and 5.
+At ff_hot the target lies between codes 12 and 13, and at ss_cold between
+codes 2 and 3, so two codes are left at each end.
 
 .. figure:: plots/ton_trim.png
    :width: 90%

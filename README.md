@@ -76,66 +76,67 @@ The standing branches are the technique's own. The resistor current and its two 
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a fresh clone of commit 96fe533, the merged design of this round, with 8 cores that two design reviews shared (1 h 12 min), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. That run's model bench stopped on a negative delay, because the ramp's series resistor makes the advance negative, so model_agree and review_model_ton are missing from the table. With the view's series-resistor term added since, `signoff sim signoff/bort.toml model --corner tt,ss_cold,ff_hot --at vin=1.7` gives model_agree 0.66 to 1.00 % and the view's Ton +2.97 % at tt, vin 1.7 V (113.37 ns transistors, 114.31 ns view). review_ton_history gave no value in that run (a time step too small at ff_hot, vin 1.7 V, since mended); `signoff sim signoff/bort.toml history --corner ff_hot,tt --at vin=1.7` gives +1.20 % and +1.55 %. case_powerup_vref_hot was added after the run; its own bench gives +3244 %, +856 % and +7263 % at tt, ss_cold and ff_hot. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the run of `bash .ci/run` on a fresh clone of commit a5ed451, the chained trim array, with 8 cores and an empty HOME (34 min, while other simulations shared the cores), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ton_typ | at least -5, at most 5 | 2.134 / 0.9358 / 0.09483 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| ton_corners | at least -8, at most 8 | 2.134 / 1.463 / 0.9358 / 0.4394 / 0.0948 (vin 1.7/2.0/2.4/3.0/3.6) | 1.448 / 1.554 / 2.014 / 2.862 / 3.846 (vin 1.7/2.0/2.4/3.0/3.6) | 1.161 / 0.3544 / -0.4071 / -1.273 / -2.012 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
-| ton_sigma | at most 0.04 | 0.02284 / 0.01713 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
-| ton_sigma_trimmed | at most 0.025 | 0.01046 / 0.009546 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
-| trim_down | at least 25 | 25.22 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| trim_up | at least 25 | 25.05 (vin 2.4) |  |  | % | schematic | met on the schematic |
-| trim_step | at most 3.5 | 3.423 (vin 2.4) |  |  | % | schematic | met on the schematic |
+| ton_typ | at least -5, at most 5 | 1.5 / 0.4317 / -0.06915 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| ton_corners | at least -8, at most 8 | 1.5 / 0.8755 / 0.4317 / 0.0926 / -0.0691 (vin 1.7/2.0/2.4/3.0/3.6) | -0.1505 / -0.0027 / 0.5304 / 1.517 / 2.637 (vin 1.7/2.0/2.4/3.0/3.6) | 1.79 / 1.007 / 0.307 / -0.4372 / -1.034 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
+| ton_sigma | at most 0.04 | 0.02914 / 0.02069 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| ton_sigma_trimmed | at most 0.025 | 0.01201 / 0.01074 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
+| trim_down | at least 25 | 26.01 (vin 2.4) | 25.78 (vin 2.4) | 25.32 (vin 2.4) | % | schematic | met on the schematic |
+| trim_up | at least 25 | 25.9 (vin 2.4) | 25.6 (vin 2.4) | 25.21 (vin 2.4) | % | schematic | met on the schematic |
+| trim_step | at most 3.5 | 3.475 (vin 2.4) | 3.45 (vin 2.4) | 3.4 (vin 2.4) | % | schematic | met on the schematic |
 | delay | at most 5 | 2.76 / 1.156 (vin 1.7/3.6) | 3.513 / 1.394 (vin 1.7/3.6) | 2.288 / 1.063 (vin 1.7/3.6) | ns | schematic | met on the schematic |
 | out_high | at most 50 | 0.279 / 0 (vin 1.7/3.6) | 0.538 / 0 (vin 1.7/3.6) | 0.177 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| out_low | at most 50 | 0.000247 / 0.003768 (vin 1.7/3.6) | 0.0001083 / 0.001379 (vin 1.7/3.6) | 0.0003762 / 0.003282 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| iavg | at most 40 | 38.54 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle | at most 24 | 17.42 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle_stretch | at most 12 | 17.42 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
-| clamp_pm | at least 50 | 69.98 / 89.03 (vin 1.7/3.6) | 71.93 / 85.55 (vin 1.7/3.6) | 64.07 / 81.14 (vin 1.7/3.6) | deg | configured | met |
-| gen_settle | at most 1 | 0.5853 / 0.6462 (vin 1.7/3.6) | 0.6752 / 0.709 (vin 1.7/3.6) | 0.6419 / 0.6713 (vin 1.7/3.6) | us | configured | met |
+| out_low | at most 50 | 0.0002266 / 0.003573 (vin 1.7/3.6) | 0.0001051 / 0.0001657 (vin 1.7/3.6) | 0.0003744 / 0.003068 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| iavg | at most 40 | 38.89 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle | at most 24 | 18.39 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle_stretch | at most 12 | 18.39 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
+| clamp_pm | at least 50 | 71.8 / 90.34 (vin 1.7/3.6) | 73.85 / 87.68 (vin 1.7/3.6) | 65.93 / 82.43 (vin 1.7/3.6) | deg | configured | met |
+| gen_settle | at most 1 | 0.5699 / 0.6435 (vin 1.7/3.6) | 0.6401 / 0.7125 (vin 1.7/3.6) | 0.6357 / 0.6656 (vin 1.7/3.6) | us | configured | met |
 | comp_ready | at most 10 | 8.085 | 10.33 | 7.227 | ns | configured | missed |
 | function_typ | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
 | function_corners | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) |  | schematic | met on the schematic |
+| model_agree | at least -4, at most 4 | 0.7486 / 0.2904 / -0.1083 (vin 1.7/2.4/3.6) | 0.952 / 0.1507 / -0.2581 (vin 1.7/2.4/3.6) | 0.5833 / 0.1632 / -0.2608 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  |  | configured | met |
 | flow_setup | at least 0 | 10.02 |  |  | ns | configured | met |
 | flow_hold | at least 0 | 4.69 |  |  | ns | configured | met |
 | review_hold_out | at most 50 | 17.36 (vin 3.6) | 22.12 (vin 3.6) | 11.78 (vin 3.6) | mV | schematic | met on the schematic |
-| review_hold_x | at most 1.98 | 1.742 (vin 3.6) | 1.711 (vin 3.6) | 1.747 (vin 3.6) | V | schematic | met on the schematic |
+| review_hold_x | at most 1.98 | 1.783 (vin 3.6) | 1.752 (vin 3.6) | 1.774 (vin 3.6) | V | schematic | met on the schematic |
 | review_comp_delay | at least 0, at most 2.5 | 1.671 | 2.617 | 1.198 | ns | configured | missed |
 | review_comp_early | at least -1 | 1.467 | 3.758 | -0.2005 | ns | configured | met |
 | review_comp_delay_typ | at most 1.5 | 1.671 |  |  | ns | configured | missed |
 | review_retrigger | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| review_ramp_start | at least -5, at most 5 | -3.14 / 1.439 (vin 1.7/3.6) | -1.659 / 0.3487 (vin 1.7/3.6) | -4.597 / 2.967 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| review_ramp_kick | at least -5, at most 5 | -6.92 / -27.7 (vin 1.7/3.6) | -7.881 / -21.13 (vin 1.7/3.6) | -3.561 / -32.88 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
-| review_trim_down_corners | at least 25 | 25.22 (vin 2.4) | 28.84 (vin 2.4) | 20.79 (vin 2.4) | % | schematic | missed on the schematic (stretch) |
-| review_trim_up_corners | at least 25 | 25.05 (vin 2.4) | 28.52 (vin 2.4) | 20.63 (vin 2.4) | % | schematic | missed on the schematic (stretch) |
-| review_trim_step_corners | at most 3.5 | 3.423 (vin 2.4) | 3.912 (vin 2.4) | 2.822 (vin 2.4) | % | schematic | missed on the schematic (stretch) |
+| review_ramp_start | at least -5, at most 5 | -2.06 / 2.429 (vin 1.7/3.6) | -0.7404 / 0.9333 (vin 1.7/3.6) | -3.096 / 4.559 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| review_ramp_kick | at least -5, at most 5 | -5.841 / -24.06 (vin 1.7/3.6) | -6.934 / -18.44 (vin 1.7/3.6) | -2.671 / -27.99 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
 | case_enable | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| case_gen_hold | at most 1.98 | 1.243 | 1.335 | 1.207 | V | configured | met |
-| review_hold_lost | at most 10 | 4.35 (vin 3.6) | 6.47 (vin 3.6) | 3.76 (vin 3.6) | ns | schematic | met on the schematic |
-| case_vdd_sag | at most 250 | 12.56 / 13.87 / 15.08 / 21.26 (vsag 0.8/0.9/1.0/1.1) | 15.91 / 21.16 / 147.0 / 151.8 (vsag 0.8/0.9/1.0/1.1) | 11.58 / 12.57 / 13.44 / 14.41 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
+| case_gen_hold | at most 1.98 | 1.244 | 1.338 | 1.208 | V | configured | met |
+| review_hold_lost | at most 10 | 4.56 (vin 3.6) | 6.4 (vin 3.6) | 3.86 (vin 3.6) | ns | schematic | met on the schematic |
+| case_vdd_sag | at most 250 | 12.56 / 13.89 / 15.08 / 21.26 (vsag 0.8/0.9/1.0/1.1) | 15.8 / 21.17 / 147.0 / 151.8 (vsag 0.8/0.9/1.0/1.1) | 11.67 / 12.63 / 13.42 / 14.18 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
 | case_vok | at least 1.3, at most 1.58 | 1.463 | 1.419 | 1.508 | V | schematic | met on the schematic |
 | case_vok_mismatch | at least 1.3, at most 1.58 | 1.388 to 1.502 (30 values) |  |  | V | schematic | met on the schematic |
 | case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
-| case_powerup_longest | at most 2 | 0 | 0 | 0.132 | % | schematic | met on the schematic |
-| case_powerup_x | at most 1.98 | 1.447 | 1.237 | 1.784 | V | schematic | met on the schematic |
-| case_trim_between | at least -8, at most 8 | 1.869 (vin 1.8) | 1.44 (vin 1.8) | 0.8592 (vin 1.8) | % | schematic | met on the schematic |
-| case_enable_x | at most 1.98 | 1.845 (vin 3.6) | 1.908 (vin 3.6) | 1.793 (vin 3.6) | V | schematic | met on the schematic |
-| case_trim_hold | at least -0.5, at most 0.5 | -0.0003888 / -0.006434 (vin 3.6/3.6) | -0.001011 / -9.992e-14 (vin 3.6/3.6) | -0.003604 / 0.002956 (vin 3.6/3.6) | % | schematic | met on the schematic |
-| case_trim_next | at least 10 | 20.2 (vin 3.6) | 23.11 (vin 3.6) | 16.62 (vin 3.6) | % | schematic | met on the schematic |
-| review_ton_tilt | at most 4 | 2.039 | 2.399 | 3.173 | points | schematic | met on the schematic |
-| review_ton_typ_margin | at least -3, at most 3 | 2.134 / 0.9358 / 0.09483 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| review_iavg_margin | at most 34 | 38.54 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
-| review_sigma_low | at most 0.027 | 0.02284 (vin 1.7) |  |  |  | schematic | met on the schematic |
-| case_powerup_vref | at most 0 | 1 / 0 (vreframp 1/2) | 0 / 0 (vreframp 1/2) | 3 / 0 (vreframp 1/2) |  | schematic | missed on the schematic |
-| case_powerup_vref_longest | at most 2 | 0.003 / 0 (vreframp 1/2) | 0.269 / 0.048 (vreframp 1/2) | 613.9 / 0 (vreframp 1/2) | % | schematic | missed on the schematic |
-| review_ton_temp | at least -3, at most 3 | 4.8 / 4.558 / 3.944 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
+| case_powerup_longest | at most 2 | 0 | 0 | 0.137 | % | schematic | met on the schematic |
+| case_powerup_x | at most 1.98 | 1.474 | 1.237 | 1.793 | V | schematic | met on the schematic |
+| case_trim_between | at least -8, at most 8 | 1.244 (vin 1.8) | -0.1561 (vin 1.8) | 1.495 (vin 1.8) | % | schematic | met on the schematic |
+| case_enable_x | at most 1.98 | 1.852 (vin 3.6) | 1.914 (vin 3.6) | 1.8 (vin 3.6) | V | schematic | met on the schematic |
+| review_model_ton | at least -5, at most 5 | 2.26 / 0.7233 / -0.1774 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| case_trim_hold | at least -0.5, at most 0.5 | -0.0003029 / -0.0043 (vin 3.6/3.6) | -0.000393 / 0.0007133 (vin 3.6/3.6) | -0.002606 / 0.009005 (vin 3.6/3.6) | % | schematic | met on the schematic |
+| case_trim_next | at least 10 | 21.3 (vin 3.6) | 21.16 (vin 3.6) | 20.56 (vin 3.6) | % | schematic | met on the schematic |
+| review_ton_tilt | at most 4 | 1.569 | 2.787 | 2.824 | points | schematic | met on the schematic |
+| review_ton_typ_margin | at least -3, at most 3 | 1.5 / 0.4317 / -0.06915 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| review_iavg_margin | at most 34 | 38.89 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
+| review_sigma_low | at most 0.027 | 0.02914 (vin 1.7) |  |  |  | schematic | missed on the schematic |
+| case_powerup_vref | at most 0 | 1 / 0 (vreframp 1/2) | 0 / 0 (vreframp 1/2) | 4 / 0 (vreframp 1/2) |  | schematic | missed on the schematic |
+| case_powerup_vref_longest | at most 2 | 0.003 / 0 (vreframp 1/2) | 0.307 / 0.048 (vreframp 1/2) | 629.5 / 0.125 (vreframp 1/2) | % | schematic | missed on the schematic |
+| review_ton_history | at least -0.5, at most 0.5 | 1.445 / 0.7795 (vin 1.7/3.6) | 0.5465 / 0.2686 (vin 1.7/3.6) | 1.122 / 0.2088 (vin 1.7/3.6) | % | schematic | missed on the schematic |
+| review_ton_temp | at least -3, at most 3 | 4.881 / 4.596 / 3.907 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
 | review_comp_history | at least -100, at most 100 | -80.57 (vin 3.6) | -53.05 (vin 3.6) | -101.2 (vin 3.6) | ps | configured | missed |
+| case_powerup_vref_hot | at most 2 | 3239.7 (temp 85) | 848.6 (temp 85) | 7507.7 (temp 85) | % | schematic | missed on the schematic |
 <!-- results end -->
 
 The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up and comparator start-up). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.

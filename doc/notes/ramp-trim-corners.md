@@ -25,14 +25,17 @@ The parts were separated in local runs of a capacitance deck (bort_ramp and bort
 ## Fix
 Each trim cell is a switch from cap to s (0.42/0.15), an lvt gate on s (0.42/0.31) and a chain of four 2 um units from s to ground, with a keeper on each chain node. Six 2 um units form the base. The ramp grew by about 7 %, so the generator's segments went from 84.4 to 78.0 um, and the series resistor's legs went from 6.0 to 4.4 um, because the larger array had raised the advance and tilted Ton over vin (see the note on Ton over vin and the series resistor).
 
-Trim bench, extracted core, `signoff sim signoff/bort.toml trim --corner tt,ss_cold,ff_hot --at vin=2.4`:
+Trim bench, extracted core, CI run of commit a5ed451 (`bash .ci/run` on a fresh clone):
 
 | corner | range_down_pct | range_up_pct | step_max_pct |
 |---|---|---|---|
-| tt | 26.03 | 25.93 | 3.482 |
-| ss_cold | 25.78 | 25.61 | 3.450 |
-| ff_hot | 25.34 | 25.24 | 3.400 |
+| tt | 26.01 | 25.90 | 3.475 |
+| ss_cold | 25.78 | 25.60 | 3.450 |
+| ff_hot | 25.32 | 25.21 | 3.400 |
 
-The margins are 0.5 % of step at tt and 1 % of range at ff_hot. The capacitance deck at the crossings of bort_cross_drawn.toml (local runs, comparator trip, no end path) gives a range of 25.8 to 26.9 % and steps of 3.46 to 3.60 % where the old array gave 21.3 to 30.2 % and 2.89 to 4.05 %. The lowest is ff at 85 C with resistor and capacitor high, 3.6 % under tt, which the end path would take to about 25.0 % of range.
+The margins are 0.7 % of step at tt and 0.8 % of range at ff_hot. The capacitance deck at the crossings of bort_cross_drawn.toml (local runs, comparator trip, no end path) gives a range of 25.8 to 26.9 % and steps of 3.46 to 3.60 % where the old array gave 21.3 to 30.2 % and 2.89 to 4.05 %. The lowest is ff at 85 C with resistor and capacitor high, 3.6 % under tt, which the end path would take to about 25.0 % of range.
 
-The array costs about 1 uA of idle current: iidle 18.39 uA and iavg 38.89 uA at tt, vin 3.6 V (`signoff sim signoff/bort.toml power --corner tt`), against 17.42 and 38.54 uA before.
+The array costs about 1 uA of idle current: iidle 18.39 uA and iavg 38.89 uA at tt, vin 3.6 V in the same run, against 17.42 and 38.54 uA before.
+
+## Mismatch
+In the same run review_sigma_low read 2.914 % at vin 1.7 V (ton_sigma 2.914 / 2.069 % at 1.7 / 3.6 V), against 2.28 % before. The top cell places the array ahead of the comparator, the control block and the driver, so the larger array shifts every fixed-seed sample of those blocks to a new draw. In a local copy of the top cell with the array placed last, which holds the other blocks' draws, seeds 1 to 30 at tt, vin 1.7 V, code 8 gave 2.53 % with the new array and 2.51 % with the old one, sample for sample within 0.2 % of a common ratio of 1.073. The array adds no measurable mismatch; the draw does, and three samples of the new one (6, 9 and 27, 5 to 9 % over the mean at 1.7 V and about 5 % at 3.6 V) set the figure. review_sigma_low is on the pending list.
