@@ -76,7 +76,7 @@ The standing branches are the technique's own. The resistor current and its two 
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a fresh clone of commit a5ed451, the chained trim array, with 8 cores and an empty HOME (34 min, while other simulations shared the cores), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the run of `bash .ci/run` on a fresh clone of commit a5ed451, the chained trim array, with 8 cores and an empty HOME (34 min, while other simulations shared the cores), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. The run of commit 1fae8ac gave the same values. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
@@ -199,7 +199,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count, with the judgement of each row of the two benches. It builds the view, the layouts and the trim hold logic first, and ends with an error while a row of those benches misses, as review_ramp_kick of the ton bench does now (on the pending list). `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-That run took 1 h 12 min on 8 cores, 397 min of CPU, while two design reviews used two to four of the cores. Its rows of `signoff/bort.toml` took 3922 s and its five planted faults 259 s. It ended SIGNOFF FAIL on bort, because the model bench stopped (mended since, above) and the fault gen_segment_short aims at the model's row, SIGNOFF OPEN on bort_comp, and SIGNOFF PASS on bort_cross, bort_cross_drawn, bort_gen and bort_ramp; four of the five planted faults were caught. Summed from the run folders' times, and so inflated by the shared cores, the trim search (ton_trim, 78 runs) took 211 min, enable 40, trim 37, pulses 33, powerup 29 (nine runs now, with the vref cases), history 25 and model 22. The aim of 22 min on 8 cores is missed, because the larger comparator, the new margin benches and the power-up cases more than took up what the coarser time steps saved (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`), where it would take well over three hours.
+The last run of `bash .ci/run` on a fresh clone with an empty HOME (commit 1fae8ac, the design of the results above) took 27 min 21 s on 8 cores and 185 min of CPU. Its rows of `signoff/bort.toml` took 1360 s and its five planted faults 169 s. It ended SIGNOFF OPEN on bort and bort_comp, every miss on the pending list, and SIGNOFF PASS on bort_cross, bort_cross_drawn, bort_gen and bort_ramp; all five planted faults were caught. Summed from the run folders' file times, the trim search (ton_trim, 78 runs) took 54 min, the trim bench 45 (one transient of 13 us at each corner), powerup and enable 11 each and pulses 7. The aim of 22 min on 8 cores is missed by about 5 min (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`), where 185 min of CPU would take at least an hour and a half.
 
 `make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot (Debian's gnuplot-nox, which `make check` does not need) from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
 
