@@ -18,14 +18,16 @@ cascode bias copies that current into a wide-swing cascoded PMOS mirror, which
 charges the ramp.
 
 The ramp is an array of cap_mim_m3_1 units with a 4-bit binary trim, behind a
-res_high_po resistor of about 21 kOhm, and is held at ground by an NMOS reset
+res_high_po resistor of 21.4 kOhm (its four legs alone at tt, an operating
+point of the schematic), and is held at ground by an NMOS reset
 switch on a tap of that resistor between pulses. Each trim step is a chain of
 four units behind its own switch, with an lvt gate on the switched node, so
 that it carries the same mix of MIM, wiring and comparator-like capacitance as
 the whole ramp and keeps its share of Ton over the corners. The comparator
-sees the array voltage plus the resistor's drop, so it trips about R·C
-(2.3 ns at tt) early. This cancels the fixed delay of the comparator, latch
-and driver, which would otherwise tilt Ton·(VIN − VOUT) over ``vin``. A
+sees the array voltage plus the resistor's drop, so it trips about R·C early
+(about 2.3 ns at tt, from the change of ton_tilt with the legs' length on the
+extracted core). This cancels the fixed delay of the comparator, latch and
+driver, which would otherwise tilt Ton·(VIN − VOUT) over ``vin``. A
 continuous-time comparator checks the ramp against ``vref``. It is biased
 only while a pulse runs, and its input joins the ramp 4 to 6 ns after its
 bias is switched on, timed by a current from its bias mirror, once its

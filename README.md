@@ -2,7 +2,7 @@
 
 BORT is the adaptive on-time one-shot of a light-load PFM buck on SKY130. Each rising edge on `trig` fires one high-side gate pulse on `out`, from `vin` to ground, whose width holds the inductor peak near 7.5 mA with a 7.4 uH coil. A current I = (VIN − VOUT)/R charges a capacitor C from zero, and the pulse ends when the ramp crosses VREF, so Ton = R·C·VREF/(VIN − VOUT) and Ton·(VIN − VOUT) = 55.5 ns·V (23.1 ns at 3.6 V, 46.3 ns at 2.4 V, 111 ns at 1.7 V).
 
-The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of about 21 kOhm, released by an NMOS reset switch on a tap of that resistor. Nearly half of the ramp is not MIM (the comparator's input, the mirror's output, the wiring), so each trim step carries the same mix: a chain of four MIM units behind a switch, with an lvt gate on the switched node, and its share of the ramp holds over the capacitor and transistor corners. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
+The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of 21.4 kOhm (its four legs alone at tt, an operating point of the schematic), released by an NMOS reset switch on a tap of that resistor. Nearly half of the ramp is not MIM (the comparator's input, the mirror's output, the wiring), so each trim step carries the same mix: a chain of four MIM units behind a switch, with an lvt gate on the switched node, and its share of the ramp holds over the capacitor and transistor corners. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
 
 ## Block diagram
 

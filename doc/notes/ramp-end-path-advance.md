@@ -5,8 +5,8 @@ The delay from the ramp's crossing to out falling (comparator, latch and driver,
 
 | item | value |
 |---|---|
-| Rs | four legs of 4.4 um, 0.35 um wide (about 21 kOhm at tt) |
-| advance at tt | about 2.3 ns, about 2.3 um of each leg a nanosecond |
+| Rs | four legs of 4.4 um, 0.35 um wide (21.4 kOhm at tt, an operating point of the four legs alone, local run; 27.7 kOhm at 6 um) |
+| advance at tt | about 2.3 ns, about 2.3 um of each leg a nanosecond: the tilt at tt fell 2.47 points, 0.70 ns over vin 1.7 to 3.6 V, as the legs went from 6.0 to 4.4 um (ton and ton_tilt runs below), and the advance scales with Rs |
 | reset | on the tap between the third and fourth legs |
 
 The leg length is the one number to retune once the comparator changes. It is set in cells/bort_ramp_netlist.tcl and in layout/bort_ramp.tcl, and both must agree.
@@ -75,7 +75,7 @@ The spread of ton_err_pct over vin is 2.1 points at tt (code 8, which the trim s
 The intercept row is still open, and its figure is larger than before (note on the ramp intercept and the comparator's turn-on). The planted layout fault still applies to the script, and ties the shields to the tap.
 
 ## Legs with the chained array
-The array of chained trim cells (see the note on the trim range at the corners) has more capacitance behind Rs, and with 6 um legs it tilted Ton by 4.3 points over vin at tt, code 8. `signoff sim signoff/bort.toml ton_tilt --corner tt,ss_cold,ff_hot`, extracted core:
+The array of chained trim cells (see the note on the trim range at the corners) has more capacitance behind Rs, and with 6 um legs it tilted Ton by 4.09 points over vin 1.7 to 3.6 V at tt, code 8 (`signoff sim signoff/bort.toml ton --corner tt`, extracted core, segments of 78.9 um). With shorter legs, `signoff sim signoff/bort.toml ton_tilt --corner tt,ss_cold,ff_hot`, extracted core:
 
 | legs | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -13,7 +13,7 @@ The nets of one cell and of the ramp, from `signoff extract signoff/bort_ramp.to
 | third chain node | 2.91 fF | 2.15 fF |
 | cap | 18.4 fF | 14.1 fF |
 
-Coupling between the nets of two cells is under 0.01 fF. The cells' values agree within 0.02 % (a local run of the extraction with each cell switched on alone, at tt).
+The cell alone at code 8 reads 135.5 fF at tt, 152.4 fF at ss_cold and 120.7 fF at ff_hot (`signoff sim signoff/bort_ramp.toml ramp_cap --corner tt,ss_cold,ff_hot`), against 98.9 to 122.6 fF for the array before; its own row ramp_cap_code8 holds it to 115 to 160 fF, where the old array's row held 90 to 145 fF. Coupling between the nets of two cells is under 0.01 fF. The cells' values agree within 0.02 % (a local run of the extraction with each cell switched on alone, at tt).
 
 ## Planted fault
 The fault ramp_shield_on_ramp ties the shields between the rows by one via at the spine's centre, onto the cap line, instead of by the stacks to vss at the array's ends. The netlist still matches and DRC passes. The bench ton at tt, vin 2.4 V, on a patched copy after `make layout` (run by hand) gave ton_err_pct +25.7 % against +0.4 % clean.
