@@ -58,6 +58,9 @@ XMbdm d1 vdd d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * preamplifier off clamps
 XMc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMc2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* The tail is grounded while off. Left to float, it rested at 0.4 V a few ns after a pulse and
+* at 0.12 V after a long off time, so a pulse soon after another started from a higher tail.
+XMc3 tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the tail is off within 1 ns
 
 * self-biased second stage
 * the pmos halves are kept weak, so that the trip point follows the diode level rather than vdd

@@ -1,8 +1,8 @@
 * bort_gen
 .subckt bort_gen vin vout vdd vss en ibias iramp icomp
 
-* segment length of the resistor, about 79 kohm each, eight in series
-.param lseg=78.0
+* segment length of the resistor, about 77 kohm each, eight in series
+.param lseg=76.3
 
 * enable, core domain
 XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enb must fall within the kick on vc

@@ -1,4 +1,4 @@
-* bort_ramp
+* bort_ramp, written by cells/bort_ramp_netlist.tcl, not by hand
 .subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss
 
 * The comparator's input, the mirror's output and the wiring are nearly half of the ramp and
@@ -8,7 +8,6 @@
 * in weak inversion near vref, as the comparator's input pair is, so the step also follows
 * that input's rise when fast and hot. An off cell leaves only its switch's drain on cap.
 * Every chain node is kept near ground by an nfet held off.
-* This file is written by bort_ramp_netlist.tcl.
 
 * bit 0
 XMs0_0 cap t0 s0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -162,14 +161,25 @@ XCbase3 cap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XCbase4 cap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XCbase5 cap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
+* centring chain
+* 4 units in series, always on, about 2 % of the ramp: finer than a base unit, it keeps the
+* step under 3.5 % at tt and the range over 25 % at ff_hot.
+XCc_1 cap mc_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XMkc_1 mc_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCc_2 mc_1 mc_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XMkc_2 mc_2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCc_3 mc_2 mc_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XMkc_3 mc_3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCc_4 mc_3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+
 * series resistor
 * The ramp leads cap by the drop across it, so the comparator sees vref a fixed Rs*C early,
 * which cancels the delay from the crossing to out falling. Rs tracks the generator's
 * resistor, so the trim code that sets R*C sets the advance too.
-XRs0 ramp r1 vss sky130_fd_pr__res_high_po_0p35 l=4.4
-XRs1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=4.4
-XRs2 r2 tap vss sky130_fd_pr__res_high_po_0p35 l=4.4
-XRs3 tap cap vss sky130_fd_pr__res_high_po_0p35 l=4.4
+XRs0 ramp r1 vss sky130_fd_pr__res_high_po_0p35 l=3.65
+XRs1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=3.65
+XRs2 r2 tap vss sky130_fd_pr__res_high_po_0p35 l=3.65
+XRs3 tap cap vss sky130_fd_pr__res_high_po_0p35 l=3.65
 
 * reset
 * It holds the tap three quarters of the way along Rs, so the mirror current leaves the ramp

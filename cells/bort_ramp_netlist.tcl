@@ -1,9 +1,10 @@
 # writes cells/bort_ramp.spice: tclsh cells/bort_ramp_netlist.tcl > cells/bort_ramp.spice
-# unit, chain, switch and gate sizes, base count and leg must equal those of layout/bort_ramp.tcl
+# unit, chain, switch and gate sizes, base and centring counts and leg must equal those of layout/bort_ramp.tcl
 set unit 2.0
 set chain 4
 set switch_l 0.15
 set base 6
+set centre 4
 set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
 set keeper "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 set switch "sky130_fd_pr__nfet_01v8 w=0.42 l=$switch_l ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
@@ -15,9 +16,9 @@ set gate "sky130_fd_pr__nfet_01v8_lvt w=$gate_w l=$gate_l ad=$area as=$area pd=$
 
 # Each of the four legs of the series resistor sets the advance, and must equal the leg that
 # layout/bort_ramp.tcl draws.
-set leg 4.4
+set leg 3.65
 
-puts "* bort_ramp"
+puts "* bort_ramp, written by cells/bort_ramp_netlist.tcl, not by hand"
 puts ".subckt bort_ramp ramp rst t0 t1 t2 t3 vdd vss"
 puts ""
 puts "* The comparator's input, the mirror's output and the wiring are nearly half of the ramp and"
@@ -27,7 +28,6 @@ puts "* part, about a quarter unit, and its switch, s and an lvt gate for the re
 puts "* in weak inversion near vref, as the comparator's input pair is, so the step also follows"
 puts "* that input's rise when fast and hot. An off cell leaves only its switch's drain on cap."
 puts "* Every chain node is kept near ground by an nfet held off."
-puts "* This file is written by bort_ramp_netlist.tcl."
 
 set notes [dict create \
     switch " $ minimum" \
@@ -59,6 +59,20 @@ puts "* base"
 puts "* The count sets the step against the ramp; the generator's resistor then sets code 8."
 for {set copy 0} {$copy < $base} {incr copy} {
     puts "XCbase$copy cap vss $mim"
+}
+
+puts ""
+puts "* centring chain"
+puts "* $centre units in series, always on, about 2 % of the ramp: finer than a base unit, it keeps the"
+puts "* step under 3.5 % at tt and the range over 25 % at ff_hot."
+set top cap
+for {set k 1} {$k <= $centre} {incr k} {
+    set bottom [expr {$k == $centre ? "vss" : "mc_$k"}]
+    puts "XCc_$k $top $bottom $mim"
+    if {$bottom ne "vss"} {
+        puts "XMkc_$k $bottom vss vss vss $keeper"
+    }
+    set top $bottom
 }
 
 puts ""

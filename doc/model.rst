@@ -241,12 +241,13 @@ runs).
      - 0.04
      - -10.92
 
-The planted fault gen_segment_short types the resistor's segment length as
-74.4 um for 84.4 um, in the schematic and so in the layout. Run by hand on a
-patched copy with the same command at tt, before this round's changes to the
-comparator's drawing, the control block and the driver, it lowers r to 604.3 kOhm, and
-review_model_ton reads -14.17%, -11.77% and -6.27% at vin 1.7, 2.4 and
-3.6 V, while model_agree still holds within 1.11%.
+The planted fault gen_segment_short types the resistor's segment length 10 um
+short, in the schematic and so in the layout (66.3 um for 76.3 um). Run by hand
+on a patched copy with the same command at tt, when the segment was 84.4 um and
+before the changes to the comparator's drawing, the control block and the
+driver, it lowered r to 604.3 kOhm, and review_model_ton read -14.17%, -11.77%
+and -6.27% at vin 1.7, 2.4 and 3.6 V, while model_agree still held within
+1.11%.
 
 The parameters of the same sign-off runs at code 8 are listed below.
 

@@ -45,6 +45,7 @@ set devices {
     mih n18 0.42 0.15 {gate connb vss -}
     mc1 n18 0.42 0.15 {d1 enb vss -}
     mc2 n18 0.42 0.15 {d2 enb vss -}
+    mc3 n18 0.42 0.15 {tail enb vss -}
 
     mld1 nlv 1.2 1.2 {vss vss vss -}
     ml1a nlv 1.2 1.2 {d1 d1 vss -}
@@ -98,7 +99,7 @@ set devices {
 # rows, left to right; a number is a gap in um
 set rows {
     n {men1 mtr md1n mtie md2n mk1n mk2n mk3n 1 mid mis mih 1
-       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 1 mcb mn4 mn3 mn5}
+       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 mc3 1 mcb mn4 mn3 mn5}
     p {men2 md1p mts md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mtc mbsa mbsb mbdm
        mpd1 m1a m2a m2b m1b mpd2 mbsw mp4 ms4 mp3 ms5}
 }
@@ -261,7 +262,10 @@ foreach c {c1 c2} {
     }
     set order [lsort -real -index 1 $order]
     set first {}
-    foreach name {inp gate} {
+    # ibias takes the track next to the pmos row, and vdd the next one, so that no switching
+    # net runs beside it: its coupling to top, tail, nb and conn had kicked it by 60 mV at turn-off
+    set lead [expr {$c eq "c2" ? {ibias inp gate vdd} : {inp gate}}]
+    foreach name $lead {
         set k [lsearch -exact -index 0 $order $name]
         if {$k >= 0} {
             lappend first [lindex $order $k]

@@ -109,7 +109,7 @@ proc dummy {name x y mirrored rail} {
 # every cell has the same neighbours: the spine at its first unit, a dummy column at its last
 # and shields above and below. Bits are placed about the array's centre. The base units take
 # the bottom row, over a row of dummies, and the top row is dummies too.
-# unit, chain, switch and gate sizes, base count and leg must equal those of
+# unit, chain, switch and gate sizes, base and centring counts and leg must equal those of
 # cells/bort_ramp_netlist.tcl.
 set unit 2.0
 set chain 4
@@ -117,18 +117,19 @@ set switch_l 0.15
 set gate_w 0.42
 set gate_l 0.31
 set base 6
+set centre 4
 set pitch 5.0
 set row_pitch 5.2
 set spine 5.4
 set rows 11
 
-# row of each slot, left and right: a bit, "-" for a dummy cell
+# row of each slot, left and right: a bit, "-" for a dummy cell, "c" for the centring chain
 set slots {
     9 {3 3}
     8 {2 1}
     7 {3 2}
     6 {3 0}
-    5 {- 3}
+    5 {c 3}
     4 {2 3}
     3 {1 2}
     2 {3 3}
@@ -230,6 +231,30 @@ foreach {row pair} $slots {
             }
             continue
         }
+        if {$bit eq "c"} {
+            # centring chain: its first units in series from the cap line, always on, the rest dummies
+            for {set k 0} {$k < $chain} {incr k} {
+                set x [column_x $side $k]
+                if {$k >= $centre} {
+                    dummy d[incr ordinal] $x $y $mirrored $rail
+                    continue
+                }
+                unit cc_$k $x $y $mirrored
+                if {$k < $centre - 1} {
+                    keeper xmkc_$k $x $y $mirrored $rail
+                    set next [column_x $side [expr {$k + 1}]]
+                    set from [expr {$mirrored ? $x + 0.5 : $x + 3.36}]
+                    set to [expr {$mirrored ? $next + 3.2 : $next + 0.66}]
+                    rect m4 [expr {min($from, $to)}] [expr {$y + 0.7}] [expr {max($from, $to)}] [expr {$y + 1.7}]
+                } else {
+                    ground_plate $x $y $mirrored $rail
+                }
+            }
+            # first top plate along the switch's route and on to the cap line
+            set px [plate_x [column_x $side 0] $mirrored]
+            rect m4 [expr {min(0, $px) - 0.25}] [expr {$y + 1.3}] [expr {max(0, $px) + 0.25}] [expr {$y + 1.8}]
+            continue
+        }
         set cell ${bit}_[dict get $copies $bit]
         dict incr copies $bit
 
@@ -304,7 +329,7 @@ tag vdd m1 [expr {$left - 1.2}] -3.0 [expr {$left - 0.7}] -2.5
 # its fourth leg below the cap line
 # Each leg's length sets the advance, about 2.5 um a nanosecond, and must equal the leg of
 # cells/bort_ramp_netlist.tcl.
-set leg 4.4
+set leg 3.65
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrs l $leg nx 6
 lassign [lmap v [cellname property [instance list celldef xrs] FIXED_BBOX] {expr {$v * 0.005}}] x1 y1 x2 y2
