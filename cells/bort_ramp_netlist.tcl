@@ -34,6 +34,19 @@ set notes [dict create \
     gate " $ sets the step's share of comparator-like capacitance" \
     unit " $ the kit's smallest unit" \
     keeper " $ minimum, off"]
+# count units in series from top to vss, a keeper on each node between them; notes on the first
+proc units {cell top count first} {
+    global mim keeper notes
+    for {set k 1} {$k <= $count} {incr k} {
+        set bottom [expr {$k == $count ? "vss" : "m${cell}_$k"}]
+        puts "XC${cell}_$k $top $bottom $mim[expr {$first && $k == 1 ? [dict get $notes unit] : {}}]"
+        if {$bottom ne "vss"} {
+            puts "XMk${cell}_$k $bottom vss vss vss $keeper[expr {$first && $k == 1 ? [dict get $notes keeper] : {}}]"
+        }
+        set top $bottom
+    }
+}
+
 for {set bit 0} {$bit < 4} {incr bit} {
     puts ""
     puts "* bit $bit"
@@ -42,15 +55,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
         set first [expr {$bit == 0}]
         puts "XMs$cell cap t$bit s$cell vss $switch[expr {$first ? [dict get $notes switch] : {}}]"
         puts "XMc$cell vss s$cell vss vss $gate[expr {$first ? [dict get $notes gate] : {}}]"
-        set top s$cell
-        for {set k 1} {$k <= $chain} {incr k} {
-            set bottom [expr {$k == $chain ? "vss" : "m${cell}_$k"}]
-            puts "XC${cell}_$k $top $bottom $mim[expr {$first && $k == 1 ? [dict get $notes unit] : {}}]"
-            if {$bottom ne "vss"} {
-                puts "XMk${cell}_$k $bottom vss vss vss $keeper[expr {$first && $k == 1 ? [dict get $notes keeper] : {}}]"
-            }
-            set top $bottom
-        }
+        units $cell s$cell $chain $first
     }
 }
 
@@ -65,15 +70,7 @@ puts ""
 puts "* centring chain"
 puts "* $centre units in series, always on, about 2 % of the ramp: finer than a base unit, it keeps the"
 puts "* step under 3.5 % at tt and the range over 25 % at ff_hot."
-set top cap
-for {set k 1} {$k <= $centre} {incr k} {
-    set bottom [expr {$k == $centre ? "vss" : "mc_$k"}]
-    puts "XCc_$k $top $bottom $mim"
-    if {$bottom ne "vss"} {
-        puts "XMkc_$k $bottom vss vss vss $keeper"
-    }
-    set top $bottom
-}
+units c cap $centre 0
 
 puts ""
 puts "* series resistor"

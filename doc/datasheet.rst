@@ -18,20 +18,23 @@ cascode bias copies that current into a wide-swing cascoded PMOS mirror, which
 charges the ramp.
 
 The ramp is an array of cap_mim_m3_1 units with a 4-bit binary trim, behind a
-res_high_po resistor of 21.4 kOhm (its four legs alone at tt, an operating
+res_high_po resistor of 18.4 kOhm (its four legs alone at tt, an operating
 point of the schematic), and is held at ground by an NMOS reset
 switch on a tap of that resistor between pulses. Each trim step is a chain of
 four units behind its own switch, with an lvt gate on the switched node, so
 that it carries the same mix of MIM, wiring and comparator-like capacitance as
-the whole ramp and keeps its share of Ton over the corners. The comparator
-sees the array voltage plus the resistor's drop, so it trips about R·C early
-(about 2.3 ns at tt, from the change of ton_tilt with the legs' length on the
-extracted core). This cancels the fixed delay of the comparator, latch and
+the whole ramp and keeps its share of Ton over the corners. A chain of four
+units with no switch, always on, sets the steps' share against the range. The
+comparator sees the array voltage plus the resistor's drop, so it trips about
+R·C early (about 2 ns at tt, from the change of ton_tilt with the legs' length
+on the extracted core). This cancels the fixed delay of the comparator, latch and
 driver, which would otherwise tilt Ton·(VIN − VOUT) over ``vin``. A
 continuous-time comparator checks the ramp against ``vref``. It is biased
 only while a pulse runs, and its input joins the ramp 4 to 6 ns after its
 bias is switched on, timed by a current from its bias mirror, once its
-turn-on has settled.
+turn-on has settled. While it is off its tail is grounded, and its bias pin's
+wiring is shielded from its switched nodes, so that a pulse soon after
+another starts from the same state as a lone one.
 
 The control block takes ``en`` and a supply detector, which also requires
 ``vref`` to be present, once, in a run latch that
@@ -179,116 +182,122 @@ The Source column gives the netlist of each figure:
 The Limit and Status columns are the sign-off run's own words. Rows marked
 (stretch) gate nothing.
 
-The table's model rows read not measured, because the model bench of that run stopped on a negative
-delay, which the view's series-resistor term has mended since. ``signoff sim signoff/bort.toml model
---corner tt,ss_cold,ff_hot --at vin=1.7`` gives the view within 0.66 to 1.00 % of the extracted
-transistors, and its own Ton +2.97 % at tt.
-
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the CI run of commit a5ed451 (bash .ci/run on a fresh clone, 8 cores).
+Typed from the CI run of commit ecff851 (bash .ci/run on a fresh clone, 8 cores).
 
-===========================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
-Parameter                                                                                    Conditions                         Corners              Min        Typ        Max        Unit    Limit                       Source       Status
-===========================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+====================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+Parameter                                                                                             Conditions                         Corners              Min        Typ        Max        Unit    Limit                       Source       Status
+====================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
 **Pulse width**
-Ton error against 55.5 ns V, code 8                                                          vin 1.7                            tt                              1.5                   %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                                                          vin 2.4                            tt                              0.4317                %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                                                          vin 3.6                            tt                              -0.06915              %       at least -5, at most 5      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 1.7                            tt, ss_cold, ff_hot  -0.1505    1.5        1.79       %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 2.0                            tt, ss_cold, ff_hot  -0.0027    0.8755     1.007      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 2.4                            tt, ss_cold, ff_hot  0.307      0.4317     0.5304     %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 3.0                            tt, ss_cold, ff_hot  -0.4372    0.0926     1.517      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 3.6                            tt, ss_cold, ff_hot  -1.034     -0.0691    2.637      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                              vin 1.8                            tt, ss_cold, ff_hot  -0.1561    1.244      1.495      %       at least -8, at most 8      schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                                                        vin 1.7, sigma/mean of 30 samples  tt                              0.02914                       at most 0.04                schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                                                        vin 3.6, sigma/mean of 30 samples  tt                              0.02069                       at most 0.04                schematic    met on the schematic
-Ton sigma over mean, each sample trimmed                                                     vin 1.7, sigma/mean of 30 samples  tt                              0.01201                       at most 0.025               schematic    met on the schematic (stretch)
-Ton sigma over mean, each sample trimmed                                                     vin 3.6, sigma/mean of 30 samples  tt                              0.01074                       at most 0.025               schematic    met on the schematic (stretch)
-Model Ton against the extracted transistors                                                  vin 1.7                            tt, ss_cold, ff_hot  0.5833     0.7486     0.952      %       at least -4, at most 4      model        met on the schematic
-Model Ton against the extracted transistors                                                  vin 2.4                            tt, ss_cold, ff_hot  0.1507     0.2904     0.2904     %       at least -4, at most 4      model        met on the schematic
-Model Ton against the extracted transistors                                                  vin 3.6                            tt, ss_cold, ff_hot  -0.2608    -0.1083    -0.1083    %       at least -4, at most 4      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                   vin 1.7                            tt                              2.26                  %       at least -5, at most 5      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                   vin 2.4                            tt                              0.7233                %       at least -5, at most 5      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                   vin 3.6                            tt                              -0.1774               %       at least -5, at most 5      model        met on the schematic
+Ton error against 55.5 ns V, code 8                                                                   vin 1.7                            tt                              1.794                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                                   vin 2.4                            tt                              0.8803                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                                   vin 3.6                            tt                              0.3728                %       at least -5, at most 5      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                       vin 1.7                            tt, ss_cold, ff_hot  0.724      1.794      1.794      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                       vin 2.0                            tt, ss_cold, ff_hot  0.7478     1.253      1.253      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                       vin 2.4                            tt, ss_cold, ff_hot  0.0629     0.8803     1.587      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                       vin 3.0                            tt, ss_cold, ff_hot  -0.7312    0.5781     2.632      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                       vin 3.6                            tt, ss_cold, ff_hot  -1.434     0.3728     3.709      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                       vin 1.8                            tt, ss_cold, ff_hot  0.7582     1.569      1.569      %       at least -8, at most 8      schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                                 vin 1.7, sigma/mean of 30 samples  tt                              0.02404                       at most 0.04                schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                                 vin 3.6, sigma/mean of 30 samples  tt                              0.02159                       at most 0.04                schematic    met on the schematic
+Ton sigma over mean, each sample trimmed                                                              vin 1.7, sigma/mean of 30 samples  tt                              0.01297                       at most 0.025               schematic    met on the schematic (stretch)
+Ton sigma over mean, each sample trimmed                                                              vin 3.6, sigma/mean of 30 samples  tt                              0.009765                      at most 0.025               schematic    met on the schematic (stretch)
+Model Ton against the extracted transistors                                                           vin 1.7                            tt, ss_cold, ff_hot  0.6266     0.7809     0.9741     %       at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                                                           vin 2.4                            tt, ss_cold, ff_hot  0.0816     0.1956     0.1956     %       at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                                                           vin 3.6                            tt, ss_cold, ff_hot  -0.2339    -0.0925    -0.0925    %       at least -4, at most 4      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                            vin 1.7                            tt                              2.589                 %       at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                            vin 2.4                            tt                              1.078                 %       at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                            vin 3.6                            tt                              0.28                  %       at least -5, at most 5      model        met on the schematic
 **Trim**
-Range below the centre, code 0                                                               vin 2.4                            tt, ss_cold, ff_hot  25.32      26.01      26.01      %       at least 25                 schematic    met on the schematic
-Range above the centre, code 15                                                              vin 2.4                            tt, ss_cold, ff_hot  25.21      25.9       25.9       %       at least 25                 schematic    met on the schematic
-Largest step                                                                                 vin 2.4                            tt, ss_cold, ff_hot  3.4        3.475      3.475      %       at most 3.5                 schematic    met on the schematic
-Pulse width, code moved during the pulse                                                     vin 3.6                            tt, ss_cold, ff_hot  -0.0043               0.009005   %       at least -0.5, at most 0.5  schematic    met on the schematic
-Change of the next pulse, code moved                                                         vin 3.6                            tt, ss_cold, ff_hot  20.56      21.3       21.3       %       at least 10                 schematic    met on the schematic
+Range below the centre, code 0                                                                        vin 2.4                            tt, ss_cold, ff_hot  25.22      25.81      25.81      %       at least 25                 schematic    met on the schematic
+Range above the centre, code 15                                                                       vin 2.4                            tt, ss_cold, ff_hot  25.12      25.68      25.68      %       at least 25                 schematic    met on the schematic
+Largest step                                                                                          vin 2.4                            tt, ss_cold, ff_hot  3.385      3.456      3.456      %       at most 3.5                 schematic    met on the schematic
+Pulse width, code moved during the pulse                                                              vin 3.6                            tt, ss_cold, ff_hot  -0.004538             8.882e-14  %       at least -0.5, at most 0.5  schematic    met on the schematic
+Change of the next pulse, code moved                                                                  vin 3.6                            tt, ss_cold, ff_hot  20.87      21.47      21.47      %       at least 10                 schematic    met on the schematic
 **Output**
-Trigger to output rising edge                                                                vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76       3.513      ns      at most 5                   schematic    met on the schematic
-Trigger to output rising edge                                                                vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156      1.394      ns      at most 5                   schematic    met on the schematic
-Output high, below vin                                                                       vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279      0.538      mV      at most 50                  schematic    met on the schematic
-Output high, below vin                                                                       vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV      at most 50                  schematic    met on the schematic
-Output low, above ground                                                                     vin 1.7                            tt, ss_cold, ff_hot  0.0001051  0.0002266  0.0003744  mV      at most 50                  schematic    met on the schematic
-Output low, above ground                                                                     vin 3.6                            tt, ss_cold, ff_hot  0.0001657  0.003573   0.003573   mV      at most 50                  schematic    met on the schematic
+Trigger to output rising edge                                                                         vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76       3.513      ns      at most 5                   schematic    met on the schematic
+Trigger to output rising edge                                                                         vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156      1.394      ns      at most 5                   schematic    met on the schematic
+Output high, below vin                                                                                vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279      0.538      mV      at most 50                  schematic    met on the schematic
+Output high, below vin                                                                                vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                              vin 1.7                            tt, ss_cold, ff_hot  4.988e-05  0.0002099  0.0004974  mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                              vin 3.6                            tt, ss_cold, ff_hot  0.0009488  0.003276   0.003969   mV      at most 50                  schematic    met on the schematic
 **Supply current**
-Average, retrigger every 100 ns, load charge excluded                                        vin 3.6                            tt                              38.89                 uA      at most 40                  schematic    met on the schematic
-Idle, en high                                                                                vin 3.6                            tt                              18.39                 uA      at most 24                  schematic    met on the schematic
-Idle, en high, stretch                                                                       vin 3.6                            tt                              18.39                 uA      at most 12                  schematic    missed on the schematic (stretch)
+Average, retrigger every 100 ns, load charge excluded                                                 vin 3.6                            tt                              39.75                 uA      at most 40                  schematic    met on the schematic
+Idle, en high                                                                                         vin 3.6                            tt                              18.67                 uA      at most 24                  schematic    met on the schematic
+Idle, en high, stretch                                                                                vin 3.6                            tt                              18.67                 uA      at most 12                  schematic    missed on the schematic (stretch)
 **Stability and start-up**
-Clamp loop phase margin                                                                      vin 1.7                            tt, ss_cold, ff_hot  65.93      71.8       73.85      deg     at least 50                 extracted    met
-Clamp loop phase margin                                                                      vin 3.6                            tt, ss_cold, ff_hot  82.43      90.34      90.34      deg     at least 50                 extracted    met
-Generator within 1 % of final after en                                                       vin 1.7                            tt, ss_cold, ff_hot  0.5699     0.5699     0.6401     us      at most 1                   extracted    met
-Generator within 1 % of final after en                                                       vin 3.6                            tt, ss_cold, ff_hot  0.6435     0.6435     0.7125     us      at most 1                   extracted    met
-Comparator decision after its bias is switched on                                                                               tt, ss_cold, ff_hot  7.227      8.085      10.33      ns      at most 10                  extracted    missed
+Clamp loop phase margin                                                                               vin 1.7                            tt, ss_cold, ff_hot  66.43      72.29      74.37      deg     at least 50                 extracted    met
+Clamp loop phase margin                                                                               vin 3.6                            tt, ss_cold, ff_hot  82.77      90.69      90.69      deg     at least 50                 extracted    met
+Generator within 1 % of final after en                                                                vin 1.7                            tt, ss_cold, ff_hot  0.566      0.566      0.6342     us      at most 1                   extracted    met
+Generator within 1 % of final after en                                                                vin 3.6                            tt, ss_cold, ff_hot  0.6427     0.6427     0.7137     us      at most 1                   extracted    met
+Comparator decision after its bias is switched on                                                                                        tt, ss_cold, ff_hot  6.462      7.301      9.631      ns      at most 10                  extracted    met
 **Comparator and ramp**
-Comparator delay, 22 mV/ns ramp                                                                                                 tt, ss_cold, ff_hot  1.198      1.671      2.617      ns      at least 0, at most 2.5     extracted    missed
-Comparator delay, 22 mV/ns ramp                                                                                                 tt                              1.671                 ns      at most 1.5                 extracted    missed
-Comparator delay, 4.5 mV/ns ramp                                                                                                tt, ss_cold, ff_hot  -0.2005    1.467      3.758      ns      at least -1                 extracted    met
-Ramp deviation 1 ns after release                                                            vin 1.7                            tt, ss_cold, ff_hot  -3.096     -2.06      -0.7404    mV      at least -5, at most 5      schematic    met on the schematic
-Ramp deviation 1 ns after release                                                            vin 3.6                            tt, ss_cold, ff_hot  0.9333     2.429      4.559      mV      at least -5, at most 5      schematic    met on the schematic
-Ramp intercept at release                                                                    vin 1.7                            tt, ss_cold, ff_hot  -6.934     -5.841     -2.671     mV      at least -5, at most 5      schematic    missed on the schematic
-Ramp intercept at release                                                                    vin 3.6                            tt, ss_cold, ff_hot  -27.99     -24.06     -18.44     mV      at least -5, at most 5      schematic    missed on the schematic
+Comparator delay, 22 mV/ns ramp                                                                                                          tt, ss_cold, ff_hot  1.134      1.652      2.628      ns      at least 0, at most 2.5     extracted    missed
+Comparator delay, 22 mV/ns ramp                                                                                                          tt                              1.652                 ns      at most 1.5                 extracted    missed
+Comparator delay, 4.5 mV/ns ramp                                                                                                         tt, ss_cold, ff_hot  -0.186     1.52       3.84       ns      at least -1                 extracted    met
+Ramp deviation 1 ns after release                                                                     vin 1.7                            tt, ss_cold, ff_hot  -4.667     -3.178     -1.212     mV      at least -5, at most 5      schematic    met on the schematic
+Ramp deviation 1 ns after release                                                                     vin 3.6                            tt, ss_cold, ff_hot  0.8941     1.612      3.124      mV      at least -5, at most 5      schematic    met on the schematic
+Ramp intercept at release                                                                             vin 1.7                            tt, ss_cold, ff_hot  -3.712     -0.004038  6.231      mV      at least -5, at most 5      schematic    missed on the schematic
+Ramp intercept at release                                                                             vin 3.6                            tt, ss_cold, ff_hot  -15.93     -15.93     -13.11     mV      at least -5, at most 5      schematic    missed on the schematic
 **Function**
-Correct pulses of four triggers                                                              vin 1.7                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                              vin 3.6                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                              vin 1.7                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                              vin 3.6                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
-Wrong pulses, second trigger near the pulse end                                              vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
-Wrong pulses after en rises or glitches                                                      vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
-Highest x after en rises                                                                     vin 3.6                            tt, ss_cold, ff_hot  1.8        1.852      1.914      V       at most 1.98                schematic    met on the schematic
-Wrong pulses while vdd ramps, en tied to vdd                                                                                    tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
-Longest pulse over the settled width, vdd ramp                                                                                  tt, ss_cold, ff_hot  0          0          0.137      %       at most 2                   schematic    met on the schematic
-Highest x while vdd ramps                                                                                                       tt, ss_cold, ff_hot  1.237      1.474      1.793      V       at most 1.98                schematic    met on the schematic
+Correct pulses of four triggers                                                                       vin 1.7                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                                       vin 3.6                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                                       vin 1.7                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                                       vin 3.6                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
+Wrong pulses, second trigger near the pulse end                                                       vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Wrong pulses after en rises or glitches                                                               vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Highest x after en rises                                                                              vin 3.6                            tt, ss_cold, ff_hot  1.802      1.854      1.915      V       at most 1.98                schematic    met on the schematic
+Wrong pulses while vdd ramps, en tied to vdd                                                                                             tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Longest pulse over the settled width, vdd ramp                                                                                           tt, ss_cold, ff_hot  0          0          0.254      %       at most 2                   schematic    met on the schematic
+Highest x while vdd ramps                                                                                                                tt, ss_cold, ff_hot  1.237      1.482      1.795      V       at most 1.98                schematic    met on the schematic
 **Supply loss**
-Output while vdd is absent or lost                                                           vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36      22.12      mV      at most 50                  schematic    met on the schematic
-Highest x while vdd is absent or lost                                                        vin 3.6                            tt, ss_cold, ff_hot  1.752      1.783      1.783      V       at most 1.98                schematic    met on the schematic
-vdd falling during a pulse, to out low                                                       vin 3.6                            tt, ss_cold, ff_hot  3.86       4.56       6.4        ns      at most 10                  schematic    met on the schematic
-Highest x, vdd at 0 V                                                                                                           tt, ss_cold, ff_hot  1.208      1.244      1.338      V       at most 1.98                extracted    met
-Pulse with vdd sagging below its range                                                       vsag 0.8                           tt, ss_cold, ff_hot  11.67      12.56      15.8       ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                       vsag 0.9                           tt, ss_cold, ff_hot  12.63      13.89      21.17      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                       vsag 1.0                           tt, ss_cold, ff_hot  13.42      15.08      147.0      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                       vsag 1.1                           tt, ss_cold, ff_hot  14.18      21.26      151.8      ns      at most 250                 schematic    met on the schematic
-Supply detector threshold                                                                                                       tt, ss_cold, ff_hot  1.419      1.463      1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
-Supply detector threshold, mismatch                                                                                             tt, 30 samples       1.388                 1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Output while vdd is absent or lost                                                                    vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36      22.12      mV      at most 50                  schematic    met on the schematic
+Highest x while vdd is absent or lost                                                                 vin 3.6                            tt, ss_cold, ff_hot  1.764      1.793      1.793      V       at most 1.98                schematic    met on the schematic
+vdd falling during a pulse, to out low                                                                vin 3.6                            tt, ss_cold, ff_hot  3.41       4.88       6.22       ns      at most 10                  schematic    met on the schematic
+Highest x, vdd at 0 V                                                                                                                    tt, ss_cold, ff_hot  1.208      1.244      1.339      V       at most 1.98                extracted    met
+Pulse with vdd sagging below its range                                                                vsag 0.8                           tt, ss_cold, ff_hot  11.27      12.56      15.97      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                                vsag 0.9                           tt, ss_cold, ff_hot  12.24      13.4       21.15      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                                vsag 1.0                           tt, ss_cold, ff_hot  13.24      15.05      147.1      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                                vsag 1.1                           tt, ss_cold, ff_hot  14.32      21.27      151.5      ns      at most 250                 schematic    met on the schematic
+Supply detector threshold                                                                                                                tt, ss_cold, ff_hot  1.419      1.463      1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Supply detector threshold, mismatch                                                                                                      tt, 30 samples       1.388                 1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
 **Trim hold logic**
-Self-checking logic testbench failures                                                                                          tt                              0                             at most 0                   RTL, routed  met
-Unknown outputs after reset                                                                                                     tt                              0                             at most 0                   RTL, routed  met
-Routing, DRC and antenna violations of the logic                                                                                tt                              0                             at most 0                   routed       met
-Worst setup slack, slow and fast, 5% derate                                                                                     tt                              10.02                 ns      at least 0                  routed       met
-Worst hold slack, slow and fast, 5% derate                                                                                      tt                              4.69                  ns      at least 0                  routed       met
+Self-checking logic testbench failures                                                                                                   tt                              0                             at most 0                   RTL, routed  met
+Unknown outputs after reset                                                                                                              tt                              0                             at most 0                   RTL, routed  met
+Routing, DRC and antenna violations of the logic                                                                                         tt                              0                             at most 0                   routed       met
+Worst setup slack, slow and fast, 5% derate                                                                                              tt                              10.02                 ns      at least 0                  routed       met
+Worst hold slack, slow and fast, 5% derate                                                                                               tt                              4.69                  ns      at least 0                  routed       met
 **Other rows**
-Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                       tt, ss_cold, ff_hot  1.569      1.569      2.824      points  at most 4                   schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 1.7                            tt                              1.5                   %       at least -3, at most 3      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 2.4                            tt                              0.4317                %       at least -3, at most 3      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                           vin 3.6                            tt                              -0.06915              %       at least -3, at most 3      schematic    met on the schematic
-Average current, retrigger every 100 ns, less the load charge, with margin to iavg           vin 3.6                            tt                              38.89                 uA      at most 34                  schematic    missed on the schematic
-Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma            vin 1.7, sigma/mean of 30 samples  tt                              0.02914                       at most 0.027               schematic    missed on the schematic
-Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 1                         tt, ss_cold, ff_hot  0          1          4                  at most 0                   schematic    missed on the schematic
-Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it  vreframp 2                         tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    missed on the schematic
-Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 1                         tt, ss_cold, ff_hot  0.003      0.003      629.5      %       at most 2                   schematic    missed on the schematic
-Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it       vreframp 2                         tt, ss_cold, ff_hot  0          0          0.125      %       at most 2                   schematic    missed on the schematic
-Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse        vin 1.7                            tt, ss_cold, ff_hot  0.5465     1.445      1.445      %       at least -0.5, at most 0.5  schematic    missed on the schematic
-Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse        vin 3.6                            tt, ss_cold, ff_hot  0.2088     0.7795     0.7795     %       at least -0.5, at most 0.5  schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 1.7                            tt                              4.881                 %       at least -3, at most 3      schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 2.4                            tt                              4.596                 %       at least -3, at most 3      schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                      vin 3.6                            tt                              3.907                 %       at least -3, at most 3      schematic    missed on the schematic
-Comparator delay of a pulse 40 ns after the previous one, against the first pulse            vin 3.6                            tt, ss_cold, ff_hot  -101.2     -80.57     -53.05     ps      at least -100, at most 100  extracted    missed
-Longest pulse over the settled width, vref rising with vdd to 1.62 V, 85 C                   temp 85, vdd 1.62, vreframp 1      tt, ss_cold, ff_hot  848.6      3239.7     7507.7     %       at most 2                   schematic    missed on the schematic
-===========================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                                tt, ss_cold, ff_hot  1.421      1.421      2.985      points  at most 4                   schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                    vin 1.7                            tt                              1.794                 %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                    vin 2.4                            tt                              0.8803                %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                    vin 3.6                            tt                              0.3728                %       at least -3, at most 3      schematic    met on the schematic
+Average current, retrigger every 100 ns, less the load charge, with margin to iavg                    vin 3.6                            tt                              39.75                 uA      at most 34                  schematic    missed on the schematic
+Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma                     vin 1.7, sigma/mean of 30 samples  tt                              0.02404                       at most 0.027               schematic    met on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it           vreframp 1                         tt, ss_cold, ff_hot  0          1          4                  at most 0                   schematic    missed on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it           vreframp 2                         tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it                vreframp 1                         tt, ss_cold, ff_hot  0.003      0.003      638.8      %       at most 2                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it                vreframp 2                         tt, ss_cold, ff_hot  0          0          0.303      %       at most 2                   schematic    missed on the schematic
+Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse                 vin 1.7                            tt, ss_cold, ff_hot  0.1401     0.2808     0.3687     %       at least -0.5, at most 0.5  schematic    met on the schematic
+Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse                 vin 3.6                            tt, ss_cold, ff_hot  -0.05152   0.0296     0.0296     %       at least -0.5, at most 0.5  schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 5, vin 1.7                     tt                              2.378                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 5, vin 2.4                     tt                              1.023                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 7, vin 1.7                     tt                              2.55                  %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 7, vin 2.4                     tt                              1.35                  %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 10, vin 1.7                    tt                              2.504                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 10, vin 2.4                    tt                              1.381                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 12, vin 1.7                    tt                              2.456                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 12, vin 2.4                    tt                              1.337                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 7, vin 3.6                     tt                              0.3674                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 10, vin 3.6                    tt                              0.4685                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 12, vin 3.6                    tt                              0.469                 %       at least -5, at most 5      schematic    met on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                               vin 1.7                            tt                              4.668                 %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                               vin 2.4                            tt                              4.384                 %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                               vin 3.6                            tt                              3.847                 %       at least -3, at most 3      schematic    missed on the schematic
+Comparator delay of a pulse 40 ns after the previous one, against the first pulse                     vin 3.6                            tt, ss_cold, ff_hot  -39.35     -27.89     -18.36     ps      at least -100, at most 100  extracted    met
+Longest pulse over the settled width, vref rising with vdd to 1.62 V, 85 C                            temp 85, vdd 1.62, vreframp 1      tt, ss_cold, ff_hot  856.1      3267.6     7546.8     %       at most 2                   schematic    missed on the schematic
+====================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
 
 .. characteristics end
 
@@ -334,22 +343,22 @@ Typed from doc/results/trim.csv (make records: signoff sim signoff/bort.toml tri
 ====  =======  ======  ============  ===========  ===========  ==========
 Code  tt (ns)  tt (%)  ss_cold (ns)  ss_cold (%)  ff_hot (ns)  ff_hot (%)
 ====  =======  ======  ============  ===========  ===========  ==========
-0     33.98    -26.52  40.92         -11.53       29.25        -36.75
-1     35.58    -23.08  42.82         -7.42        30.58        -33.89
-2     37.17    -19.63  44.72         -3.31        31.90        -31.02
-3     38.76    -16.19  46.61         0.78         33.23        -28.16
-4     40.36    -12.74  48.51         4.88         34.55        -25.29
-5     41.95    -9.30   50.40         8.97         35.87        -22.45
-6     43.54    -5.85   52.30         13.07        37.19        -19.59
-7     45.13    -2.42   54.18         17.15        38.51        -16.74
-8     46.73    1.03    56.08         21.25        39.84        -13.86
-9     48.31    4.45    57.95         25.31        41.15        -11.02
-10    49.90    7.89    59.85         29.41        42.48        -8.15
-11    51.49    11.33   61.73         33.47        43.79        -5.32
-12    53.08    14.77   63.61         37.53        45.11        -2.46
-13    54.66    18.18   65.49         41.60        46.43        0.39
-14    56.24    21.60   67.36         45.64        47.74        3.22
-15    57.82    25.02   69.24         49.71        49.05        6.05
+0     34.05    -26.39  41.36         -10.58       29.23        -36.81
+1     35.63    -22.96  43.25         -6.50        30.54        -33.97
+2     37.21    -19.55  45.13         -2.42        31.86        -31.11
+3     38.80    -16.12  47.00         1.62         33.17        -28.27
+4     40.37    -12.71  48.88         5.70         34.49        -25.42
+5     41.95    -9.30   50.75         9.73         35.80        -22.59
+6     43.53    -5.89   52.62         13.78        37.11        -19.76
+7     45.10    -2.48   54.49         17.82        38.42        -16.93
+8     46.69    0.94    56.36         21.87        39.74        -14.06
+9     48.26    4.33    58.23         25.91        41.05        -11.24
+10    49.84    7.76    60.10         29.95        42.36        -8.41
+11    51.41    11.16   61.96         33.97        43.67        -5.58
+12    52.98    14.55   63.83         38.01        44.98        -2.75
+13    54.55    17.95   65.68         42.01        46.29        0.09
+14    56.11    21.32   67.54         46.03        47.59        2.90
+15    57.68    24.71   69.40         50.05        48.90        5.73
 ====  =======  ======  ============  ===========  ===========  ==========
 
 .. trim end
@@ -368,10 +377,11 @@ Inductor peak current
 The model's PFM loop drives a lumped 7.4 uH coil of Q 20 with the one-shot's
 pulses and records the inductor peak of every pulse (doc/results/pfm.csv,
 ``make pfm``). This figure is from the model only. In the record made by
-``make sweep`` and ``make pfm`` on commit 14057be, the mean peak runs from
-6.98 mA (ss_cold, 1.7 V) to 8.07 mA (tt, 3.6 V), −6.9 % to +7.6 % of 7.5 mA.
-It rises with VIN as the Ton error does, and the peaks of one run stay within
-0.1 mA of each other.
+``make sweep`` and ``make pfm`` on the circuit of commit ecff851, the mean
+peak runs from 7.67 mA (ff_hot, 1.7 V) to 8.62 mA (ss_cold, 3.6 V), +2.3 % to
++15.0 % of 7.5 mA. It rises with VIN, and the peaks of one run stay within
+0.1 mA of each other except at ss_cold and 1.7 V, where one peak reaches
+8.65 mA.
 
 .. figure:: plots/ilpk_vin.png
    :width: 90%

@@ -454,8 +454,8 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - A pulse 40 ns after the previous one is 0.6 to 1.1 % longer.
      - Ton history
      - Probed: both terms sit in the comparator, its bias pin kicked 13 to
-       26 mV low at turn-off and its tail's off level. Not mended.
-     - ``review_ton_history``, ``review_comp_history`` (pending)
+       26 mV low at turn-off and its tail's off level. Mended by R31.
+     - ``review_ton_history``, ``review_comp_history``
    * - R23
      - vref rising with vdd let the one-shot run from vdd 0.90 V and fire a
        pulse of 22 times the settled width.
@@ -491,8 +491,8 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
        2.4 mV at a 7 ns gap because it discharges through the resistor's
        last leg.
      - Ton history
-     - Not mended; the history term is the one of R22.
-     - ``review_ton_history`` (pending)
+     - The history term is the one of R22, mended by R31.
+     - ``review_ton_history``, ``review_ton_retrig_fast``
    * - R27
      - The same review: the tilt of the series resistor holds at the
        crossings (0.65 to 2.85 points), but the trim code reaches 15 at both
@@ -506,3 +506,10 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - trim
      - Steps carry the ramp's mix: four units in series, switch, lvt gate.
      - ``trim_down``, ``trim_up``, ``trim_step``
+   * - R31
+     - Pulses 5 to 12 ns apart run 2.7 points long (tt, 1.7 V): icomp
+       kicked 62 mV at turn-off, tail floating.
+     - retriggered Ton
+     - Tail grounded while off, icomp's track shielded; ramp and generator
+       recentred.
+     - ``review_ton_retrig``, ``review_ton_retrig_fast``

@@ -170,7 +170,7 @@ within ±4% at vin 1.7, 2.4 and 3.6 V at every corner, at trim code 8. The
 transistor Ton is the whole bort top at code 8, as in the ton bench. The
 project's row review_model_ton holds the view's own Ton within ±5% of
 55.5 ns V at typical. The figures below come from the bench ``model`` in the
-sign-off run of ``bash .ci/run`` on a fresh clone of commit 14057be, the same
+sign-off run of ``bash .ci/run`` on a fresh clone of commit ecff851, the same
 runs as
 ``signoff sim -j 1 signoff/bort.toml model --corner C --at vin=1.7,2.4,3.6 --samples 0``,
 which simulates the extracted bort_gen, bort_ramp and bort_comp with bort_ctl
@@ -188,58 +188,58 @@ runs).
      - model_ton_err_pct
    * - tt
      - 1.7
-     - 105.79
-     - 106.89
-     - 1.03
-     - -3.71
+     - 112.99
+     - 113.87
+     - 0.78
+     - 2.59
    * - tt
      - 2.4
-     - 45.29
-     - 45.51
-     - 0.49
-     - -1.59
+     - 46.66
+     - 46.75
+     - 0.20
+     - 1.08
    * - tt
      - 3.6
-     - 23.85
-     - 23.92
-     - 0.26
-     - 3.42
+     - 23.21
+     - 23.19
+     - -0.09
+     - 0.28
    * - ss_cold
      - 1.7
-     - 123.76
-     - 125.36
-     - 1.29
-     - 12.94
+     - 135.56
+     - 136.88
+     - 0.97
+     - 23.32
    * - ss_cold
      - 2.4
-     - 53.50
-     - 53.74
-     - 0.45
-     - 16.20
+     - 56.34
+     - 56.39
+     - 0.08
+     - 21.92
    * - ss_cold
      - 3.6
-     - 28.52
-     - 28.60
-     - 0.30
-     - 23.68
+     - 28.27
+     - 28.20
+     - -0.23
+     - 21.96
    * - ff_hot
      - 1.7
-     - 91.47
-     - 92.12
-     - 0.71
-     - -17.01
+     - 95.93
+     - 96.53
+     - 0.63
+     - -13.03
    * - ff_hot
      - 2.4
-     - 39.15
-     - 39.25
-     - 0.26
-     - -15.13
+     - 39.74
+     - 39.77
+     - 0.08
+     - -14.01
    * - ff_hot
      - 3.6
-     - 20.59
-     - 20.60
-     - 0.04
-     - -10.92
+     - 19.84
+     - 19.79
+     - -0.21
+     - -14.40
 
 The planted fault gen_segment_short types the resistor's segment length 10 um
 short, in the schematic and so in the layout (66.3 um for 76.3 um). Run by hand
@@ -261,23 +261,23 @@ The parameters of the same sign-off runs at code 8 are listed below.
      - offset (mV)
      - delay (ns)
    * - tt
-     - 683.87
-     - 9.37
-     - 149.88
-     - -0.35
+     - 619.39
+     - 10.76
+     - 180.54
+     - -1.11
      - 2.483
    * - ss_cold
-     - 736.69
-     - 11.40
-     - 159.12
-     - 6.85
-     - 3.731
+     - 667.13
+     - 12.89
+     - 197.06
+     - 5.77
+     - 3.719
    * - ff_hot
-     - 623.88
-     - 7.74
-     - 144.20
-     - -7.31
-     - 2.060
+     - 565.23
+     - 9.25
+     - 170.35
+     - -7.92
+     - 2.044
 
 Run alone with ``-j 1`` before this round's changes to the comparator, control
 block and driver, a corner took about 2.5 minutes for its three vin, of which
@@ -292,9 +292,9 @@ no row, once at each corner. It solves the trim code as ton_trim does, runs
 the transistors at vin 1.7, 2.4 and 3.6 V at that code, takes the view's
 parameters afresh from the blocks at that code, and runs the view at 40 vin
 points from 1.7 to 3.6 V. It writes ``doc/results/sweep.csv`` and
-``doc/results/model_params.csv``. In the ``make sweep`` run on commit 14057be
-the view stays within 1.56% of the transistors at vin 1.7 and 3.6 V at the
-solved codes (9 at tt, 4 at ss_cold, 15 at ff_hot).
+``doc/results/model_params.csv``. In the ``make sweep`` run on the circuit of
+commit ecff851 the view stays within 1.20% of the transistors at vin 1.7 and
+3.6 V at the solved codes (8 at tt, 3 at ss_cold, 13 at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -306,41 +306,41 @@ solved codes (9 at tt, 4 at ss_cold, 15 at ff_hot).
      - Ton, view (ns)
      - View against transistors (%)
    * - tt
-     - 9
+     - 8
      - 1.7
-     - 109.53
-     - 110.59
-     - 0.97
+     - 112.99
+     - 113.87
+     - 0.78
    * - tt
-     - 9
+     - 8
      - 3.6
-     - 24.60
-     - 24.67
-     - 0.27
+     - 23.21
+     - 23.19
+     - -0.09
    * - ss_cold
-     - 4
+     - 3
      - 1.7
-     - 103.72
-     - 105.34
-     - 1.56
+     - 111.80
+     - 113.14
+     - 1.20
    * - ss_cold
-     - 4
+     - 3
      - 3.6
-     - 24.42
-     - 24.48
-     - 0.25
+     - 23.98
+     - 23.90
+     - -0.33
    * - ff_hot
-     - 15
+     - 13
      - 1.7
-     - 110.12
-     - 110.76
-     - 0.59
+     - 112.64
+     - 113.25
+     - 0.54
    * - ff_hot
-     - 15
+     - 13
      - 3.6
-     - 24.34
-     - 24.38
-     - 0.14
+     - 22.79
+     - 22.75
+     - -0.18
 
 ``make pfm`` runs ``scripts/pfm.tcl`` with the parameters of
 ``doc/results/model_params.csv`` at vin 1.7, 2.4 and 3.6 V and every corner

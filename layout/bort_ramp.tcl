@@ -103,6 +103,24 @@ proc dummy {name x y mirrored rail} {
     ground_plate $x $y $mirrored $rail
 }
 
+# count units in series from the spine outwards, each unit's strip bridged on m4 to the next
+# unit's top plate, a keeper under every strip but the last, which goes to the rail
+proc series {cell side y mirrored rail count} {
+    for {set k 0} {$k < $count} {incr k} {
+        set x [column_x $side $k]
+        unit c${cell}_$k $x $y $mirrored
+        if {$k < $count - 1} {
+            keeper xmk${cell}_$k $x $y $mirrored $rail
+            set next [column_x $side [expr {$k + 1}]]
+            set from [expr {$mirrored ? $x + 0.5 : $x + 3.36}]
+            set to [expr {$mirrored ? $next + 3.2 : $next + 0.66}]
+            rect m4 [expr {min($from, $to)}] [expr {$y + 0.7}] [expr {max($from, $to)}] [expr {$y + 1.7}]
+        } else {
+            ground_plate $x $y $mirrored $rail
+        }
+    }
+}
+
 # mim array
 # Fifteen trim cells of four units in series, two to a row on either side of a spine that
 # holds their switches, the cap line and the trim lines. Each chain starts at the spine, so
@@ -233,22 +251,9 @@ foreach {row pair} $slots {
         }
         if {$bit eq "c"} {
             # centring chain: its first units in series from the cap line, always on, the rest dummies
-            for {set k 0} {$k < $chain} {incr k} {
-                set x [column_x $side $k]
-                if {$k >= $centre} {
-                    dummy d[incr ordinal] $x $y $mirrored $rail
-                    continue
-                }
-                unit cc_$k $x $y $mirrored
-                if {$k < $centre - 1} {
-                    keeper xmkc_$k $x $y $mirrored $rail
-                    set next [column_x $side [expr {$k + 1}]]
-                    set from [expr {$mirrored ? $x + 0.5 : $x + 3.36}]
-                    set to [expr {$mirrored ? $next + 3.2 : $next + 0.66}]
-                    rect m4 [expr {min($from, $to)}] [expr {$y + 0.7}] [expr {max($from, $to)}] [expr {$y + 1.7}]
-                } else {
-                    ground_plate $x $y $mirrored $rail
-                }
+            series c $side $y $mirrored $rail $centre
+            for {set k $centre} {$k < $chain} {incr k} {
+                dummy d[incr ordinal] [column_x $side $k] $y $mirrored $rail
             }
             # first top plate along the switch's route and on to the cap line
             set px [plate_x [column_x $side 0] $mirrored]
@@ -258,20 +263,7 @@ foreach {row pair} $slots {
         set cell ${bit}_[dict get $copies $bit]
         dict incr copies $bit
 
-        # chain: each unit's strip bridged on m4 to the next unit's top plate
-        for {set k 0} {$k < $chain} {incr k} {
-            set x [column_x $side $k]
-            unit c${cell}_$k $x $y $mirrored
-            if {$k < $chain - 1} {
-                keeper xmk${cell}_$k $x $y $mirrored $rail
-                set next [column_x $side [expr {$k + 1}]]
-                set from [expr {$mirrored ? $x + 0.5 : $x + 3.36}]
-                set to [expr {$mirrored ? $next + 3.2 : $next + 0.66}]
-                rect m4 [expr {min($from, $to)}] [expr {$y + 0.7}] [expr {max($from, $to)}] [expr {$y + 1.7}]
-            } else {
-                ground_plate $x $y $mirrored $rail
-            }
-        }
+        series $cell $side $y $mirrored $rail $chain
 
         # top plate of the first unit to the switch's s side, in the spine
         set sign [expr {$mirrored ? -1 : 1}]

@@ -2,7 +2,7 @@
 
 BORT is the adaptive on-time one-shot of a light-load PFM buck on SKY130. Each rising edge on `trig` fires one high-side gate pulse on `out`, from `vin` to ground, whose width holds the inductor peak near 7.5 mA with a 7.4 uH coil. A current I = (VIN − VOUT)/R charges a capacitor C from zero, and the pulse ends when the ramp crosses VREF, so Ton = R·C·VREF/(VIN − VOUT) and Ton·(VIN − VOUT) = 55.5 ns·V (23.1 ns at 3.6 V, 46.3 ns at 2.4 V, 111 ns at 1.7 V).
 
-The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of 21.4 kOhm (its four legs alone at tt, an operating point of the schematic), released by an NMOS reset switch on a tap of that resistor. Nearly half of the ramp is not MIM (the comparator's input, the mirror's output, the wiring), so each trim step carries the same mix: a chain of four MIM units behind a switch, with an lvt gate on the switched node, and its share of the ramp holds over the capacitor and transistor corners. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
+The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `vout` through an NMOS sink, so the resistor current is (VIN − VOUT)/R with no subtraction. A twin of the sink, cascoded on the same bias, copies the current into a wide-swing PMOS mirror that charges the ramp. The ramp is a MIM array with a 4-bit trim behind a series poly resistor of 18.4 kOhm (its four legs alone at tt, an operating point of the schematic), released by an NMOS reset switch on a tap of that resistor. Nearly half of the ramp is not MIM (the comparator's input, the mirror's output, the wiring), so each trim step carries the same mix: a chain of four MIM units behind a switch, with an lvt gate on the switched node, and its share of the ramp holds over the capacitor and transistor corners. The comparator sees the array voltage plus the resistor's drop, so it trips about R·C early, which cancels the fixed delay of the comparator, latch and driver and keeps Ton·(VIN − VOUT) flat over vin. A continuous-time comparator, biased only while a pulse runs and joined to the ramp once its turn-on has settled, resets a latch, and a thick-oxide level shifter and output stage drive the load. The enable and a supply detector, which also requires vref to be present, are taken once, by a run latch that starts the generator, releases the latch and times the hold-off, so a trigger is taken only after the generator has settled with vdd in its range.
 
 ## Block diagram
 
@@ -30,8 +30,8 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
 | cell | file | contents |
 |---|---|---|
 | bort_gen | cells/bort_gen.spice, layout/bort_gen.tcl | SWEN and its enable shifter with a vdd-absent hold, x hold switch and x clamp, resistor, OTA, sink and twin with cascodes and the cascode kick at enable, compensation, ramp mirror, bias |
-| bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | series resistor against the end-path delay, six base units, fifteen trim cells (a switch from the array's node, an lvt gate and a chain of four units with their keepers), reset switch on the resistor's tap |
-| bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads, input held at ground until a bias-timed connect, a boost on one load before it, self-biased second stage, static NOR output held low while off |
+| bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | series resistor against the end-path delay, six base units, a centring chain of four units in series, fifteen trim cells (a switch from the array's node, an lvt gate and a chain of four units with their keepers), reset switch on the resistor's tap |
+| bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads and its tail grounded while off, input held at ground until a bias-timed connect, a boost on one load before it, self-biased second stage, static NOR output held low while off; the bias pin's track lies between the pmos row and vdd |
 | bort_ctl | cells/bort_ctl.spice | supply detector and vref presence, run latch, arm and set gating, reset-dominant latch, comp_en and rst drivers, ready hold-off, 2 us enable hold |
 | bort_drv | cells/bort_drv.spice | thick-oxide level shifter, output buffer, hold that keeps out low while vdd is absent, lost or below its range |
 | bort_trim | rtl/bort_trim.sv, flow/ | four latches that pass the trim code to the ramp while no pulse runs and hold it during a pulse, routed from sky130_fd_sc_hd cells by the stock OpenROAD flow (`make flow` writes build/flow/bort_trim.spice) |
@@ -58,85 +58,87 @@ Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (th
 
 ## Supply current
 
-Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on the chained trim array (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.29 uA) taken out, as the rows iidle and iavg take them.
+Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on commit ecff851 (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.29 uA) taken out, as the rows iidle and iavg take them.
 
 | block | supply | idle, uA | average, uA | what draws it |
 |---|---|---|---|---|
-| bort_gen | vdd | 10.10 | 10.10 | the ramp mirror's input and output legs, each at the resistor current (3.9 uA at vin 3.6 V), its cascode bias legs and the OTA's tail |
-| bort_gen | vin | 3.93 | 3.93 | the resistor current, (VIN − VOUT)/R |
+| bort_gen | vdd | 10.30 | 10.30 | the ramp mirror's input and output legs, each at the resistor current (4.0 uA at vin 3.6 V), its cascode bias legs and the OTA's tail |
+| bort_gen | vin | 4.01 | 4.01 | the resistor current, (VIN − VOUT)/R |
 | ibias pin | vdd | 1.00 | 1.00 | the bias current, sunk by bort_gen |
-| bort_comp | vdd | 1.00 | 15.92 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
-| bort_ctl | vdd | 2.24 | 5.46 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
+| bort_comp | vdd | 1.00 | 16.58 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
+| bort_ctl | vdd | 2.24 | 5.37 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
 | bort_drv | vin | 0.12 | 1.89 | idle, the hold's sense load; with pulses, the shifter's contention and the buffers' crowbar |
-| bort_trim | vdd | 0.00 | 0.60 | the clock tree on q |
+| bort_trim | vdd | 0.00 | 0.62 | the clock tree on q |
 | bort_ramp | vdd | 0.00 | 0.00 | |
-| total | | 18.39 | 38.89 | |
+| total | | 18.67 | 39.76 | |
 
-The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 12 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16 of the 38.9 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref.
+The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 12 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16.6 of the 39.8 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref. iavg itself (at most 40 uA) keeps 0.25 uA: grounding the comparator's tail while off costs 0.43 uA, and the recentring of the ramp and the generator that followed (see the note on a pulse soon after another) another 0.43 uA.
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a fresh clone of commit a5ed451, the chained trim array, with 8 cores and an empty HOME (34 min, while other simulations shared the cores), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. The run of commit 1fae8ac gave the same values. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the run of `bash .ci/run` on a fresh clone of commit ecff851 (the comparator with its tail grounded while off, the recentred ramp and generator), with 8 cores and an empty HOME (23 min 12 s), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. That run stopped on one pending row, review_sigma_low, which its new mismatch draws met; the row was taken off the list afterwards. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ton_typ | at least -5, at most 5 | 1.5 / 0.4317 / -0.06915 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| ton_corners | at least -8, at most 8 | 1.5 / 0.8755 / 0.4317 / 0.0926 / -0.0691 (vin 1.7/2.0/2.4/3.0/3.6) | -0.1505 / -0.0027 / 0.5304 / 1.517 / 2.637 (vin 1.7/2.0/2.4/3.0/3.6) | 1.79 / 1.007 / 0.307 / -0.4372 / -1.034 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
-| ton_sigma | at most 0.04 | 0.02914 / 0.02069 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
-| ton_sigma_trimmed | at most 0.025 | 0.01201 / 0.01074 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
-| trim_down | at least 25 | 26.01 (vin 2.4) | 25.78 (vin 2.4) | 25.32 (vin 2.4) | % | schematic | met on the schematic |
-| trim_up | at least 25 | 25.9 (vin 2.4) | 25.6 (vin 2.4) | 25.21 (vin 2.4) | % | schematic | met on the schematic |
-| trim_step | at most 3.5 | 3.475 (vin 2.4) | 3.45 (vin 2.4) | 3.4 (vin 2.4) | % | schematic | met on the schematic |
+| ton_typ | at least -5, at most 5 | 1.794 / 0.8803 / 0.3728 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| ton_corners | at least -8, at most 8 | 1.794 / 1.253 / 0.8803 / 0.5781 / 0.3728 (vin 1.7/2.0/2.4/3.0/3.6) | 0.724 / 0.9552 / 1.587 / 2.632 / 3.709 (vin 1.7/2.0/2.4/3.0/3.6) | 1.474 / 0.7478 / 0.0629 / -0.7312 / -1.434 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
+| ton_sigma | at most 0.04 | 0.02404 / 0.02159 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| ton_sigma_trimmed | at most 0.025 | 0.01297 / 0.009765 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
+| trim_down | at least 25 | 25.81 (vin 2.4) | 25.38 (vin 2.4) | 25.22 (vin 2.4) | % | schematic | met on the schematic |
+| trim_up | at least 25 | 25.68 (vin 2.4) | 25.21 (vin 2.4) | 25.12 (vin 2.4) | % | schematic | met on the schematic |
+| trim_step | at most 3.5 | 3.456 (vin 2.4) | 3.406 (vin 2.4) | 3.385 (vin 2.4) | % | schematic | met on the schematic |
 | delay | at most 5 | 2.76 / 1.156 (vin 1.7/3.6) | 3.513 / 1.394 (vin 1.7/3.6) | 2.288 / 1.063 (vin 1.7/3.6) | ns | schematic | met on the schematic |
 | out_high | at most 50 | 0.279 / 0 (vin 1.7/3.6) | 0.538 / 0 (vin 1.7/3.6) | 0.177 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| out_low | at most 50 | 0.0002266 / 0.003573 (vin 1.7/3.6) | 0.0001051 / 0.0001657 (vin 1.7/3.6) | 0.0003744 / 0.003068 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| iavg | at most 40 | 38.89 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle | at most 24 | 18.39 (vin 3.6) |  |  | uA | schematic | met on the schematic |
-| iidle_stretch | at most 12 | 18.39 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
-| clamp_pm | at least 50 | 71.8 / 90.34 (vin 1.7/3.6) | 73.85 / 87.68 (vin 1.7/3.6) | 65.93 / 82.43 (vin 1.7/3.6) | deg | configured | met |
-| gen_settle | at most 1 | 0.5699 / 0.6435 (vin 1.7/3.6) | 0.6401 / 0.7125 (vin 1.7/3.6) | 0.6357 / 0.6656 (vin 1.7/3.6) | us | configured | met |
-| comp_ready | at most 10 | 8.085 | 10.33 | 7.227 | ns | configured | missed |
+| out_low | at most 50 | 0.0002099 / 0.003276 (vin 1.7/3.6) | 4.988e-05 / 0.003969 (vin 1.7/3.6) | 0.0004974 / 0.0009488 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| iavg | at most 40 | 39.75 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle | at most 24 | 18.67 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| iidle_stretch | at most 12 | 18.67 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
+| clamp_pm | at least 50 | 72.29 / 90.69 (vin 1.7/3.6) | 74.37 / 88.26 (vin 1.7/3.6) | 66.43 / 82.77 (vin 1.7/3.6) | deg | configured | met |
+| gen_settle | at most 1 | 0.566 / 0.6427 (vin 1.7/3.6) | 0.6314 / 0.7137 (vin 1.7/3.6) | 0.6342 / 0.6636 (vin 1.7/3.6) | us | configured | met |
+| comp_ready | at most 10 | 7.301 | 9.631 | 6.462 | ns | configured | met |
 | function_typ | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
 | function_corners | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) |  | schematic | met on the schematic |
-| model_agree | at least -4, at most 4 | 0.7486 / 0.2904 / -0.1083 (vin 1.7/2.4/3.6) | 0.952 / 0.1507 / -0.2581 (vin 1.7/2.4/3.6) | 0.5833 / 0.1632 / -0.2608 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
+| model_agree | at least -4, at most 4 | 0.7809 / 0.1956 / -0.0925 (vin 1.7/2.4/3.6) | 0.9741 / 0.0816 / -0.2339 (vin 1.7/2.4/3.6) | 0.6266 / 0.0816 / -0.2117 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  |  | configured | met |
 | flow_setup | at least 0 | 10.02 |  |  | ns | configured | met |
 | flow_hold | at least 0 | 4.69 |  |  | ns | configured | met |
 | review_hold_out | at most 50 | 17.36 (vin 3.6) | 22.12 (vin 3.6) | 11.78 (vin 3.6) | mV | schematic | met on the schematic |
-| review_hold_x | at most 1.98 | 1.783 (vin 3.6) | 1.752 (vin 3.6) | 1.774 (vin 3.6) | V | schematic | met on the schematic |
-| review_comp_delay | at least 0, at most 2.5 | 1.671 | 2.617 | 1.198 | ns | configured | missed |
-| review_comp_early | at least -1 | 1.467 | 3.758 | -0.2005 | ns | configured | met |
-| review_comp_delay_typ | at most 1.5 | 1.671 |  |  | ns | configured | missed |
+| review_hold_x | at most 1.98 | 1.793 (vin 3.6) | 1.764 (vin 3.6) | 1.779 (vin 3.6) | V | schematic | met on the schematic |
+| review_comp_delay | at least 0, at most 2.5 | 1.652 | 2.628 | 1.134 | ns | configured | missed |
+| review_comp_early | at least -1 | 1.52 | 3.84 | -0.186 | ns | configured | met |
+| review_comp_delay_typ | at most 1.5 | 1.652 |  |  | ns | configured | missed |
 | review_retrigger | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| review_ramp_start | at least -5, at most 5 | -2.06 / 2.429 (vin 1.7/3.6) | -0.7404 / 0.9333 (vin 1.7/3.6) | -3.096 / 4.559 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| review_ramp_kick | at least -5, at most 5 | -5.841 / -24.06 (vin 1.7/3.6) | -6.934 / -18.44 (vin 1.7/3.6) | -2.671 / -27.99 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
+| review_ramp_start | at least -5, at most 5 | -3.178 / 1.612 (vin 1.7/3.6) | -1.212 / 0.8941 (vin 1.7/3.6) | -4.667 / 3.124 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| review_ramp_kick | at least -5, at most 5 | -0.004038 / -15.93 (vin 1.7/3.6) | -3.712 / -13.11 (vin 1.7/3.6) | 6.231 / -15.27 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
 | case_enable | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| case_gen_hold | at most 1.98 | 1.244 | 1.338 | 1.208 | V | configured | met |
-| review_hold_lost | at most 10 | 4.56 (vin 3.6) | 6.4 (vin 3.6) | 3.86 (vin 3.6) | ns | schematic | met on the schematic |
-| case_vdd_sag | at most 250 | 12.56 / 13.89 / 15.08 / 21.26 (vsag 0.8/0.9/1.0/1.1) | 15.8 / 21.17 / 147.0 / 151.8 (vsag 0.8/0.9/1.0/1.1) | 11.67 / 12.63 / 13.42 / 14.18 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
+| case_gen_hold | at most 1.98 | 1.244 | 1.339 | 1.208 | V | configured | met |
+| review_hold_lost | at most 10 | 4.88 (vin 3.6) | 6.22 (vin 3.6) | 3.41 (vin 3.6) | ns | schematic | met on the schematic |
+| case_vdd_sag | at most 250 | 12.56 / 13.4 / 15.05 / 21.27 (vsag 0.8/0.9/1.0/1.1) | 15.97 / 21.15 / 147.1 / 151.5 (vsag 0.8/0.9/1.0/1.1) | 11.27 / 12.24 / 13.24 / 14.32 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
 | case_vok | at least 1.3, at most 1.58 | 1.463 | 1.419 | 1.508 | V | schematic | met on the schematic |
 | case_vok_mismatch | at least 1.3, at most 1.58 | 1.388 to 1.502 (30 values) |  |  | V | schematic | met on the schematic |
 | case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
-| case_powerup_longest | at most 2 | 0 | 0 | 0.137 | % | schematic | met on the schematic |
-| case_powerup_x | at most 1.98 | 1.474 | 1.237 | 1.793 | V | schematic | met on the schematic |
-| case_trim_between | at least -8, at most 8 | 1.244 (vin 1.8) | -0.1561 (vin 1.8) | 1.495 (vin 1.8) | % | schematic | met on the schematic |
-| case_enable_x | at most 1.98 | 1.852 (vin 3.6) | 1.914 (vin 3.6) | 1.8 (vin 3.6) | V | schematic | met on the schematic |
-| review_model_ton | at least -5, at most 5 | 2.26 / 0.7233 / -0.1774 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| case_trim_hold | at least -0.5, at most 0.5 | -0.0003029 / -0.0043 (vin 3.6/3.6) | -0.000393 / 0.0007133 (vin 3.6/3.6) | -0.002606 / 0.009005 (vin 3.6/3.6) | % | schematic | met on the schematic |
-| case_trim_next | at least 10 | 21.3 (vin 3.6) | 21.16 (vin 3.6) | 20.56 (vin 3.6) | % | schematic | met on the schematic |
-| review_ton_tilt | at most 4 | 1.569 | 2.787 | 2.824 | points | schematic | met on the schematic |
-| review_ton_typ_margin | at least -3, at most 3 | 1.5 / 0.4317 / -0.06915 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| review_iavg_margin | at most 34 | 38.89 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
-| review_sigma_low | at most 0.027 | 0.02914 (vin 1.7) |  |  |  | schematic | missed on the schematic |
+| case_powerup_longest | at most 2 | 0 | 0.254 | 0.14 | % | schematic | met on the schematic |
+| case_powerup_x | at most 1.98 | 1.482 | 1.237 | 1.795 | V | schematic | met on the schematic |
+| case_trim_between | at least -8, at most 8 | 1.569 (vin 1.8) | 0.7582 (vin 1.8) | 1.199 (vin 1.8) | % | schematic | met on the schematic |
+| case_enable_x | at most 1.98 | 1.854 (vin 3.6) | 1.915 (vin 3.6) | 1.802 (vin 3.6) | V | schematic | met on the schematic |
+| review_model_ton | at least -5, at most 5 | 2.589 / 1.078 / 0.28 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| case_trim_hold | at least -0.5, at most 0.5 | -0.0001723 / 8.882e-14 (vin 3.6/3.6) | -0.0004598 / 4.441e-14 (vin 3.6/3.6) | -0.00363 / -0.004538 (vin 3.6/3.6) | % | schematic | met on the schematic |
+| case_trim_next | at least 10 | 21.47 (vin 3.6) | 21.04 (vin 3.6) | 20.87 (vin 3.6) | % | schematic | met on the schematic |
+| review_ton_tilt | at most 4 | 1.421 | 2.985 | 2.908 | points | schematic | met on the schematic |
+| review_ton_typ_margin | at least -3, at most 3 | 1.794 / 0.8803 / 0.3728 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| review_iavg_margin | at most 34 | 39.75 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
+| review_sigma_low | at most 0.027 | 0.02404 (vin 1.7) |  |  |  | schematic | met on the schematic |
 | case_powerup_vref | at most 0 | 1 / 0 (vreframp 1/2) | 0 / 0 (vreframp 1/2) | 4 / 0 (vreframp 1/2) |  | schematic | missed on the schematic |
-| case_powerup_vref_longest | at most 2 | 0.003 / 0 (vreframp 1/2) | 0.307 / 0.048 (vreframp 1/2) | 629.5 / 0.125 (vreframp 1/2) | % | schematic | missed on the schematic |
-| review_ton_history | at least -0.5, at most 0.5 | 1.445 / 0.7795 (vin 1.7/3.6) | 0.5465 / 0.2686 (vin 1.7/3.6) | 1.122 / 0.2088 (vin 1.7/3.6) | % | schematic | missed on the schematic |
-| review_ton_temp | at least -3, at most 3 | 4.881 / 4.596 / 3.907 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
-| review_comp_history | at least -100, at most 100 | -80.57 (vin 3.6) | -53.05 (vin 3.6) | -101.2 (vin 3.6) | ps | configured | missed |
-| case_powerup_vref_hot | at most 2 | 3239.7 (temp 85) | 848.6 (temp 85) | 7507.7 (temp 85) | % | schematic | missed on the schematic |
+| case_powerup_vref_longest | at most 2 | 0.003 / 0 (vreframp 1/2) | 0.254 / 0.303 (vreframp 1/2) | 638.8 / 0.02 (vreframp 1/2) | % | schematic | missed on the schematic |
+| review_ton_history | at least -0.5, at most 0.5 | 0.2808 / 0.0296 (vin 1.7/3.6) | 0.1401 / 0.01436 (vin 1.7/3.6) | 0.3687 / -0.05152 (vin 1.7/3.6) | % | schematic | met on the schematic |
+| review_ton_retrig | at least -5, at most 5 | 1.023 to 2.55 (8 values) |  |  | % | schematic | met on the schematic |
+| review_ton_retrig_fast | at least -5, at most 5 | 0.3674 / 0.4685 / 0.469 (gap 7/10/12) |  |  | % | schematic | met on the schematic |
+| review_ton_temp | at least -3, at most 3 | 4.668 / 4.384 / 3.847 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
+| review_comp_history | at least -100, at most 100 | -27.89 (vin 3.6) | -18.36 (vin 3.6) | -39.35 (vin 3.6) | ps | configured | met |
+| case_powerup_vref_hot | at most 2 | 3267.6 (temp 85) | 856.1 (temp 85) | 7546.8 (temp 85) | % | schematic | missed on the schematic |
 <!-- results end -->
 
 The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up and comparator start-up). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
@@ -155,6 +157,8 @@ Rows of the project's own hold figures well inside the specification's limits, s
 | review_comp_history | comp_history | the comparator's delay 40 ns after a pulse, ±100 ps |
 | review_ton_temp | ton_temp | Ton at -20 and 85 C against 27 C with code 8 held, ±3 % |
 | case_powerup_vref, case_powerup_vref_longest, case_powerup_vref_hot | powerup | power-up with vref rising with vdd or after it, and with vdd 1.62 V at 85 C |
+
+review_ton_retrig and review_ton_retrig_fast (bench retrig_ton) hold a pulse triggered 5, 7, 10 or 12 ns after the previous one ended to ton_typ's own ±5 % at tt, code 8, vin 1.7 and 2.4 V, and from 7 ns at 3.6 V, where a trigger 5 ns after the end comes before ready and is dropped.
 
 The benches budget (supply current by block) and gen_share (the ramp current's mismatch by device) have no row and are run by hand.
 

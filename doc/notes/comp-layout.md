@@ -228,3 +228,5 @@ On the fourth drawing's own extraction, a wider pull-up in the nor (3.78 or 5.04
 
 ### Open
 review_comp_delay_typ (1.67 ns against 1.5 ns), review_comp_delay at ss_cold (2.62 ns against 2.5 ns), comp_ready and comp_alone_ready at ss_cold (10.33 ns against 10 ns) and review_comp_history at ff_hot (−101 ps against 100 ps) stay open. cross_comp_ready is met at every crossing.
+
+The tail grounded while off and the shielded bias track, added since (see the note on a pulse soon after another), met comp_ready, comp_alone_ready and review_comp_history; review_comp_delay_typ and review_comp_delay at ss_cold stay open.

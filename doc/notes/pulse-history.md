@@ -1,5 +1,7 @@
 # Pulse history
 
+This note probes the comparator's fourth drawing as it stood before its tail was grounded while off and its bias pin's track shielded; the note on a pulse soon after another gives that repair and today's figures.
+
 A pulse that starts shortly after the previous one ended is longer than a lone pulse. The history bench fires a lone pulse, then a pair whose second trigger is placed so that the second pulse starts 40 ns after the first one ended, and prints history_pct, the second width over the lone width less one. It is run on the extracted core with bort_ctl and bort_drv as schematics.
 
 | corner | vin | history_pct | run |

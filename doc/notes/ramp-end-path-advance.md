@@ -5,8 +5,8 @@ The delay from the ramp's crossing to out falling (comparator, latch and driver,
 
 | item | value |
 |---|---|
-| Rs | four legs of 4.4 um, 0.35 um wide (21.4 kOhm at tt, an operating point of the four legs alone, local run; 27.7 kOhm at 6 um) |
-| advance at tt | about 2.3 ns, about 2.3 um of each leg a nanosecond: the tilt at tt fell 2.47 points, 0.70 ns over vin 1.7 to 3.6 V, as the legs went from 6.0 to 4.4 um (ton and ton_tilt runs below), and the advance scales with Rs |
+| Rs | four legs of 3.65 um, 0.35 um wide (18.4 kOhm at tt, an operating point of the four legs alone, local run; 21.4 kOhm at 4.4 um, 27.7 kOhm at 6 um) |
+| advance at tt | about 2 ns, about 2.3 um of each leg a nanosecond: the tilt at tt fell 2.47 points, 0.70 ns over vin 1.7 to 3.6 V, as the legs went from 6.0 to 4.4 um (ton and ton_tilt runs below), and the advance scales with Rs |
 | reset | on the tap between the third and fourth legs |
 
 The leg length is the one number to retune once the comparator changes. It is set in cells/bort_ramp_netlist.tcl and in layout/bort_ramp.tcl, and both must agree.
@@ -83,3 +83,11 @@ The array of chained trim cells (see the note on the trim range at the corners) 
 | 4 x 4.4 um | 1.62 | 2.79 | 2.91 |
 
 The advance exceeds the end path at tt and ff_hot and falls short of it at ss_cold, and 4.4 um balances the two ends.
+
+The comparator's repair for a pulse soon after another (see that note) shortened the end path, and with it the legs went to 3.65 um, with the centring chain and 76.3 um segments:
+
+| legs | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4 x 4.4 um, repaired comparator | 2.22 | 2.36 | 3.79 |
+| 4 x 3.9 um | 1.42 | 3.07 | 3.00 |
+| 4 x 3.65 um, centring chain | 1.42 | 2.98 | 2.91 |

@@ -1,7 +1,7 @@
 # Ramp array on the extracted layout
 
 ## Design
-bort_ramp is drawn by layout/bort_ramp.tcl from the kit's MIM, nfet and res_high_po generators. Fifteen trim cells of four 2 um units in series lie two to a row, eight rows, on either side of a spine. The spine holds each row's two switches next to the cap line at its centre, the four trim lines on each side (joined below the array) and, for each cell, the stack that takes the first unit's top plate down to the switch. Each chain starts at the spine and ends at a dummy column. The lvt gate of each cell lies under its first unit, and each chain node's keeper under the unit whose bottom plate it keeps. Rows are 5.2 um apart with a vss shield on m3 and m4 between them, kept 1.25 um from the plates and 1.45 um from every capm. The six base units take the row under the cells, their top plates dropping to a cap bus below the row, and rows of dummies close the array at the top and bottom. The series resistor and the reset lie under the spine.
+bort_ramp is drawn by layout/bort_ramp.tcl from the kit's MIM, nfet and res_high_po generators. Fifteen trim cells of four 2 um units in series lie two to a row, eight rows, on either side of a spine. The spine holds each row's two switches next to the cap line at its centre, the four trim lines on each side (joined below the array) and, for each cell, the stack that takes the first unit's top plate down to the switch. Each chain starts at the spine and ends at a dummy column. The lvt gate of each cell lies under its first unit, and each chain node's keeper under the unit whose bottom plate it keeps. Rows are 5.2 um apart with a vss shield on m3 and m4 between them, kept 1.25 um from the plates and 1.45 um from every capm. The six base units take the row under the cells, their top plates dropping to a cap bus below the row, and rows of dummies close the array at the top and bottom. The spare slot beside the cells holds the centring chain, four units in series with their keepers and no switch, whose first top plate runs on metal4 along a switch's route to the cap line. The series resistor and the reset lie under the spine.
 
 The nets of one cell and of the ramp, from `signoff extract signoff/bort_ramp.toml bort_ramp` on the drawn cell:
 
@@ -13,7 +13,7 @@ The nets of one cell and of the ramp, from `signoff extract signoff/bort_ramp.to
 | third chain node | 2.91 fF | 2.15 fF |
 | cap | 18.4 fF | 14.1 fF |
 
-The cell alone at code 8 reads 135.5 fF at tt, 152.4 fF at ss_cold and 120.7 fF at ff_hot (`signoff sim signoff/bort_ramp.toml ramp_cap --corner tt,ss_cold,ff_hot`), against 98.9 to 122.6 fF for the array before; its own row ramp_cap_code8 holds it to 115 to 160 fF, where the old array's row held 90 to 145 fF. Coupling between the nets of two cells is under 0.01 fF. The cells' values agree within 0.02 % (a local run of the extraction with each cell switched on alone, at tt).
+The cell alone at code 8 read 135.5 fF at tt, 152.4 fF at ss_cold and 120.7 fF at ff_hot (`signoff sim signoff/bort_ramp.toml ramp_cap --corner tt,ss_cold,ff_hot`), and reads 139.9, 157.4 and 124.7 fF with the centring chain (`signoff run signoff/bort_ramp.toml`), against 98.9 to 122.6 fF for the array before the chained cells; its own row ramp_cap_code8 holds it to 115 to 160 fF, where the old array's row held 90 to 145 fF. Coupling between the nets of two cells is under 0.01 fF. The cells' values agree within 0.02 % (a local run of the extraction with each cell switched on alone, at tt).
 
 ## Planted fault
 The fault ramp_shield_on_ramp ties the shields between the rows by one via at the spine's centre, onto the cap line, instead of by the stacks to vss at the array's ends. The netlist still matches and DRC passes. The bench ton at tt, vin 2.4 V, on a patched copy after `make layout` (run by hand) gave ton_err_pct +25.7 % against +0.4 % clean.

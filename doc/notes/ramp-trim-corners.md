@@ -35,6 +35,14 @@ Trim bench, extracted core, CI run of commit a5ed451 (`bash .ci/run` on a fresh 
 
 The margins are 0.7 % of step at tt and 0.8 % of range at ff_hot. The capacitance deck at the crossings of bort_cross_drawn.toml (local runs, comparator trip, no end path) gives a range of 25.8 to 26.9 % and steps of 3.46 to 3.60 % where the old array gave 21.3 to 30.2 % and 2.89 to 4.05 %. The lowest is ff at 85 C with resistor and capacitor high, 3.6 % under tt, which the end path would take to about 25.0 % of range.
 
+The comparator's repair for a pulse soon after another took the pulse history out of this train and shortened its pulses by 0.2 to 0.5 ns, which raised the step at tt to 3.525 %. The array now also holds a centring chain of four units, always on, with legs of 3.65 um and segments of 76.3 um (see that note). `signoff sim signoff/bort.toml trim --corner tt,ss_cold,ff_hot --at vin=2.4` on the extraction gives:
+
+| corner | range_down_pct | range_up_pct | step_max_pct |
+|---|---|---|---|
+| tt | 25.81 | 25.68 | 3.456 |
+| ss_cold | 25.38 | 25.21 | 3.406 |
+| ff_hot | 25.22 | 25.12 | 3.385 |
+
 The array costs about 1 uA of idle current: iidle 18.39 uA and iavg 38.89 uA at tt, vin 3.6 V in the same run, against 17.42 and 38.54 uA before.
 
 ## Mismatch
