@@ -203,7 +203,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count, with the judgement of each row of the two benches. It builds the view, the layouts and the trim hold logic first, and ends with an error while a row of those benches misses, as review_ramp_kick of the ton bench does now (on the pending list). `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-The last run of `bash .ci/run` on a fresh clone with an empty HOME (commit 1fae8ac, the design of the results above) took 27 min 21 s on 8 cores and 185 min of CPU. Its rows of `signoff/bort.toml` took 1360 s and its five planted faults 169 s. It ended SIGNOFF OPEN on bort and bort_comp, every miss on the pending list, and SIGNOFF PASS on bort_cross, bort_cross_drawn, bort_gen and bort_ramp; all five planted faults were caught. Summed from the run folders' file times, the trim search (ton_trim, 78 runs) took 54 min, the trim bench 45 (one transient of 13 us at each corner), powerup and enable 11 each and pulses 7. The aim of 22 min on 8 cores is missed by about 5 min (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`), where 185 min of CPU would take at least an hour and a half.
+The last run of `bash .ci/run` on a fresh clone with an empty HOME (commit cceca7c, the circuit of the results above) took 25 min 20 s on 8 cores, with nothing else on the machine; its CPU time was not taken. Its rows of `signoff/bort.toml` took 1252 s and its five planted faults 147 s. It ended SIGNOFF OPEN on bort, every miss on the pending list, and SIGNOFF PASS on bort_comp, bort_cross, bort_cross_drawn, bort_gen and bort_ramp; all five planted faults were caught, and its figures equal those of the run of commit ecff851. The aim of 22 min on 8 cores is missed by about 3 min (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`).
 
 `make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot (Debian's gnuplot-nox, which `make check` does not need) from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
 

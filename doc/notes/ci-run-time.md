@@ -29,3 +29,5 @@ Steps that were tried and not kept: enable at 600 ps (worst width -1.35 %) and 1
 The CI run of commit 96fe533 on a fresh clone took 1 h 12 min on 8 cores and 397 min of CPU, with two design reviews using two to four of the cores for most of it, so the wall time is high. The aim of 22 min was not reached. The steps above saved about half of each search run, but the same round enlarged the comparator's preamplifier, added the tilt, history, temperature and comparator-history benches, and ran the power-up bench in three vref cases at every corner (nine runs of 10 to 15 us at 1 ns). The trim search under mismatch is still most of the time (78 runs, 211 min summed from the run folders' times on the shared cores). What remains to try is a search that shares its code between the rows' vin values, which the rows' structure (one run per vin) does not allow without a cache, and a shorter run after the pulse has ended.
 
 The run of commit 1fae8ac on a fresh clone took 27 min 21 s on 8 cores and 185 min of CPU, with nothing else on the machine. The trim bench now fires its sixteen codes as pulses 600 ns apart after en and the hold-off, one transient of 13 us at a 50 ps step at each corner, about 15 min each; the three corners run side by side. Shorter steps between the pulses cannot be had without a longer step in them: a run with a 200 ps largest step moved single steps by up to about 0.12 ns (a local run of the old array at tt), against steps of about 1.6 ns that the rows judge to within 0.5 %.
+
+The run of commit cceca7c on a fresh clone took 25 min 20 s on 8 cores with nothing else on the machine (23 min 12 s for commit ecff851, the same circuit, while this project's documents were being edited). The rows of signoff/bort.toml took 1252 s, with the new bench retrig_ton (eleven runs of two pulses at tt) among them, and the five planted faults 147 s.
