@@ -162,8 +162,8 @@ XCbase4 cap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XCbase5 cap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * centring chain
-* 4 units in series, always on, about 2 % of the ramp: finer than a base unit, it keeps the
-* step under 3.5 % at tt and the range over 25 % at ff_hot.
+* a trim cell's chain with no switch, always on, about 2 % of the ramp: finer than a base unit,
+* it keeps the step under 3.5 % at tt and the range over 25 % at ff_hot.
 XCc_1 cap mc_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XMkc_1 mc_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCc_2 mc_1 mc_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0

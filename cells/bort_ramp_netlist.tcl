@@ -1,10 +1,9 @@
 # writes cells/bort_ramp.spice: tclsh cells/bort_ramp_netlist.tcl > cells/bort_ramp.spice
-# unit, chain, switch and gate sizes, base and centring counts and leg must equal those of layout/bort_ramp.tcl
+# unit, chain, switch and gate sizes, base count and leg must equal those of layout/bort_ramp.tcl
 set unit 2.0
 set chain 4
 set switch_l 0.15
 set base 6
-set centre 4
 set mim "sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit"
 set keeper "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 set switch "sky130_fd_pr__nfet_01v8 w=0.42 l=$switch_l ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
@@ -68,9 +67,9 @@ for {set copy 0} {$copy < $base} {incr copy} {
 
 puts ""
 puts "* centring chain"
-puts "* $centre units in series, always on, about 2 % of the ramp: finer than a base unit, it keeps the"
-puts "* step under 3.5 % at tt and the range over 25 % at ff_hot."
-units c cap $centre 0
+puts "* a trim cell's chain with no switch, always on, about 2 % of the ramp: finer than a base unit,"
+puts "* it keeps the step under 3.5 % at tt and the range over 25 % at ff_hot."
+units c cap $chain 0
 
 puts ""
 puts "* series resistor"

@@ -507,8 +507,8 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - Steps carry the ramp's mix: four units in series, switch, lvt gate.
      - ``trim_down``, ``trim_up``, ``trim_step``
    * - R31
-     - Pulses 5 to 12 ns apart run 2.7 points long (tt, 1.7 V): icomp
-       kicked 62 mV at turn-off, tail floating.
+     - Pulses 5 to 12 ns apart run 2.7 points long (tt, 1.7 V, local
+       runs): icomp kicked 62 mV at turn-off, tail floating.
      - retriggered Ton
      - Tail grounded while off, icomp's track shielded; ramp and generator
        recentred.

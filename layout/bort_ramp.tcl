@@ -127,7 +127,7 @@ proc series {cell side y mirrored rail count} {
 # every cell has the same neighbours: the spine at its first unit, a dummy column at its last
 # and shields above and below. Bits are placed about the array's centre. The base units take
 # the bottom row, over a row of dummies, and the top row is dummies too.
-# unit, chain, switch and gate sizes, base and centring counts and leg must equal those of
+# unit, chain, switch and gate sizes, base count and leg must equal those of
 # cells/bort_ramp_netlist.tcl.
 set unit 2.0
 set chain 4
@@ -135,7 +135,6 @@ set switch_l 0.15
 set gate_w 0.42
 set gate_l 0.31
 set base 6
-set centre 4
 set pitch 5.0
 set row_pitch 5.2
 set spine 5.4
@@ -250,11 +249,8 @@ foreach {row pair} $slots {
             continue
         }
         if {$bit eq "c"} {
-            # centring chain: its first units in series from the cap line, always on, the rest dummies
-            series c $side $y $mirrored $rail $centre
-            for {set k $centre} {$k < $chain} {incr k} {
-                dummy d[incr ordinal] [column_x $side $k] $y $mirrored $rail
-            }
+            # centring chain: a trim cell's chain with no switch, always on
+            series c $side $y $mirrored $rail $chain
             # first top plate along the switch's route and on to the cap line
             set px [plate_x [column_x $side 0] $mirrored]
             rect m4 [expr {min(0, $px) - 0.25}] [expr {$y + 1.3}] [expr {max(0, $px) + 0.25}] [expr {$y + 1.8}]

@@ -51,7 +51,7 @@ xmc3 grounds the tail while the comparator is off, and layout/bort_comp.tcl give
 | nb | 1.64 | 1.02 |
 | enb, tc, ed1, en, connb, ed2 | 2.72 | 0.84 |
 
-What remains on top, tail and nb lies mostly inside the source devices, between their gates and their source and drain strips. The extra tracks grow the cell from 2659 to 2870 um². With the series resistor and generator still as before, `signoff sim` on the extraction gave:
+What remains on top, tail and nb lies mostly inside the source devices, between their gates and their source and drain strips. The extra tracks grow the cell from 2659 to 2870 um² (bort_comp.area_um2 of `signoff run signoff/bort_comp.toml --only drc,lvs`). With the series resistor and generator still as before, `signoff sim signoff/bort.toml BENCH` on the extraction, with BENCH retrig_ton (tt), history, comp_history, comp_start and comp_delay (tt, ss_cold, ff_hot) and power (tt, vin 3.6 V), gave:
 
 | figure | before | now |
 |---|---|---|
