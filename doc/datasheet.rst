@@ -84,6 +84,9 @@ A trigger is taken only while the one-shot is ready. It is ignored until
 ``vdd`` has passed the supply detector's threshold, then for a hold-off after
 ``en`` rises while the generator settles, and for a few nanoseconds after each
 pulse ends. A trigger that arrives while it is ignored is dropped, never held.
+At 85 C with slow or typical transistors and ``vdd`` at 1.62 V, a trigger 8 to
+24 ns after a pulse ends gives a pulse of only 3 to 5 ns (cross_ton_retrig, on
+the pending list).
 The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with
 slow transistors when hot at low ``vdd``, and shorter after a low level of a
 few nanoseconds on ``en``. Any low level on ``en`` restarts it.

@@ -26,7 +26,7 @@ proc oneshot::need {name} {
 }
 
 # the shared fixture, one trigger at 10 ns, out saved
-proc oneshot::start {path title {saves {v(out)}}} {
+proc oneshot::start {path title {saves {v(out)}} {trigger "pulse(0 {vdd} 10n 200p 200p 5n 10u)"}} {
     variable root
     set handle [open $path w]
     puts $handle $title
@@ -35,7 +35,7 @@ proc oneshot::start {path title {saves {v(out)}}} {
     puts $handle ".include [file join $root cells bort.spice]"
     puts $handle ".include [file join $root benches bort_fixture.sp]"
     puts $handle "Ven en_src 0 {vdd}"
-    puts $handle "Vtrig trig_src 0 pulse(0 {vdd} 10n 200p 200p 5n 10u)"
+    puts $handle "Vtrig trig_src 0 $trigger"
     puts $handle ".save [join $saves]"
     puts $handle ".end"
     close $handle
@@ -160,4 +160,21 @@ proc oneshot::spread {errors} {
         }
     }
     expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}
+}
+
+# the error of largest size, with its sign
+proc oneshot::worst {errors} {
+    if {[llength $errors] == 0} {
+        error "oneshot: no error to take the worst of"
+    }
+    set worst [lindex $errors 0]
+    foreach value $errors {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "oneshot: error '$value' is not a number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
 }

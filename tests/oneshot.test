@@ -54,3 +54,19 @@ test spread-one {a single error is no spread} -body {
 test spread-garbled {a word among the errors fails} -body {
     oneshot::spread {1.0 nan 2.0}
 } -returnCodes error -match glob -result {*not a number*}
+
+test worst-known {the largest error keeps its sign} -body {
+    oneshot::worst {1.5 -6.0 3.0}
+} -result -6.0
+
+test worst-order {the same worst in either order} -body {
+    list [oneshot::worst {-2.0 4.0 1.0}] [oneshot::worst {1.0 -2.0 4.0}]
+} -result {4.0 4.0}
+
+test worst-empty {no error has no worst} -body {
+    oneshot::worst {}
+} -returnCodes error -match glob -result {*no error*}
+
+test worst-garbled {a word among the errors fails} -body {
+    oneshot::worst {1.0 nan 2.0}
+} -returnCodes error -match glob -result {*not a number*}

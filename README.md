@@ -54,7 +54,7 @@ bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places 
 | t0 to t3 | input | vdd | trim code, binary, mid code 8 |
 | out | output | vin | gate drive into 200 fF |
 
-Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for a hold-off after en rises while the generator settles, and for a few nanoseconds after each pulse ends. The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with slow transistors when hot at low vdd, and shorter after an en low of a few nanoseconds. Any en low restarts it. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final vdd of 1.62 V, and its first pulse can then last over 1 us (case_powerup_vref and case_powerup_vref_hot, on the pending list).
+Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for a hold-off after en rises while the generator settles, and for a few nanoseconds after each pulse ends. The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with slow transistors when hot at low vdd, and shorter after an en low of a few nanoseconds. Any en low restarts it. A trigger that arrives while it is ignored is dropped, never held. At 85 C with slow or typical transistors and vdd 1.62 V, a trigger 8 to 24 ns after a pulse ends gives a pulse of only 3 to 5 ns (cross_ton_retrig, on the pending list). While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final vdd of 1.62 V, and its first pulse can then last over 1 us (case_powerup_vref and case_powerup_vref_hot, on the pending list).
 
 ## Supply current
 
@@ -141,7 +141,7 @@ Every figure below is from the run of `bash .ci/run` on a fresh clone of commit 
 | case_powerup_vref_hot | at most 2 | 3267.6 (temp 85) | 856.1 (temp 85) | 7546.8 (temp 85) | % | schematic | missed on the schematic |
 <!-- results end -->
 
-The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up and comparator start-up). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
+The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high, tt at 85 C with vdd 1.62 V) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up, comparator start-up and a pulse soon after another). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
 
 ## Margin rows
 
@@ -158,7 +158,7 @@ Rows of the project's own hold figures well inside the specification's limits, s
 | review_ton_temp | ton_temp | Ton at -20 and 85 C against 27 C with code 8 held, ±3 % |
 | case_powerup_vref, case_powerup_vref_longest, case_powerup_vref_hot | powerup | power-up with vref rising with vdd or after it, and with vdd 1.62 V at 85 C |
 
-review_ton_retrig and review_ton_retrig_fast (bench retrig_ton) hold a pulse triggered 5, 7, 10 or 12 ns after the previous one ended to ton_typ's own ±5 % at tt, code 8, vin 1.7 and 2.4 V, and from 7 ns at 3.6 V, where a trigger 5 ns after the end comes before ready and is dropped.
+review_ton_retrig and review_ton_retrig_fast (bench retrig_ton) hold a pulse triggered 5, 7, 10 or 12 ns after the previous one ended to ton_typ's own ±5 % at tt, code 8, vin 1.7 and 2.4 V, and from 7 ns at 3.6 V, where a trigger 5 ns after the end comes before ready and is dropped. review_ton_retrig_trim (bench retrig_trim, `tclsh scripts/pulses_trim.tcl retrig`) holds the worst such pulse for gaps of 8 to 28 ns in steps of 4 ns to ton_corners' ±8 % at tt, ss_cold and ff_hot, vin 1.7 and 2.4 V, at the code solved at 2.4 V for the corner. A trigger that comes before ready is dropped and not counted, and review_retrig_short counts the second pulses that do not come within 50 mV of vin. cross_ton_retrig and cross_retrig_short hold the same at the hot crossings with vdd 1.62 V.
 
 The benches budget (supply current by block) and gen_share (the ramp current's mismatch by device) have no row and are run by hand.
 

@@ -9,8 +9,9 @@ The shortest bench of each block was run once at the crossings that the specific
 | ff_cold_high | ff | 1.98 V | −20 C | high | 1.7 V |
 | ss_hot_high | ss | 1.62 V | 85 C | high | 1.7 V |
 | ff_hot_high | ff | 1.62 V | 85 C | high | 1.7 V |
+| tt_hot_lowvdd | tt | 1.62 V | 85 C | typical | 2.4 V |
 
-The last two were added after a review of the changed design found the generator's start-up slow there.
+ss_hot_high and ff_hot_high were added after a review of the changed design found the generator's start-up slow there, and tt_hot_lowvdd for a pulse soon after another.
 
 ## Generator
 gen_op on the schematic (`signoff sim signoff/bort_cross.toml gen_op --corner C --at vin=1.7,3.6`), every main corner and crossing: the least saturation margin is 68.7 mV (ff_hot, vin 3.6 V; limit 50), the OTA output at least 192.5 mV under its top (ss_hot_low, vin 3.6 V; limit 150) and 442 mV above its floor, and the mirror ratio within 0.9998 to 1.0045. Before the sink and twin were widened, ss_hot_low gave 34.6 mV and 130 mV. These rows are kept in `signoff/bort_cross.toml`.
