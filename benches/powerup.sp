@@ -28,7 +28,8 @@ Rt3 t3 vdd 1k
 Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out 0 200f
 
-.tran 1n {tstop}
+* A 1 ns step let an edge move by a whole step, 2.2 % of a 46 ns pulse; 250 ps reads within 0.02 % of 100 ps.
+.tran 1n {tstop} 0 250p
 .save v(trig) v(out) v(en) v(vin) v(vdd) v(vref) v(vout_src) v(xdut.xgen.x) v(xdut.vok) v(xdut.run)
 
 .control

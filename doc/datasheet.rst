@@ -32,9 +32,9 @@ driver, which would otherwise tilt Ton·(VIN − VOUT) over ``vin``. A
 continuous-time comparator checks the ramp against ``vref``. It is biased
 only while a pulse runs, and its input joins the ramp 4 to 6 ns after its
 bias is switched on, timed by a current from its bias mirror, once its
-turn-on has settled. While it is off its tail is grounded, and its bias pin's
-wiring is shielded from its switched nodes, so that a pulse soon after
-another starts from the same state as a lone one.
+turn-on has settled. While it is off its tail and its load boost are
+grounded, and its bias pin's wiring is shielded from its switched nodes, so
+that a pulse soon after another starts from the same state as a lone one.
 
 The control block takes ``en`` and a supply detector, which also requires
 ``vref`` to be present, once, in a run latch that
@@ -84,9 +84,6 @@ A trigger is taken only while the one-shot is ready. It is ignored until
 ``vdd`` has passed the supply detector's threshold, then for a hold-off after
 ``en`` rises while the generator settles, and for a few nanoseconds after each
 pulse ends. A trigger that arrives while it is ignored is dropped, never held.
-At 85 C with slow or typical transistors and ``vdd`` at 1.62 V, a trigger 8 to
-24 ns after a pulse ends gives a pulse of only 3 to 5 ns (cross_ton_retrig, on
-the pending list).
 The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with
 slow transistors when hot at low ``vdd``, and shorter after a low level of a
 few nanoseconds on ``en``. Any low level on ``en`` restarts it.

@@ -513,3 +513,9 @@ project's own, in ``signoff/bort.toml``. A row that is still missed is on
      - Tail grounded while off, icomp's track shielded; ramp and generator
        recentred.
      - ``review_ton_retrig``, ``review_ton_retrig_fast``
+   * - R32
+     - At 85 C, 1.62 V (ss, tt), a trigger 8 to 24 ns after a pulse gave
+       3 to 5 ns: charge left on the boost node tripped the output.
+     - retriggered Ton
+     - Boost node grounded while off.
+     - ``review_ton_retrig_trim``, ``cross_ton_retrig``

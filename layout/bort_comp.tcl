@@ -46,6 +46,7 @@ set devices {
     mc1 n18 0.42 0.15 {d1 enb vss -}
     mc2 n18 0.42 0.15 {d2 enb vss -}
     mc3 n18 0.42 0.15 {tail enb vss -}
+    mc4 n18 0.42 0.15 {nb enb vss -}
 
     mld1 nlv 1.2 1.2 {vss vss vss -}
     ml1a nlv 1.2 1.2 {d1 d1 vss -}
@@ -99,7 +100,7 @@ set devices {
 # rows, left to right; a number is a gap in um
 set rows {
     n {men1 mtr md1n mtie md2n mk1n mk2n mk3n 1 mid mis mih 1
-       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 mc3 1 mcb mn4 mn3 mn5}
+       mc1 mld1 ml1a ml2a ml2b ml1b mld2 mc2 mc3 mc4 1 mcb mn4 mn3 mn5}
     p {men2 md1p mts md2p mk1p mk2p mk3p 1 mb0 mbyp msw mta mtb mtc mbsa mbsb mbdm
        mpd1 m1a m2a m2b m1b mpd2 mbsw mp4 ms4 mp3 ms5}
 }

@@ -31,7 +31,7 @@ The resistor runs from `vin` to a node x that a five-transistor OTA clamps to `v
 |---|---|---|
 | bort_gen | cells/bort_gen.spice, layout/bort_gen.tcl | SWEN and its enable shifter with a vdd-absent hold, x hold switch and x clamp, resistor, OTA, sink and twin with cascodes and the cascode kick at enable, compensation, ramp mirror, bias |
 | bort_ramp | cells/bort_ramp.spice (written by cells/bort_ramp_netlist.tcl), layout/bort_ramp.tcl | series resistor against the end-path delay, six base units, a centring chain of four units in series, fifteen trim cells (a switch from the array's node, an lvt gate and a chain of four units with their keepers), reset switch on the resistor's tap |
-| bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads and its tail grounded while off, input held at ground until a bias-timed connect, a boost on one load before it, self-biased second stage, static NOR output held low while off; the bias pin's track lies between the pmos row and vdd |
+| bort_comp | cells/bort_comp.spice, layout/bort_comp.tcl | lvt PMOS preamplifier with diode loads and its tail and load boost grounded while off, input held at ground until a bias-timed connect, a boost on one load before it, self-biased second stage, static NOR output held low while off; the bias pin's track lies between the pmos row and vdd |
 | bort_ctl | cells/bort_ctl.spice | supply detector and vref presence, run latch, arm and set gating, reset-dominant latch, comp_en and rst drivers, ready hold-off, 2 us enable hold |
 | bort_drv | cells/bort_drv.spice | thick-oxide level shifter, output buffer, hold that keeps out low while vdd is absent, lost or below its range |
 | bort_trim | rtl/bort_trim.sv, flow/ | four latches that pass the trim code to the ramp while no pulse runs and hold it during a pulse, routed from sky130_fd_sc_hd cells by the stock OpenROAD flow (`make flow` writes build/flow/bort_trim.spice) |
@@ -54,7 +54,7 @@ bort_gen, bort_ramp and bort_comp form the drawn core. Each Magic script places 
 | t0 to t3 | input | vdd | trim code, binary, mid code 8 |
 | out | output | vin | gate drive into 200 fF |
 
-Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for a hold-off after en rises while the generator settles, and for a few nanoseconds after each pulse ends. The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with slow transistors when hot at low vdd, and shorter after an en low of a few nanoseconds. Any en low restarts it. A trigger that arrives while it is ignored is dropped, never held. At 85 C with slow or typical transistors and vdd 1.62 V, a trigger 8 to 24 ns after a pulse ends gives a pulse of only 3 to 5 ns (cross_ton_retrig, on the pending list). While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final vdd of 1.62 V, and its first pulse can then last over 1 us (case_powerup_vref and case_powerup_vref_hot, on the pending list).
+Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (the supply detector, 1.38 to 1.49 V over mismatch at tt), then for a hold-off after en rises while the generator settles, and for a few nanoseconds after each pulse ends. The hold-off is 1.8 to 2.4 us at tt, ss_cold and ff_hot. It is longer with slow transistors when hot at low vdd, and shorter after an en low of a few nanoseconds. Any en low restarts it. A trigger that arrives while it is ignored is dropped, never held. While vdd is absent, or falls below about 1.4 V, or vref is absent, the output is held low from vin. A vref that rises in proportion with vdd gives no measure of vdd, so with such a reference the one-shot can start at a vdd as low as 1.0 V at ff_hot, or 0.81 V at 85 C with a final vdd of 1.62 V, and its first pulse can then last over 1 us (case_powerup_vref and case_powerup_vref_hot, on the pending list).
 
 ## Supply current
 

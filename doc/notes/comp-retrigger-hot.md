@@ -25,3 +25,40 @@ A failing pair of the retrig_ton deck at ss_hot_high's conditions (`signoff sim 
 | o | 1.26 V | 0.89 V |
 
 While the gate is held at ground, the tail feeds d1 and the boost feeds d2, so d1 must lead d2 until the connect. The boost switch ties nb to d2, which is grounded while off, but as a pmos it lets nb fall only to about a threshold. A few ns after a pulse nb still held 0.63 V, and its charge lifted d2 early while the tail, grounded while off, was still charging. d2 came within 50 mV of d1, the self-biased stage took o down to the level of its bias, and the output tripped at the connect while the ramp stood at 60 mV. After a longer off time nb had leaked further and the pulse survived.
+
+## Attempts
+One change was tried, on a copy of the extracted netlist with a device line added to the comparator, and run by hand from the retrig_ton folders of the runs above (code 8):
+
+| case | before | nb grounded while off |
+|---|---|---|
+| ss_hot_high's conditions, vin 1.7 V, lone pulse | 144.31 ns | 144.23 ns |
+| the same, second pulse at 8 / 16 / 24 / 28 / 64 ns | 3.42 / 3.70 ns, then whole | 144.89 / 145.10 / 144.89 / 144.80 / 144.40 ns |
+| tt at 85 C and 1.62 V, vin 1.7 V, second pulse at 8 / 12 / 16 ns | 3.44 / 3.61 ns, then whole | 120.45 / 120.40 / 120.27 ns |
+| tt, vin 1.7 / 2.4 / 3.6 V, lone pulse | 112.99 / 46.66 / 23.21 ns | 112.92 / 46.64 / 23.20 ns |
+
+With nb grounded, o stayed above 1.2 V up to the connect in both pulses of the failing pair, and d1 led d2 by 0.1 V there.
+
+## Fix
+xmc4, a minimum nmos on enb, grounds nb while the comparator is off, as xmc3 grounds the tail, so every pulse starts its boost from the same state. It sits in the nmos row beside xmc3. The track assignment of layout/bort_comp.tcl placed o and out on other tracks of the lower channel, the pmos row moved down, and the cell shrank from 2870 to 2718 um² (bort_comp.area_um2 of `signoff run signoff/bort_comp.toml --only drc,lvs`, DRC and LVS clean). icomp's extracted coupling to switching nets stays at 6.4 fF.
+
+`signoff sim signoff/bort.toml BENCH --corner tt,ss_cold,ff_hot` and `signoff sim signoff/bort_cross_drawn.toml retrig_trim` on the new extraction, against the CI run of commit ecff851 (the earlier drawing):
+
+| figure | before | now |
+|---|---|---|
+| cross_ton_retrig, worst | −96.91 % (ss_hot_low, vin 1.7 V) | −1.61 % (ss_hot_high, vin 1.7 V) |
+| review_ton_retrig_trim, worst | +2.54 % (tt, vin 1.7 V, this bench on the earlier drawing) | +2.20 % (ff_hot, vin 1.7 V) |
+| review_ton_retrig, worst, tt | +2.55 % | +2.21 % |
+| ton_typ, vin 1.7 / 2.4 / 3.6 V | +1.79 / +0.88 / +0.37 % | +1.48 / +0.50 / −0.11 % |
+| trim_step, tt / ss_cold / ff_hot | 3.456 / 3.406 / 3.385 % | 3.473 / 3.416 / 3.394 % |
+| trim_up, tt / ss_cold / ff_hot | 25.68 / 25.21 / 25.12 % | 25.78 / 25.30 / 25.17 % |
+| review_ton_tilt, tt / ss_cold / ff_hot | 1.42 / 2.98 / 2.91 points | 1.59 / 2.76 / 2.98 points |
+| comp_ready, tt / ss_cold / ff_hot | 7.30 / 9.63 / 6.46 ns | 7.39 / 9.76 / 6.51 ns |
+| delay_fast_ns, tt / ss_cold / ff_hot | 1.65 / 2.63 / 1.13 ns | 1.60 / 2.54 / 1.11 ns |
+| review_ton_history, vin 1.7 V, tt / ss_cold / ff_hot | 0.28 / 0.14 / 0.37 % | 0.22 / 0.08 / 0.37 % |
+| iavg, iidle (tt, vin 3.6 V) | 39.75, 18.67 uA | 39.51, 18.67 uA |
+| review_sigma_low | 2.40 % | 2.21 % |
+
+A second pulse at ss_hot_high's conditions, vin 1.7 V, code 8, 32 / 64 / 128 ns after the first ended came out 0.49 / 0.17 / 0.03 ns longer than a lone one (the retrig_ton deck rerun by hand on the new extraction). The tail and boost now start from ground after any off time, and what is left of the history is the bias node's recovery.
+
+## Power-up bench step
+With the new drawing, case_powerup read one pulse wrong at tt and one at ff_hot: the first pulse after vdd settled came out 2.16 % short at tt. The power-up deck ran with a largest step of 1 ns. Rerun by hand at smaller steps, the same first pulse read −0.019 % at 250 ps and −0.007 % at 100 ps against the settled width (0.37 % at 500 ps), and the 1 ns run had moved its falling edge by exactly one step. benches/powerup.sp now runs at 250 ps, which takes each of its runs from about 50 s to 200 s, and every case_powerup row holds again (`signoff sim signoff/bort.toml powerup`).
