@@ -28,8 +28,10 @@ Rt3 t3 vdd 1k
 Xdut vin vout vdd 0 en trig vref ibias t0 t1 t2 t3 out bort
 Cload out 0 200f
 
-* A 1 ns step let an edge move by a whole step, 2.2 % of a 46 ns pulse; 250 ps reads within 0.02 % of 100 ps.
-.tran 1n {tstop} 0 250p
+* With the default trtol a 1 ns step let an edge move by a whole step, 2.2 % of a 46 ns pulse.
+* trtol=1 refines the steps at the edges and reads within 0.06 ns of a 100 ps run.
+.option trtol=1
+.tran 1n {tstop}
 .save v(trig) v(out) v(en) v(vin) v(vdd) v(vref) v(vout_src) v(xdut.xgen.x) v(xdut.vok) v(xdut.run)
 
 .control

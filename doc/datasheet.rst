@@ -343,28 +343,29 @@ Typed from doc/results/trim.csv (make records: signoff sim signoff/bort.toml tri
 ====  =======  ======  ============  ===========  ===========  ==========
 Code  tt (ns)  tt (%)  ss_cold (ns)  ss_cold (%)  ff_hot (ns)  ff_hot (%)
 ====  =======  ======  ============  ===========  ===========  ==========
-0     34.05    -26.39  41.36         -10.58       29.23        -36.81
-1     35.63    -22.96  43.25         -6.50        30.54        -33.97
-2     37.21    -19.55  45.13         -2.42        31.86        -31.11
-3     38.80    -16.12  47.00         1.62         33.17        -28.27
-4     40.37    -12.71  48.88         5.70         34.49        -25.42
-5     41.95    -9.30   50.75         9.73         35.80        -22.59
-6     43.53    -5.89   52.62         13.78        37.11        -19.76
-7     45.10    -2.48   54.49         17.82        38.42        -16.93
-8     46.69    0.94    56.36         21.87        39.74        -14.06
-9     48.26    4.33    58.23         25.91        41.05        -11.24
-10    49.84    7.76    60.10         29.95        42.36        -8.41
-11    51.41    11.16   61.96         33.97        43.67        -5.58
-12    52.98    14.55   63.83         38.01        44.98        -2.75
-13    54.55    17.95   65.68         42.01        46.29        0.09
-14    56.11    21.32   67.54         46.03        47.59        2.90
-15    57.68    24.71   69.40         50.05        48.90        5.73
+0     33.86    -26.79  41.10         -11.14       29.12        -37.03
+1     35.45    -23.36  42.98         -7.07        30.44        -34.19
+2     37.03    -19.94  44.85         -3.02        31.76        -31.34
+3     38.60    -16.53  46.74         1.05         33.07        -28.50
+4     40.19    -13.11  48.60         5.09         34.39        -25.65
+5     41.76    -9.71   50.48         9.14         35.70        -22.82
+6     43.34    -6.30   52.35         13.18        37.01        -19.98
+7     44.91    -2.91   54.21         17.20        38.32        -17.15
+8     46.49    0.52    56.09         21.27        39.64        -14.29
+9     48.06    3.91    57.95         25.29        40.95        -11.47
+10    49.64    7.33    59.81         29.32        42.26        -8.63
+11    51.21    10.72   61.68         33.36        43.57        -5.79
+12    52.78    14.12   63.54         37.38        44.88        -2.96
+13    54.35    17.51   65.39         41.38        46.18        -0.15
+14    55.91    20.89   67.25         45.41        47.49        2.68
+15    57.48    24.28   69.10         49.41        48.79        5.49
 ====  =======  ======  ============  ===========  ===========  ==========
 
 .. trim end
 
-At ff_hot the target lies between codes 12 and 13, and at ss_cold between
-codes 2 and 3, so two codes are left at each end.
+At ff_hot the target lies between codes 13 and 14, and at ss_cold between
+codes 2 and 3, so one code is left above the upper one at ff_hot and two
+below the lower one at ss_cold.
 
 .. figure:: plots/ton_trim.png
    :width: 90%
@@ -377,11 +378,10 @@ Inductor peak current
 The model's PFM loop drives a lumped 7.4 uH coil of Q 20 with the one-shot's
 pulses and records the inductor peak of every pulse (doc/results/pfm.csv,
 ``make pfm``). This figure is from the model only. In the record made by
-``make sweep`` and ``make pfm`` on the circuit of commit ecff851, the mean
-peak runs from 7.67 mA (ff_hot, 1.7 V) to 8.62 mA (ss_cold, 3.6 V), +2.3 % to
-+15.0 % of 7.5 mA. It rises with VIN, and the peaks of one run stay within
-0.1 mA of each other except at ss_cold and 1.7 V, where one peak reaches
-8.65 mA.
+``make sweep`` and ``make pfm`` on the circuit of commit 7f7e01f, the mean
+peak runs from 7.61 mA (ss_cold, 1.7 V) to 8.57 mA (ss_cold, 3.6 V), +1.5 % to
++14.2 % of 7.5 mA. It rises with VIN, and the peaks of one run stay within
+0.1 mA of each other.
 
 .. figure:: plots/ilpk_vin.png
    :width: 90%
@@ -404,7 +404,7 @@ The clamp loop's phase margin is read from the closed-loop response of x to an
 ac source on ``vout`` on the extracted generator (clamp_pm). The generator
 settles to within 1 % of its final current after ``en`` (gen_settle). The
 comparator's decision after its bias is switched on is shown at every corner
-(comp_ready), and is over its 10 ns bound at ss_cold.
+(comp_ready), within its 10 ns bound at every corner.
 
 Mismatch
 ~~~~~~~~

@@ -170,7 +170,7 @@ within ±4% at vin 1.7, 2.4 and 3.6 V at every corner, at trim code 8. The
 transistor Ton is the whole bort top at code 8, as in the ton bench. The
 project's row review_model_ton holds the view's own Ton within ±5% of
 55.5 ns V at typical. The figures below come from the bench ``model`` in the
-sign-off run of ``bash .ci/run`` on a fresh clone of commit ecff851, the same
+sign-off run of ``bash .ci/run`` on a fresh clone of commit 7f7e01f, the same
 runs as
 ``signoff sim -j 1 signoff/bort.toml model --corner C --at vin=1.7,2.4,3.6 --samples 0``,
 which simulates the extracted bort_gen, bort_ramp and bort_comp with bort_ctl
@@ -188,58 +188,58 @@ runs).
      - model_ton_err_pct
    * - tt
      - 1.7
-     - 112.99
-     - 113.87
+     - 112.64
+     - 113.51
      - 0.78
-     - 2.59
+     - 2.26
    * - tt
      - 2.4
-     - 46.66
-     - 46.75
+     - 46.48
+     - 46.57
      - 0.20
-     - 1.08
+     - 0.69
    * - tt
      - 3.6
-     - 23.21
-     - 23.19
-     - -0.09
-     - 0.28
+     - 23.10
+     - 23.07
+     - -0.14
+     - -0.25
    * - ss_cold
      - 1.7
-     - 135.56
-     - 136.88
-     - 0.97
-     - 23.32
+     - 135.08
+     - 136.33
+     - 0.93
+     - 22.82
    * - ss_cold
      - 2.4
-     - 56.34
-     - 56.39
-     - 0.08
-     - 21.92
+     - 56.09
+     - 56.12
+     - 0.05
+     - 21.33
    * - ss_cold
      - 3.6
-     - 28.27
-     - 28.20
-     - -0.23
-     - 21.96
+     - 28.11
+     - 28.03
+     - -0.30
+     - 21.22
    * - ff_hot
      - 1.7
-     - 95.93
-     - 96.53
-     - 0.63
-     - -13.03
+     - 95.71
+     - 96.29
+     - 0.61
+     - -13.25
    * - ff_hot
      - 2.4
-     - 39.74
-     - 39.77
-     - 0.08
-     - -14.01
+     - 39.63
+     - 39.66
+     - 0.07
+     - -14.25
    * - ff_hot
      - 3.6
-     - 19.84
-     - 19.79
-     - -0.21
-     - -14.40
+     - 19.77
+     - 19.73
+     - -0.22
+     - -14.68
 
 The planted fault gen_segment_short types the resistor's segment length 10 um
 short, in the schematic and so in the layout (66.3 um for 76.3 um). Run by hand
@@ -263,21 +263,21 @@ The parameters of the same sign-off runs at code 8 are listed below.
    * - tt
      - 619.39
      - 10.76
-     - 180.54
-     - -1.11
-     - 2.483
+     - 180.10
+     - -1.25
+     - 2.436
    * - ss_cold
      - 667.13
      - 12.89
-     - 197.06
-     - 5.77
-     - 3.719
+     - 196.52
+     - 5.41
+     - 3.642
    * - ff_hot
      - 565.23
      - 9.25
-     - 170.35
-     - -7.92
-     - 2.044
+     - 169.95
+     - -7.91
+     - 2.024
 
 Run alone with ``-j 1`` before this round's changes to the comparator, control
 block and driver, a corner took about 2.5 minutes for its three vin, of which
@@ -293,7 +293,7 @@ the transistors at vin 1.7, 2.4 and 3.6 V at that code, takes the view's
 parameters afresh from the blocks at that code, and runs the view at 40 vin
 points from 1.7 to 3.6 V. It writes ``doc/results/sweep.csv`` and
 ``doc/results/model_params.csv``. In the ``make sweep`` run on the circuit of
-commit ecff851 the view stays within 1.20% of the transistors at vin 1.7 and
+commit 7f7e01f the view stays within 1.13% of the transistors at vin 1.7 and
 3.6 V at the solved codes (8 at tt, 3 at ss_cold, 13 at ff_hot).
 
 .. list-table::
@@ -308,39 +308,39 @@ commit ecff851 the view stays within 1.20% of the transistors at vin 1.7 and
    * - tt
      - 8
      - 1.7
-     - 112.99
-     - 113.87
+     - 112.64
+     - 113.51
      - 0.78
    * - tt
      - 8
      - 3.6
-     - 23.21
-     - 23.19
-     - -0.09
+     - 23.10
+     - 23.07
+     - -0.14
    * - ss_cold
      - 3
      - 1.7
-     - 111.80
-     - 113.14
-     - 1.20
+     - 111.33
+     - 112.60
+     - 1.13
    * - ss_cold
      - 3
      - 3.6
-     - 23.98
-     - 23.90
+     - 23.83
+     - 23.75
      - -0.33
    * - ff_hot
      - 13
      - 1.7
-     - 112.64
-     - 113.25
-     - 0.54
+     - 112.42
+     - 113.01
+     - 0.52
    * - ff_hot
      - 13
      - 3.6
-     - 22.79
-     - 22.75
-     - -0.18
+     - 22.73
+     - 22.69
+     - -0.19
 
 ``make pfm`` runs ``scripts/pfm.tcl`` with the parameters of
 ``doc/results/model_params.csv`` at vin 1.7, 2.4 and 3.6 V and every corner
@@ -366,11 +366,11 @@ the first microsecond (a coil current above 1 mA) gives one peak, and
 ``doc/results/pfm.csv`` lists their count, mean, least and greatest value,
 and the mean's error against 7.5 mA.
 
-``make pfm`` on the parameters of that sweep gave the peaks below. The mean follows the view's Ton
-error at each vin. The drop across the switch and the coil's series
-resistance lowers it most at vin 1.7 V, and the coil current that still
-rises while the 2 pF switch node swings down after the switch opens raises
-it by about 1% at vin 3.6 V.
+``make pfm`` on the parameters of that sweep gave the peaks below. The mean
+rises with vin, from +1.5 to +2.5% at 1.7 V to +10.7 to +14.2% at 3.6 V,
+while the view's own Ton error at the solved codes stays within -1.9 to
++2.7% (the sweep above). The rest comes from the loop around the view, which
+was not split further.
 
 .. list-table::
    :header-rows: 1
@@ -384,64 +384,64 @@ it by about 1% at vin 3.6 V.
      - Mean against 7.5 mA (%)
    * - tt
      - 1.7
-     - 32
-     - 7.33
-     - 7.29
-     - 7.34
-     - -2.29
+     - 31
+     - 7.69
+     - 7.64
+     - 7.70
+     - 2.48
    * - tt
      - 2.4
-     - 51
-     - 7.61
-     - 7.57
-     - 7.63
-     - 1.40
+     - 49
+     - 7.95
+     - 7.90
+     - 7.97
+     - 6.04
    * - tt
      - 3.6
-     - 62
-     - 8.07
-     - 8.02
-     - 8.10
+     - 56
+     - 8.41
+     - 8.34
+     - 8.42
+     - 12.15
+   * - ss_cold
+     - 1.7
+     - 31
+     - 7.61
      - 7.58
-   * - ss_cold
-     - 1.7
-     - 38
-     - 6.98
-     - 6.95
-     - 7.00
-     - -6.94
+     - 7.62
+     - 1.45
    * - ss_cold
      - 2.4
-     - 58
-     - 7.36
-     - 7.32
-     - 7.37
-     - -1.92
-   * - ss_cold
-     - 3.6
-     - 63
-     - 8.00
+     - 49
      - 7.96
-     - 8.03
-     - 6.65
+     - 7.93
+     - 7.97
+     - 6.16
+   * - ss_cold
+     - 3.6
+     - 55
+     - 8.57
+     - 8.56
+     - 8.60
+     - 14.25
    * - ff_hot
      - 1.7
-     - 32
-     - 7.35
-     - 7.30
-     - 7.36
-     - -2.06
+     - 31
+     - 7.66
+     - 7.61
+     - 7.67
+     - 2.10
    * - ff_hot
      - 2.4
-     - 51
-     - 7.60
-     - 7.54
-     - 7.61
-     - 1.28
+     - 50
+     - 7.90
+     - 7.84
+     - 7.92
+     - 5.38
    * - ff_hot
      - 3.6
-     - 62
-     - 7.98
-     - 7.93
-     - 8.01
-     - 6.43
+     - 58
+     - 8.30
+     - 8.24
+     - 8.33
+     - 10.67

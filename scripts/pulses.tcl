@@ -9,17 +9,23 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values]/double([llength $values])}
 }
 
-proc judge {path} {
-    set table [wave::read $path]
-    set time [wave::column $table time]
-    set trig [wave::column $table v(trig)]
-    set out [wave::column $table v(out)]
+# vin, vdd and vout of a table, as means
+proc levels {table} {
     set vin [mean [wave::column $table v(vin)]]
     set vdd [mean [wave::column $table v(vdd)]]
     set vout [mean [wave::column $table v(vout_src)]]
     if {$vin - $vout <= 0.1} {
         error "pulses: vin $vin is too close to vout $vout"
     }
+    list $vin $vdd $vout
+}
+
+proc judge {path} {
+    set table [wave::read $path]
+    set time [wave::column $table time]
+    set trig [wave::column $table v(trig)]
+    set out [wave::column $table v(out)]
+    lassign [levels $table] vin vdd vout
 
     set triggers [wave::rises $time $trig [expr {$vdd/2}]]
     set pulses [wave::pulses $time $out [expr {$vin/2}]]
@@ -40,12 +46,7 @@ proc pair {path} {
     set table [wave::read $path]
     set time [wave::column $table time]
     set out [wave::column $table v(out)]
-    set vin [mean [wave::column $table v(vin)]]
-    set vdd [mean [wave::column $table v(vdd)]]
-    set vout [mean [wave::column $table v(vout_src)]]
-    if {$vin - $vout <= 0.1} {
-        error "pulses: vin $vin is too close to vout $vout"
-    }
+    lassign [levels $table] vin vdd vout
 
     set triggers [wave::rises $time [wave::column $table v(trig)] [expr {$vdd/2}]]
     if {[llength $triggers] != 2} {

@@ -58,21 +58,21 @@ Triggers are ignored until vdd has passed about 1.45 V and vref about 0.39 V (th
 
 ## Supply current
 
-Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on commit ecff851 (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.29 uA) taken out, as the rows iidle and iavg take them.
+Each block's share at tt and vin 3.6 V, from `signoff sim signoff/bort.toml budget --corner tt --at vin=3.6` on commit 7f7e01f (extracted core, bort_ctl and bort_drv as schematics). The bench places the blocks as the top cell does, each on its own ammeters. Idle is en high with no trigger, and the average is over four triggers 100 ns apart with the load's own charge (7.29 uA) taken out, as the rows iidle and iavg take them.
 
 | block | supply | idle, uA | average, uA | what draws it |
 |---|---|---|---|---|
 | bort_gen | vdd | 10.30 | 10.30 | the ramp mirror's input and output legs, each at the resistor current (4.0 uA at vin 3.6 V), its cascode bias legs and the OTA's tail |
 | bort_gen | vin | 4.01 | 4.01 | the resistor current, (VIN − VOUT)/R |
 | ibias pin | vdd | 1.00 | 1.00 | the bias current, sunk by bort_gen |
-| bort_comp | vdd | 1.00 | 16.58 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
-| bort_ctl | vdd | 2.24 | 5.37 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
+| bort_comp | vdd | 1.00 | 16.34 | idle, the bias diode; with pulses, the preamplifier's tail, the second stage while the ramp is below vref, and the charge of its switched nodes |
+| bort_ctl | vdd | 2.24 | 5.38 | idle, the supply detector and the vref presence detector; with pulses, the latch, comp_en, rst and the hold-off nodes |
 | bort_drv | vin | 0.12 | 1.89 | idle, the hold's sense load; with pulses, the shifter's contention and the buffers' crowbar |
-| bort_trim | vdd | 0.00 | 0.62 | the clock tree on q |
+| bort_trim | vdd | 0.00 | 0.61 | the clock tree on q |
 | bort_ramp | vdd | 0.00 | 0.00 | |
-| total | | 18.67 | 39.76 | |
+| total | | 18.67 | 39.51 | |
 
-The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 12 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16.6 of the 39.8 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref. iavg itself (at most 40 uA) keeps 0.25 uA: grounding the comparator's tail while off costs 0.43 uA, and the recentring of the ramp and the generator that followed (see the note on a pulse soon after another) another 0.43 uA.
+The standing branches are the technique's own. The resistor current and its two copies in the mirror are about 12 uA at vin 3.6 V, and the mirror's output flows on into the closed reset switch between pulses, because switching it off would make each pulse depend on the time since the last one. The split inside bort_gen was not measured. The comparator takes 16.3 of the 39.5 uA, so the margin row review_iavg_margin (34 uA) is on the pending list until its second stage draws less while the ramp is below vref. iavg itself (at most 40 uA) keeps 0.49 uA: grounding the comparator's tail while off cost 0.43 uA, and the recentring of the ramp and the generator that followed (see the note on a pulse soon after another) another 0.43 uA. Grounding its load boost while off, with the cell redrawn around it, took 0.24 uA off.
 
 ## Results
 
@@ -197,7 +197,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 | signoff/bort.toml | models | every locked row of `signoff/bort.limits.toml` and the project's own rows, at tt, ss_cold and ff_hot, on the extracted core; planted faults |
 | signoff/bort_gen.toml, bort_ramp.toml, bort_comp.toml | analog | DRC (KLayout and Magic), LVS and extraction of each drawn cell, and one row on the cell alone |
 | signoff/bort_cross.toml | models | the generator's operating-point rows on the schematic, at the main corners and the crossings |
-| signoff/bort_cross_drawn.toml | models | start-up of the drawn generator and comparator at the crossings |
+| signoff/bort_cross_drawn.toml | models | start-up of the drawn generator and comparator at the crossings, and a pulse soon after another at the hot crossings with vdd 1.62 V |
 
 ## Commands
 

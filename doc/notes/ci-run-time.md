@@ -19,7 +19,7 @@ Each figure below is from one bench at tt, on the extracted core with bort_ctl a
 
 Commands: `ngspice` on the ton_trim deck of a run folder with `tran STEP STOP` for the Ton rows, and `signoff sim signoff/bort.toml BENCH --corner tt` for the others. The old figures of ton, trim, sag and trim_hold are those of the last CI run.
 
-Steps that were tried and not kept: enable at 600 ps (worst width -1.35 %) and 1 ns (+4.4 %, two pulses judged wrong); powerup at 2 ns (longest pulse 0.87 % against 0.62 % at 1 ns) and 5 ns (1.90 %). Both stay at their old steps where those failed. powerup later went from 1 ns to 250 ps, because a 1 ns step moved a pulse edge by a whole step (see doc/notes/comp-retrigger-hot.md).
+Steps that were tried and not kept: enable at 600 ps (worst width -1.35 %) and 1 ns (+4.4 %, two pulses judged wrong); powerup at 2 ns (longest pulse 0.87 % against 0.62 % at 1 ns) and 5 ns (1.90 %). Both stay at their old steps where those failed. powerup later took trtol=1 at its 1 ns step, because with the default trtol a pulse edge moved by a whole step (see doc/notes/comp-retrigger-hot.md); a 250 ps step held the rows too, at four times the CPU time.
 
 ## Runs saved
 - The trim search's two probes (codes 4 and 12 at vin 2.4 V) place the code on a line only, so they run at 200 ps. The check of the solved code runs at 50 ps where its Ton is reported (the row's vin is 2.4 V, the tilt bench, the sweep) and at 200 ps where it only confirms the code.

@@ -61,4 +61,14 @@ xmc4, a minimum nmos on enb, grounds nb while the comparator is off, as xmc3 gro
 A second pulse at ss_hot_high's conditions, vin 1.7 V, code 8, 32 / 64 / 128 ns after the first ended came out 0.49 / 0.17 / 0.03 ns longer than a lone one (the retrig_ton deck rerun by hand on the new extraction). The tail and boost now start from ground after any off time, and what is left of the history is the bias node's recovery.
 
 ## Power-up bench step
-With the new drawing, case_powerup read one pulse wrong at tt and one at ff_hot: the first pulse after vdd settled came out 2.16 % short at tt. The power-up deck ran with a largest step of 1 ns. Rerun by hand at smaller steps, the same first pulse read −0.019 % at 250 ps and −0.007 % at 100 ps against the settled width (0.37 % at 500 ps), and the 1 ns run had moved its falling edge by exactly one step. benches/powerup.sp now runs at 250 ps, which takes each of its runs from about 50 s to 200 s, and every case_powerup row holds again (`signoff sim signoff/bort.toml powerup`).
+With the new drawing, case_powerup read one pulse wrong at tt and one at ff_hot: the first pulse after vdd settled came out 2.16 % short at tt. The power-up deck ran with a largest step of 1 ns and the default trtol. Rerun by hand from the tt folder, the first pulse against the settled one read:
+
+| run | first pulse | settled | worst against settled | time |
+|---|---|---|---|---|
+| 1 ns | 45.258 ns | 46.256 ns | −2.157 % | 49 s |
+| 500 ps | 46.487 ns | 46.314 ns | +0.373 % | 98 s |
+| 250 ps | 46.506 ns | 46.515 ns | −0.019 % | 177 s |
+| 100 ps | 46.482 ns | 46.485 ns | −0.007 % | 443 s |
+| 1 ns, trtol=1 | 46.470 ns | 46.443 ns | +0.058 % | 48 s |
+
+The 1 ns run had moved the falling edge by exactly one step. benches/powerup.sp keeps its 1 ns step with trtol=1, which refines the steps at the edges only, and every case_powerup row holds again (`signoff sim signoff/bort.toml powerup`: 0 wrong pulses, longest +0.222 % at ff_hot). A CI run at 250 ps held them too, but its twelve power-up runs took 2428 s of CPU and the sign-off 34 min.
