@@ -184,120 +184,124 @@ The Limit and Status columns are the sign-off run's own words. Rows marked
 
 .. characteristics begin: typed by scripts/datasheet.tcl, do not edit by hand
 
-Typed from the CI run of commit ecff851 (bash .ci/run on a fresh clone, 8 cores).
+Typed from the CI run of commit a23308b (bash .ci/run on a fresh clone, 8 cores).
 
-====================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
-Parameter                                                                                             Conditions                         Corners              Min        Typ        Max        Unit    Limit                       Source       Status
-====================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+======================================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+Parameter                                                                                                               Conditions                         Corners              Min        Typ        Max        Unit    Limit                       Source       Status
+======================================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
 **Pulse width**
-Ton error against 55.5 ns V, code 8                                                                   vin 1.7                            tt                              1.794                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                                                                   vin 2.4                            tt                              0.8803                %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, code 8                                                                   vin 3.6                            tt                              0.3728                %       at least -5, at most 5      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                                       vin 1.7                            tt, ss_cold, ff_hot  0.724      1.794      1.794      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                                       vin 2.0                            tt, ss_cold, ff_hot  0.7478     1.253      1.253      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                                       vin 2.4                            tt, ss_cold, ff_hot  0.0629     0.8803     1.587      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                                       vin 3.0                            tt, ss_cold, ff_hot  -0.7312    0.5781     2.632      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                                       vin 3.6                            tt, ss_cold, ff_hot  -1.434     0.3728     3.709      %       at least -8, at most 8      schematic    met on the schematic
-Ton error, code chosen at 2.4 V                                                                       vin 1.8                            tt, ss_cold, ff_hot  0.7582     1.569      1.569      %       at least -8, at most 8      schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                                                                 vin 1.7, sigma/mean of 30 samples  tt                              0.02404                       at most 0.04                schematic    met on the schematic
-Ton sigma over mean, mismatch, code 8                                                                 vin 3.6, sigma/mean of 30 samples  tt                              0.02159                       at most 0.04                schematic    met on the schematic
-Ton sigma over mean, each sample trimmed                                                              vin 1.7, sigma/mean of 30 samples  tt                              0.01297                       at most 0.025               schematic    met on the schematic (stretch)
-Ton sigma over mean, each sample trimmed                                                              vin 3.6, sigma/mean of 30 samples  tt                              0.009765                      at most 0.025               schematic    met on the schematic (stretch)
-Model Ton against the extracted transistors                                                           vin 1.7                            tt, ss_cold, ff_hot  0.6266     0.7809     0.9741     %       at least -4, at most 4      model        met on the schematic
-Model Ton against the extracted transistors                                                           vin 2.4                            tt, ss_cold, ff_hot  0.0816     0.1956     0.1956     %       at least -4, at most 4      model        met on the schematic
-Model Ton against the extracted transistors                                                           vin 3.6                            tt, ss_cold, ff_hot  -0.2339    -0.0925    -0.0925    %       at least -4, at most 4      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                            vin 1.7                            tt                              2.589                 %       at least -5, at most 5      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                            vin 2.4                            tt                              1.078                 %       at least -5, at most 5      model        met on the schematic
-Ton of the Verilog-A view against 55.5 ns V, mid trim code                                            vin 3.6                            tt                              0.28                  %       at least -5, at most 5      model        met on the schematic
+Ton error against 55.5 ns V, code 8                                                                                     vin 1.7                            tt                              1.476                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                                                     vin 2.4                            tt                              0.4951                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, code 8                                                                                     vin 3.6                            tt                              -0.1095               %       at least -5, at most 5      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                                         vin 1.7                            tt, ss_cold, ff_hot  0.3017     1.476      1.476      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                                         vin 2.0                            tt, ss_cold, ff_hot  0.4824     0.9006     0.9006     %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                                         vin 2.4                            tt, ss_cold, ff_hot  -0.1732    0.4951     1.052      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                                         vin 3.0                            tt, ss_cold, ff_hot  -0.9909    0.1494     2.029      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                                         vin 3.6                            tt, ss_cold, ff_hot  -1.704     -0.1095    3.061      %       at least -8, at most 8      schematic    met on the schematic
+Ton error, code chosen at 2.4 V                                                                                         vin 1.8                            tt, ss_cold, ff_hot  0.313      1.239      1.239      %       at least -8, at most 8      schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                                                   vin 1.7, sigma/mean of 30 samples  tt                              0.02206                       at most 0.04                schematic    met on the schematic
+Ton sigma over mean, mismatch, code 8                                                                                   vin 3.6, sigma/mean of 30 samples  tt                              0.01836                       at most 0.04                schematic    met on the schematic
+Ton sigma over mean, each sample trimmed                                                                                vin 1.7, sigma/mean of 30 samples  tt                              0.01366                       at most 0.025               schematic    met on the schematic (stretch)
+Ton sigma over mean, each sample trimmed                                                                                vin 3.6, sigma/mean of 30 samples  tt                              0.009989                      at most 0.025               schematic    met on the schematic (stretch)
+Model Ton against the extracted transistors                                                                             vin 1.7                            tt, ss_cold, ff_hot  0.6092     0.7764     0.9251     %       at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                                                                             vin 2.4                            tt, ss_cold, ff_hot  0.053      0.1982     0.1982     %       at least -4, at most 4      model        met on the schematic
+Model Ton against the extracted transistors                                                                             vin 3.6                            tt, ss_cold, ff_hot  -0.2969    -0.1415    -0.1415    %       at least -4, at most 4      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                                              vin 1.7                            tt                              2.264                 %       at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                                              vin 2.4                            tt                              0.6943                %       at least -5, at most 5      model        met on the schematic
+Ton of the Verilog-A view against 55.5 ns V, mid trim code                                                              vin 3.6                            tt                              -0.2508               %       at least -5, at most 5      model        met on the schematic
 **Trim**
-Range below the centre, code 0                                                                        vin 2.4                            tt, ss_cold, ff_hot  25.22      25.81      25.81      %       at least 25                 schematic    met on the schematic
-Range above the centre, code 15                                                                       vin 2.4                            tt, ss_cold, ff_hot  25.12      25.68      25.68      %       at least 25                 schematic    met on the schematic
-Largest step                                                                                          vin 2.4                            tt, ss_cold, ff_hot  3.385      3.456      3.456      %       at most 3.5                 schematic    met on the schematic
-Pulse width, code moved during the pulse                                                              vin 3.6                            tt, ss_cold, ff_hot  -0.004538             8.882e-14  %       at least -0.5, at most 0.5  schematic    met on the schematic
-Change of the next pulse, code moved                                                                  vin 3.6                            tt, ss_cold, ff_hot  20.87      21.47      21.47      %       at least 10                 schematic    met on the schematic
+Range below the centre, code 0                                                                                          vin 2.4                            tt, ss_cold, ff_hot  25.28      25.91      25.91      %       at least 25                 schematic    met on the schematic
+Range above the centre, code 15                                                                                         vin 2.4                            tt, ss_cold, ff_hot  25.17      25.78      25.78      %       at least 25                 schematic    met on the schematic
+Largest step                                                                                                            vin 2.4                            tt, ss_cold, ff_hot  3.394      3.473      3.473      %       at most 3.5                 schematic    met on the schematic
+Pulse width, code moved during the pulse                                                                                vin 3.6                            tt, ss_cold, ff_hot  -0.004552             0.003896   %       at least -0.5, at most 0.5  schematic    met on the schematic
+Change of the next pulse, code moved                                                                                    vin 3.6                            tt, ss_cold, ff_hot  20.91      21.56      21.56      %       at least 10                 schematic    met on the schematic
 **Output**
-Trigger to output rising edge                                                                         vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76       3.513      ns      at most 5                   schematic    met on the schematic
-Trigger to output rising edge                                                                         vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156      1.394      ns      at most 5                   schematic    met on the schematic
-Output high, below vin                                                                                vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279      0.538      mV      at most 50                  schematic    met on the schematic
-Output high, below vin                                                                                vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV      at most 50                  schematic    met on the schematic
-Output low, above ground                                                                              vin 1.7                            tt, ss_cold, ff_hot  4.988e-05  0.0002099  0.0004974  mV      at most 50                  schematic    met on the schematic
-Output low, above ground                                                                              vin 3.6                            tt, ss_cold, ff_hot  0.0009488  0.003276   0.003969   mV      at most 50                  schematic    met on the schematic
+Trigger to output rising edge                                                                                           vin 1.7                            tt, ss_cold, ff_hot  2.288      2.76       3.513      ns      at most 5                   schematic    met on the schematic
+Trigger to output rising edge                                                                                           vin 3.6                            tt, ss_cold, ff_hot  1.063      1.156      1.394      ns      at most 5                   schematic    met on the schematic
+Output high, below vin                                                                                                  vin 1.7                            tt, ss_cold, ff_hot  0.177      0.279      0.538      mV      at most 50                  schematic    met on the schematic
+Output high, below vin                                                                                                  vin 3.6                            tt, ss_cold, ff_hot  0          0          0          mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                                                vin 1.7                            tt, ss_cold, ff_hot  0.000103   0.0002359  0.0003758  mV      at most 50                  schematic    met on the schematic
+Output low, above ground                                                                                                vin 3.6                            tt, ss_cold, ff_hot  0.001304   0.003966   0.004753   mV      at most 50                  schematic    met on the schematic
 **Supply current**
-Average, retrigger every 100 ns, load charge excluded                                                 vin 3.6                            tt                              39.75                 uA      at most 40                  schematic    met on the schematic
-Idle, en high                                                                                         vin 3.6                            tt                              18.67                 uA      at most 24                  schematic    met on the schematic
-Idle, en high, stretch                                                                                vin 3.6                            tt                              18.67                 uA      at most 12                  schematic    missed on the schematic (stretch)
+Average, retrigger every 100 ns, load charge excluded                                                                   vin 3.6                            tt                              39.51                 uA      at most 40                  schematic    met on the schematic
+Idle, en high                                                                                                           vin 3.6                            tt                              18.67                 uA      at most 24                  schematic    met on the schematic
+Idle, en high, stretch                                                                                                  vin 3.6                            tt                              18.67                 uA      at most 12                  schematic    missed on the schematic (stretch)
 **Stability and start-up**
-Clamp loop phase margin                                                                               vin 1.7                            tt, ss_cold, ff_hot  66.43      72.29      74.37      deg     at least 50                 extracted    met
-Clamp loop phase margin                                                                               vin 3.6                            tt, ss_cold, ff_hot  82.77      90.69      90.69      deg     at least 50                 extracted    met
-Generator within 1 % of final after en                                                                vin 1.7                            tt, ss_cold, ff_hot  0.566      0.566      0.6342     us      at most 1                   extracted    met
-Generator within 1 % of final after en                                                                vin 3.6                            tt, ss_cold, ff_hot  0.6427     0.6427     0.7137     us      at most 1                   extracted    met
-Comparator decision after its bias is switched on                                                                                        tt, ss_cold, ff_hot  6.462      7.301      9.631      ns      at most 10                  extracted    met
+Clamp loop phase margin                                                                                                 vin 1.7                            tt, ss_cold, ff_hot  66.43      72.29      74.37      deg     at least 50                 extracted    met
+Clamp loop phase margin                                                                                                 vin 3.6                            tt, ss_cold, ff_hot  82.77      90.69      90.69      deg     at least 50                 extracted    met
+Generator within 1 % of final after en                                                                                  vin 1.7                            tt, ss_cold, ff_hot  0.566      0.566      0.6342     us      at most 1                   extracted    met
+Generator within 1 % of final after en                                                                                  vin 3.6                            tt, ss_cold, ff_hot  0.6427     0.6427     0.7137     us      at most 1                   extracted    met
+Comparator decision after its bias is switched on                                                                                                          tt, ss_cold, ff_hot  6.512      7.385      9.765      ns      at most 10                  extracted    met
 **Comparator and ramp**
-Comparator delay, 22 mV/ns ramp                                                                                                          tt, ss_cold, ff_hot  1.134      1.652      2.628      ns      at least 0, at most 2.5     extracted    missed
-Comparator delay, 22 mV/ns ramp                                                                                                          tt                              1.652                 ns      at most 1.5                 extracted    missed
-Comparator delay, 4.5 mV/ns ramp                                                                                                         tt, ss_cold, ff_hot  -0.186     1.52       3.84       ns      at least -1                 extracted    met
-Ramp deviation 1 ns after release                                                                     vin 1.7                            tt, ss_cold, ff_hot  -4.667     -3.178     -1.212     mV      at least -5, at most 5      schematic    met on the schematic
-Ramp deviation 1 ns after release                                                                     vin 3.6                            tt, ss_cold, ff_hot  0.8941     1.612      3.124      mV      at least -5, at most 5      schematic    met on the schematic
-Ramp intercept at release                                                                             vin 1.7                            tt, ss_cold, ff_hot  -3.712     -0.004038  6.231      mV      at least -5, at most 5      schematic    missed on the schematic
-Ramp intercept at release                                                                             vin 3.6                            tt, ss_cold, ff_hot  -15.93     -15.93     -13.11     mV      at least -5, at most 5      schematic    missed on the schematic
+Comparator delay, 22 mV/ns ramp                                                                                                                            tt, ss_cold, ff_hot  1.11       1.599      2.539      ns      at least 0, at most 2.5     extracted    missed
+Comparator delay, 22 mV/ns ramp                                                                                                                            tt                              1.599                 ns      at most 1.5                 extracted    missed
+Comparator delay, 4.5 mV/ns ramp                                                                                                                           tt, ss_cold, ff_hot  -0.2035    1.445      3.677      ns      at least -1                 extracted    met
+Ramp deviation 1 ns after release                                                                                       vin 1.7                            tt, ss_cold, ff_hot  -4.742     -3.282     -1.272     mV      at least -5, at most 5      schematic    met on the schematic
+Ramp deviation 1 ns after release                                                                                       vin 3.6                            tt, ss_cold, ff_hot  0.7709     1.473      3.021      mV      at least -5, at most 5      schematic    met on the schematic
+Ramp intercept at release                                                                                               vin 1.7                            tt, ss_cold, ff_hot  -2.926     0.6099     6.422      mV      at least -5, at most 5      schematic    missed on the schematic
+Ramp intercept at release                                                                                               vin 3.6                            tt, ss_cold, ff_hot  -15.45     -15.45     -12.63     mV      at least -5, at most 5      schematic    missed on the schematic
 **Function**
-Correct pulses of four triggers                                                                       vin 1.7                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                                       vin 3.6                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                                       vin 1.7                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
-Correct pulses of four triggers                                                                       vin 3.6                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
-Wrong pulses, second trigger near the pulse end                                                       vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
-Wrong pulses after en rises or glitches                                                               vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
-Highest x after en rises                                                                              vin 3.6                            tt, ss_cold, ff_hot  1.802      1.854      1.915      V       at most 1.98                schematic    met on the schematic
-Wrong pulses while vdd ramps, en tied to vdd                                                                                             tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
-Longest pulse over the settled width, vdd ramp                                                                                           tt, ss_cold, ff_hot  0          0          0.254      %       at most 2                   schematic    met on the schematic
-Highest x while vdd ramps                                                                                                                tt, ss_cold, ff_hot  1.237      1.482      1.795      V       at most 1.98                schematic    met on the schematic
+Correct pulses of four triggers                                                                                         vin 1.7                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                                                         vin 3.6                            tt                              4                             at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                                                         vin 1.7                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
+Correct pulses of four triggers                                                                                         vin 3.6                            tt, ss_cold, ff_hot  4          4          4                  at least 4, at most 4       schematic    met on the schematic
+Wrong pulses, second trigger near the pulse end                                                                         vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Wrong pulses after en rises or glitches                                                                                 vin 3.6                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Highest x after en rises                                                                                                vin 3.6                            tt, ss_cold, ff_hot  1.802      1.854      1.915      V       at most 1.98                schematic    met on the schematic
+Wrong pulses while vdd ramps, en tied to vdd                                                                                                               tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Longest pulse over the settled width, vdd ramp                                                                                                             tt, ss_cold, ff_hot  0          0.058      0.222      %       at most 2                   schematic    met on the schematic
+Highest x while vdd ramps                                                                                                                                  tt, ss_cold, ff_hot  1.24       1.484      1.795      V       at most 1.98                schematic    met on the schematic
 **Supply loss**
-Output while vdd is absent or lost                                                                    vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36      22.12      mV      at most 50                  schematic    met on the schematic
-Highest x while vdd is absent or lost                                                                 vin 3.6                            tt, ss_cold, ff_hot  1.764      1.793      1.793      V       at most 1.98                schematic    met on the schematic
-vdd falling during a pulse, to out low                                                                vin 3.6                            tt, ss_cold, ff_hot  3.41       4.88       6.22       ns      at most 10                  schematic    met on the schematic
-Highest x, vdd at 0 V                                                                                                                    tt, ss_cold, ff_hot  1.208      1.244      1.339      V       at most 1.98                extracted    met
-Pulse with vdd sagging below its range                                                                vsag 0.8                           tt, ss_cold, ff_hot  11.27      12.56      15.97      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                                vsag 0.9                           tt, ss_cold, ff_hot  12.24      13.4       21.15      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                                vsag 1.0                           tt, ss_cold, ff_hot  13.24      15.05      147.1      ns      at most 250                 schematic    met on the schematic
-Pulse with vdd sagging below its range                                                                vsag 1.1                           tt, ss_cold, ff_hot  14.32      21.27      151.5      ns      at most 250                 schematic    met on the schematic
-Supply detector threshold                                                                                                                tt, ss_cold, ff_hot  1.419      1.463      1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
-Supply detector threshold, mismatch                                                                                                      tt, 30 samples       1.388                 1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Output while vdd is absent or lost                                                                                      vin 3.6                            tt, ss_cold, ff_hot  11.78      17.36      22.12      mV      at most 50                  schematic    met on the schematic
+Highest x while vdd is absent or lost                                                                                   vin 3.6                            tt, ss_cold, ff_hot  1.763      1.794      1.794      V       at most 1.98                schematic    met on the schematic
+vdd falling during a pulse, to out low                                                                                  vin 3.6                            tt, ss_cold, ff_hot  3.42       4.92       6.25       ns      at most 10                  schematic    met on the schematic
+Highest x, vdd at 0 V                                                                                                                                      tt, ss_cold, ff_hot  1.208      1.244      1.339      V       at most 1.98                extracted    met
+Pulse with vdd sagging below its range                                                                                  vsag 0.8                           tt, ss_cold, ff_hot  11.27      12.6       15.63      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                                                  vsag 0.9                           tt, ss_cold, ff_hot  12.26      13.41      21.15      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                                                  vsag 1.0                           tt, ss_cold, ff_hot  13.26      15.05      147.1      ns      at most 250                 schematic    met on the schematic
+Pulse with vdd sagging below its range                                                                                  vsag 1.1                           tt, ss_cold, ff_hot  14.33      21.27      151.5      ns      at most 250                 schematic    met on the schematic
+Supply detector threshold                                                                                                                                  tt, ss_cold, ff_hot  1.419      1.463      1.508      V       at least 1.3, at most 1.58  schematic    met on the schematic
+Supply detector threshold, mismatch                                                                                                                        tt, 30 samples       1.388                 1.502      V       at least 1.3, at most 1.58  schematic    met on the schematic
 **Trim hold logic**
-Self-checking logic testbench failures                                                                                                   tt                              0                             at most 0                   RTL, routed  met
-Unknown outputs after reset                                                                                                              tt                              0                             at most 0                   RTL, routed  met
-Routing, DRC and antenna violations of the logic                                                                                         tt                              0                             at most 0                   routed       met
-Worst setup slack, slow and fast, 5% derate                                                                                              tt                              10.02                 ns      at least 0                  routed       met
-Worst hold slack, slow and fast, 5% derate                                                                                               tt                              4.69                  ns      at least 0                  routed       met
+Self-checking logic testbench failures                                                                                                                     tt                              0                             at most 0                   RTL, routed  met
+Unknown outputs after reset                                                                                                                                tt                              0                             at most 0                   RTL, routed  met
+Routing, DRC and antenna violations of the logic                                                                                                           tt                              0                             at most 0                   routed       met
+Worst setup slack, slow and fast, 5% derate                                                                                                                tt                              10.02                 ns      at least 0                  routed       met
+Worst hold slack, slow and fast, 5% derate                                                                                                                 tt                              4.69                  ns      at least 0                  routed       met
 **Other rows**
-Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                                tt, ss_cold, ff_hot  1.421      1.421      2.985      points  at most 4                   schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                    vin 1.7                            tt                              1.794                 %       at least -3, at most 3      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                    vin 2.4                            tt                              0.8803                %       at least -3, at most 3      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                    vin 3.6                            tt                              0.3728                %       at least -3, at most 3      schematic    met on the schematic
-Average current, retrigger every 100 ns, less the load charge, with margin to iavg                    vin 3.6                            tt                              39.75                 uA      at most 34                  schematic    missed on the schematic
-Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma                     vin 1.7, sigma/mean of 30 samples  tt                              0.02404                       at most 0.027               schematic    met on the schematic
-Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it           vreframp 1                         tt, ss_cold, ff_hot  0          1          4                  at most 0                   schematic    missed on the schematic
-Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it           vreframp 2                         tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    missed on the schematic
-Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it                vreframp 1                         tt, ss_cold, ff_hot  0.003      0.003      638.8      %       at most 2                   schematic    missed on the schematic
-Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it                vreframp 2                         tt, ss_cold, ff_hot  0          0          0.303      %       at most 2                   schematic    missed on the schematic
-Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse                 vin 1.7                            tt, ss_cold, ff_hot  0.1401     0.2808     0.3687     %       at least -0.5, at most 0.5  schematic    met on the schematic
-Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse                 vin 3.6                            tt, ss_cold, ff_hot  -0.05152   0.0296     0.0296     %       at least -0.5, at most 0.5  schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 5, vin 1.7                     tt                              2.378                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 5, vin 2.4                     tt                              1.023                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 7, vin 1.7                     tt                              2.55                  %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 7, vin 2.4                     tt                              1.35                  %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 10, vin 1.7                    tt                              2.504                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 10, vin 2.4                    tt                              1.381                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 12, vin 1.7                    tt                              2.456                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 12, vin 2.4                    tt                              1.337                 %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 7, vin 3.6                     tt                              0.3674                %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 10, vin 3.6                    tt                              0.4685                %       at least -5, at most 5      schematic    met on the schematic
-Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended  gap 12, vin 3.6                    tt                              0.469                 %       at least -5, at most 5      schematic    met on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                               vin 1.7                            tt                              4.668                 %       at least -3, at most 3      schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                               vin 2.4                            tt                              4.384                 %       at least -3, at most 3      schematic    missed on the schematic
-Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                               vin 3.6                            tt                              3.847                 %       at least -3, at most 3      schematic    missed on the schematic
-Comparator delay of a pulse 40 ns after the previous one, against the first pulse                     vin 3.6                            tt, ss_cold, ff_hot  -39.35     -27.89     -18.36     ps      at least -100, at most 100  extracted    met
-Longest pulse over the settled width, vref rising with vdd to 1.62 V, 85 C                            temp 85, vdd 1.62, vreframp 1      tt, ss_cold, ff_hot  856.1      3267.6     7546.8     %       at most 2                   schematic    missed on the schematic
-====================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
+Largest minus least Ton error over vin 1.7 to 3.6 V, code chosen at 2.4 V                                                                                  tt, ss_cold, ff_hot  1.586      1.586      2.98       points  at most 4                   schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                                      vin 1.7                            tt                              1.476                 %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                                      vin 2.4                            tt                              0.4951                %       at least -3, at most 3      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, with margin to ton_typ                                                      vin 3.6                            tt                              -0.1095               %       at least -3, at most 3      schematic    met on the schematic
+Average current, retrigger every 100 ns, less the load charge, with margin to iavg                                      vin 3.6                            tt                              39.51                 uA      at most 34                  schematic    missed on the schematic
+Ton sigma over mean at vin 1.7 V, mismatch, trim code 8, with margin to ton_sigma                                       vin 1.7, sigma/mean of 30 samples  tt                              0.02206                       at most 0.027               schematic    met on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it                             vreframp 1                         tt, ss_cold, ff_hot  0          1          4                  at most 0                   schematic    missed on the schematic
+Pulses that differ from the settled width while vdd ramps, vref rising with vdd or after it                             vreframp 2                         tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it                                  vreframp 1                         tt, ss_cold, ff_hot  0.011      0.063      627.9      %       at most 2                   schematic    missed on the schematic
+Longest pulse over the settled width while vdd ramps, vref rising with vdd or after it                                  vreframp 2                         tt, ss_cold, ff_hot  0          0          0.134      %       at most 2                   schematic    missed on the schematic
+Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse                                   vin 1.7                            tt, ss_cold, ff_hot  0.08266    0.2223     0.3733     %       at least -0.5, at most 0.5  schematic    met on the schematic
+Width of a pulse that starts 40 ns after the previous one ended, against a lone pulse                                   vin 3.6                            tt, ss_cold, ff_hot  -0.02797   0.002554   0.002554   %       at least -0.5, at most 0.5  schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 5, vin 1.7                     tt                              2.043                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 5, vin 2.4                     tt                              0.619                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 7, vin 1.7                     tt                              2.21                  %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 7, vin 2.4                     tt                              0.9364                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 10, vin 1.7                    tt                              2.156                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 10, vin 2.4                    tt                              0.9593                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 12, vin 1.7                    tt                              2.104                 %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 12, vin 2.4                    tt                              0.9146                %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 7, vin 3.6                     tt                              -0.1238               %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 10, vin 3.6                    tt                              -0.04363              %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V, mid trim code, of a pulse triggered gap ns after the previous one ended                    gap 12, vin 3.6                    tt                              -0.04657              %       at least -5, at most 5      schematic    met on the schematic
+Ton error against 55.5 ns V of a pulse triggered 8 to 28 ns after the previous one ended, corner's code, the worst gap  vin 1.7                            tt, ss_cold, ff_hot  0.6224     2.182      2.196      %       at least -8, at most 8      schematic    met on the schematic
+Ton error against 55.5 ns V of a pulse triggered 8 to 28 ns after the previous one ended, corner's code, the worst gap  vin 2.4                            tt, ss_cold, ff_hot  0.3841     0.9435     1.282      %       at least -8, at most 8      schematic    met on the schematic
+Pulses triggered 8 to 28 ns after the previous one ended that do not come within 50 mV of vin                           vin 1.7                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Pulses triggered 8 to 28 ns after the previous one ended that do not come within 50 mV of vin                           vin 2.4                            tt, ss_cold, ff_hot  0          0          0                  at most 0                   schematic    met on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                                                 vin 1.7                            tt                              4.704                 %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                                                 vin 2.4                            tt                              4.434                 %       at least -3, at most 3      schematic    missed on the schematic
+Ton at -20 or 85 C against 27 C with trim code 8, the worse end, signed                                                 vin 3.6                            tt                              3.903                 %       at least -3, at most 3      schematic    missed on the schematic
+Comparator delay of a pulse 40 ns after the previous one, against the first pulse                                       vin 3.6                            tt, ss_cold, ff_hot  -36.42     -22.81     -13.65     ps      at least -100, at most 100  extracted    met
+Longest pulse over the settled width, vref rising with vdd to 1.62 V, 85 C                                              temp 85, vdd 1.62, vreframp 1      tt, ss_cold, ff_hot  854.3      3233.0     7292.9     %       at most 2                   schematic    missed on the schematic
+======================================================================================================================  =================================  ===================  =========  =========  =========  ======  ==========================  ===========  =================================
 
 .. characteristics end
 

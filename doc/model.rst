@@ -170,7 +170,7 @@ within ±4% at vin 1.7, 2.4 and 3.6 V at every corner, at trim code 8. The
 transistor Ton is the whole bort top at code 8, as in the ton bench. The
 project's row review_model_ton holds the view's own Ton within ±5% of
 55.5 ns V at typical. The figures below come from the bench ``model`` in the
-sign-off run of ``bash .ci/run`` on a fresh clone of commit 7f7e01f, the same
+sign-off run of ``bash .ci/run`` on a fresh clone of commit a23308b, the same
 runs as
 ``signoff sim -j 1 signoff/bort.toml model --corner C --at vin=1.7,2.4,3.6 --samples 0``,
 which simulates the extracted bort_gen, bort_ramp and bort_comp with bort_ctl

@@ -76,69 +76,71 @@ The standing branches are the technique's own. The resistor current and its two 
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a fresh clone of commit ecff851 (the comparator with its tail grounded while off, the recentred ramp and generator), with 8 cores and an empty HOME (23 min 12 s), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. That run stopped on one pending row, review_sigma_low, which its new mismatch draws met; the row was taken off the list afterwards. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
+Every figure below is from the run of `bash .ci/run` on a fresh clone of commit a23308b (the comparator with its tail and load boost grounded while off), with 8 cores and an empty HOME (26 min 49 s), read from its `build/signoff/bort/spec/values.csv` by `scripts/results.tcl`. The netlist column is signoff's own word. It prints "schematic" whenever any block of a bench is schematic, and bort_ctl and bort_drv always are, so the whole-circuit rows, Ton among them, read "schematic" although they simulate the extracted bort_gen, bort_ramp and bort_comp. It prints "configured" for the benches that hold drawn cells alone, which simulate their extractions, and for the logic and flow benches, whose figures come from the Icarus bench of the RTL with the routed netlist in ngspice (logic_bench, logic_reset) and from the OpenROAD flow's routed design (flow_*). model_agree and review_model_ton come from the Verilog-A view: model_agree sets its Ton against the whole circuit with the extracted core at the same corner, and review_model_ton judges its own Ton; both read "schematic" for the same reason as Ton. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, −20 C, resistor and capacitor high) and ff_hot (1.98 V, 85 C, low). Rows named review_* and case_* are the project's own.
 
 <!-- results begin: typed by scripts/results.tcl from the run named above; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | unit | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ton_typ | at least -5, at most 5 | 1.794 / 0.8803 / 0.3728 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| ton_corners | at least -8, at most 8 | 1.794 / 1.253 / 0.8803 / 0.5781 / 0.3728 (vin 1.7/2.0/2.4/3.0/3.6) | 0.724 / 0.9552 / 1.587 / 2.632 / 3.709 (vin 1.7/2.0/2.4/3.0/3.6) | 1.474 / 0.7478 / 0.0629 / -0.7312 / -1.434 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
-| ton_sigma | at most 0.04 | 0.02404 / 0.02159 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
-| ton_sigma_trimmed | at most 0.025 | 0.01297 / 0.009765 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
-| trim_down | at least 25 | 25.81 (vin 2.4) | 25.38 (vin 2.4) | 25.22 (vin 2.4) | % | schematic | met on the schematic |
-| trim_up | at least 25 | 25.68 (vin 2.4) | 25.21 (vin 2.4) | 25.12 (vin 2.4) | % | schematic | met on the schematic |
-| trim_step | at most 3.5 | 3.456 (vin 2.4) | 3.406 (vin 2.4) | 3.385 (vin 2.4) | % | schematic | met on the schematic |
+| ton_typ | at least -5, at most 5 | 1.476 / 0.4951 / -0.1095 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| ton_corners | at least -8, at most 8 | 1.476 / 0.9006 / 0.4951 / 0.1494 / -0.1095 (vin 1.7/2.0/2.4/3.0/3.6) | 0.3017 / 0.4824 / 1.052 / 2.029 / 3.061 (vin 1.7/2.0/2.4/3.0/3.6) | 1.276 / 0.5328 / -0.1732 / -0.9909 / -1.704 (vin 1.7/2.0/2.4/3.0/3.6) | % | schematic | met on the schematic |
+| ton_sigma | at most 0.04 | 0.02206 / 0.01836 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
+| ton_sigma_trimmed | at most 0.025 | 0.01366 / 0.009989 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic (stretch) |
+| trim_down | at least 25 | 25.91 (vin 2.4) | 25.47 (vin 2.4) | 25.28 (vin 2.4) | % | schematic | met on the schematic |
+| trim_up | at least 25 | 25.78 (vin 2.4) | 25.3 (vin 2.4) | 25.17 (vin 2.4) | % | schematic | met on the schematic |
+| trim_step | at most 3.5 | 3.473 (vin 2.4) | 3.416 (vin 2.4) | 3.394 (vin 2.4) | % | schematic | met on the schematic |
 | delay | at most 5 | 2.76 / 1.156 (vin 1.7/3.6) | 3.513 / 1.394 (vin 1.7/3.6) | 2.288 / 1.063 (vin 1.7/3.6) | ns | schematic | met on the schematic |
 | out_high | at most 50 | 0.279 / 0 (vin 1.7/3.6) | 0.538 / 0 (vin 1.7/3.6) | 0.177 / 0 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| out_low | at most 50 | 0.0002099 / 0.003276 (vin 1.7/3.6) | 4.988e-05 / 0.003969 (vin 1.7/3.6) | 0.0004974 / 0.0009488 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| iavg | at most 40 | 39.75 (vin 3.6) |  |  | uA | schematic | met on the schematic |
+| out_low | at most 50 | 0.0002359 / 0.003966 (vin 1.7/3.6) | 0.000103 / 0.004753 (vin 1.7/3.6) | 0.0003758 / 0.001304 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| iavg | at most 40 | 39.51 (vin 3.6) |  |  | uA | schematic | met on the schematic |
 | iidle | at most 24 | 18.67 (vin 3.6) |  |  | uA | schematic | met on the schematic |
 | iidle_stretch | at most 12 | 18.67 (vin 3.6) |  |  | uA | schematic | missed on the schematic (stretch) |
 | clamp_pm | at least 50 | 72.29 / 90.69 (vin 1.7/3.6) | 74.37 / 88.26 (vin 1.7/3.6) | 66.43 / 82.77 (vin 1.7/3.6) | deg | configured | met |
 | gen_settle | at most 1 | 0.566 / 0.6427 (vin 1.7/3.6) | 0.6314 / 0.7137 (vin 1.7/3.6) | 0.6342 / 0.6636 (vin 1.7/3.6) | us | configured | met |
-| comp_ready | at most 10 | 7.301 | 9.631 | 6.462 | ns | configured | met |
+| comp_ready | at most 10 | 7.385 | 9.765 | 6.512 | ns | configured | met |
 | function_typ | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) |  |  |  | schematic | met on the schematic |
 | function_corners | at least 4, at most 4 | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) | 4 / 4 (vin 1.7/3.6) |  | schematic | met on the schematic |
-| model_agree | at least -4, at most 4 | 0.7809 / 0.1956 / -0.0925 (vin 1.7/2.4/3.6) | 0.9741 / 0.0816 / -0.2339 (vin 1.7/2.4/3.6) | 0.6266 / 0.0816 / -0.2117 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
+| model_agree | at least -4, at most 4 | 0.7764 / 0.1982 / -0.1415 (vin 1.7/2.4/3.6) | 0.9251 / 0.053 / -0.2969 (vin 1.7/2.4/3.6) | 0.6092 / 0.0707 / -0.22 (vin 1.7/2.4/3.6) | % | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  |  | configured | met |
 | flow_violations | at most 0 | 0 |  |  |  | configured | met |
 | flow_setup | at least 0 | 10.02 |  |  | ns | configured | met |
 | flow_hold | at least 0 | 4.69 |  |  | ns | configured | met |
 | review_hold_out | at most 50 | 17.36 (vin 3.6) | 22.12 (vin 3.6) | 11.78 (vin 3.6) | mV | schematic | met on the schematic |
-| review_hold_x | at most 1.98 | 1.793 (vin 3.6) | 1.764 (vin 3.6) | 1.779 (vin 3.6) | V | schematic | met on the schematic |
-| review_comp_delay | at least 0, at most 2.5 | 1.652 | 2.628 | 1.134 | ns | configured | missed |
-| review_comp_early | at least -1 | 1.52 | 3.84 | -0.186 | ns | configured | met |
-| review_comp_delay_typ | at most 1.5 | 1.652 |  |  | ns | configured | missed |
+| review_hold_x | at most 1.98 | 1.794 (vin 3.6) | 1.763 (vin 3.6) | 1.779 (vin 3.6) | V | schematic | met on the schematic |
+| review_comp_delay | at least 0, at most 2.5 | 1.599 | 2.539 | 1.11 | ns | configured | missed |
+| review_comp_early | at least -1 | 1.445 | 3.677 | -0.2035 | ns | configured | met |
+| review_comp_delay_typ | at most 1.5 | 1.599 |  |  | ns | configured | missed |
 | review_retrigger | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
-| review_ramp_start | at least -5, at most 5 | -3.178 / 1.612 (vin 1.7/3.6) | -1.212 / 0.8941 (vin 1.7/3.6) | -4.667 / 3.124 (vin 1.7/3.6) | mV | schematic | met on the schematic |
-| review_ramp_kick | at least -5, at most 5 | -0.004038 / -15.93 (vin 1.7/3.6) | -3.712 / -13.11 (vin 1.7/3.6) | 6.231 / -15.27 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
+| review_ramp_start | at least -5, at most 5 | -3.282 / 1.473 (vin 1.7/3.6) | -1.272 / 0.7709 (vin 1.7/3.6) | -4.742 / 3.021 (vin 1.7/3.6) | mV | schematic | met on the schematic |
+| review_ramp_kick | at least -5, at most 5 | 0.6099 / -15.45 (vin 1.7/3.6) | -2.926 / -12.63 (vin 1.7/3.6) | 6.422 / -15.09 (vin 1.7/3.6) | mV | schematic | missed on the schematic |
 | case_enable | at most 0 | 0 (vin 3.6) | 0 (vin 3.6) | 0 (vin 3.6) |  | schematic | met on the schematic |
 | case_gen_hold | at most 1.98 | 1.244 | 1.339 | 1.208 | V | configured | met |
-| review_hold_lost | at most 10 | 4.88 (vin 3.6) | 6.22 (vin 3.6) | 3.41 (vin 3.6) | ns | schematic | met on the schematic |
-| case_vdd_sag | at most 250 | 12.56 / 13.4 / 15.05 / 21.27 (vsag 0.8/0.9/1.0/1.1) | 15.97 / 21.15 / 147.1 / 151.5 (vsag 0.8/0.9/1.0/1.1) | 11.27 / 12.24 / 13.24 / 14.32 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
+| review_hold_lost | at most 10 | 4.92 (vin 3.6) | 6.25 (vin 3.6) | 3.42 (vin 3.6) | ns | schematic | met on the schematic |
+| case_vdd_sag | at most 250 | 12.6 / 13.41 / 15.05 / 21.27 (vsag 0.8/0.9/1.0/1.1) | 15.63 / 21.15 / 147.1 / 151.5 (vsag 0.8/0.9/1.0/1.1) | 11.27 / 12.26 / 13.26 / 14.33 (vsag 0.8/0.9/1.0/1.1) | ns | schematic | met on the schematic |
 | case_vok | at least 1.3, at most 1.58 | 1.463 | 1.419 | 1.508 | V | schematic | met on the schematic |
 | case_vok_mismatch | at least 1.3, at most 1.58 | 1.388 to 1.502 (30 values) |  |  | V | schematic | met on the schematic |
 | case_powerup | at most 0 | 0 | 0 | 0 |  | schematic | met on the schematic |
-| case_powerup_longest | at most 2 | 0 | 0.254 | 0.14 | % | schematic | met on the schematic |
-| case_powerup_x | at most 1.98 | 1.482 | 1.237 | 1.795 | V | schematic | met on the schematic |
-| case_trim_between | at least -8, at most 8 | 1.569 (vin 1.8) | 0.7582 (vin 1.8) | 1.199 (vin 1.8) | % | schematic | met on the schematic |
+| case_powerup_longest | at most 2 | 0.058 | 0 | 0.222 | % | schematic | met on the schematic |
+| case_powerup_x | at most 1.98 | 1.484 | 1.24 | 1.795 | V | schematic | met on the schematic |
+| case_trim_between | at least -8, at most 8 | 1.239 (vin 1.8) | 0.313 (vin 1.8) | 0.9962 (vin 1.8) | % | schematic | met on the schematic |
 | case_enable_x | at most 1.98 | 1.854 (vin 3.6) | 1.915 (vin 3.6) | 1.802 (vin 3.6) | V | schematic | met on the schematic |
-| review_model_ton | at least -5, at most 5 | 2.589 / 1.078 / 0.28 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| case_trim_hold | at least -0.5, at most 0.5 | -0.0001723 / 8.882e-14 (vin 3.6/3.6) | -0.0004598 / 4.441e-14 (vin 3.6/3.6) | -0.00363 / -0.004538 (vin 3.6/3.6) | % | schematic | met on the schematic |
-| case_trim_next | at least 10 | 21.47 (vin 3.6) | 21.04 (vin 3.6) | 20.87 (vin 3.6) | % | schematic | met on the schematic |
-| review_ton_tilt | at most 4 | 1.421 | 2.985 | 2.908 | points | schematic | met on the schematic |
-| review_ton_typ_margin | at least -3, at most 3 | 1.794 / 0.8803 / 0.3728 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
-| review_iavg_margin | at most 34 | 39.75 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
-| review_sigma_low | at most 0.027 | 0.02404 (vin 1.7) |  |  |  | schematic | met on the schematic |
+| review_model_ton | at least -5, at most 5 | 2.264 / 0.6943 / -0.2508 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| case_trim_hold | at least -0.5, at most 0.5 | -0.000303 / 0.003896 (vin 3.6/3.6) | -0.0006403 / -0.001068 (vin 3.6/3.6) | -0.003742 / -0.004552 (vin 3.6/3.6) | % | schematic | met on the schematic |
+| case_trim_next | at least 10 | 21.56 (vin 3.6) | 21.07 (vin 3.6) | 20.91 (vin 3.6) | % | schematic | met on the schematic |
+| review_ton_tilt | at most 4 | 1.586 | 2.759 | 2.98 | points | schematic | met on the schematic |
+| review_ton_typ_margin | at least -3, at most 3 | 1.476 / 0.4951 / -0.1095 (vin 1.7/2.4/3.6) |  |  | % | schematic | met on the schematic |
+| review_iavg_margin | at most 34 | 39.51 (vin 3.6) |  |  | uA | schematic | missed on the schematic |
+| review_sigma_low | at most 0.027 | 0.02206 (vin 1.7) |  |  |  | schematic | met on the schematic |
 | case_powerup_vref | at most 0 | 1 / 0 (vreframp 1/2) | 0 / 0 (vreframp 1/2) | 4 / 0 (vreframp 1/2) |  | schematic | missed on the schematic |
-| case_powerup_vref_longest | at most 2 | 0.003 / 0 (vreframp 1/2) | 0.254 / 0.303 (vreframp 1/2) | 638.8 / 0.02 (vreframp 1/2) | % | schematic | missed on the schematic |
-| review_ton_history | at least -0.5, at most 0.5 | 0.2808 / 0.0296 (vin 1.7/3.6) | 0.1401 / 0.01436 (vin 1.7/3.6) | 0.3687 / -0.05152 (vin 1.7/3.6) | % | schematic | met on the schematic |
-| review_ton_retrig | at least -5, at most 5 | 1.023 to 2.55 (8 values) |  |  | % | schematic | met on the schematic |
-| review_ton_retrig_fast | at least -5, at most 5 | 0.3674 / 0.4685 / 0.469 (gap 7/10/12) |  |  | % | schematic | met on the schematic |
-| review_ton_temp | at least -3, at most 3 | 4.668 / 4.384 / 3.847 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
-| review_comp_history | at least -100, at most 100 | -27.89 (vin 3.6) | -18.36 (vin 3.6) | -39.35 (vin 3.6) | ps | configured | met |
-| case_powerup_vref_hot | at most 2 | 3267.6 (temp 85) | 856.1 (temp 85) | 7546.8 (temp 85) | % | schematic | missed on the schematic |
+| case_powerup_vref_longest | at most 2 | 0.063 / 0 (vreframp 1/2) | 0.011 / 0.004 (vreframp 1/2) | 627.9 / 0.134 (vreframp 1/2) | % | schematic | missed on the schematic |
+| review_ton_history | at least -0.5, at most 0.5 | 0.2223 / 0.002554 (vin 1.7/3.6) | 0.08266 / -0.01135 (vin 1.7/3.6) | 0.3733 / -0.02797 (vin 1.7/3.6) | % | schematic | met on the schematic |
+| review_ton_retrig | at least -5, at most 5 | 0.619 to 2.21 (8 values) |  |  | % | schematic | met on the schematic |
+| review_ton_retrig_fast | at least -5, at most 5 | -0.1238 / -0.04363 / -0.04657 (gap 7/10/12) |  |  | % | schematic | met on the schematic |
+| review_ton_retrig_trim | at least -8, at most 8 | 2.182 / 0.9435 (vin 1.7/2.4) | 0.6224 / 1.282 (vin 1.7/2.4) | 2.196 / 0.3841 (vin 1.7/2.4) | % | schematic | met on the schematic |
+| review_retrig_short | at most 0 | 0 / 0 (vin 1.7/2.4) | 0 / 0 (vin 1.7/2.4) | 0 / 0 (vin 1.7/2.4) |  | schematic | met on the schematic |
+| review_ton_temp | at least -3, at most 3 | 4.704 / 4.434 / 3.903 (vin 1.7/2.4/3.6) |  |  | % | schematic | missed on the schematic |
+| review_comp_history | at least -100, at most 100 | -22.81 (vin 3.6) | -13.65 (vin 3.6) | -36.42 (vin 3.6) | ps | configured | met |
+| case_powerup_vref_hot | at most 2 | 3233.0 (temp 85) | 854.3 (temp 85) | 7292.9 (temp 85) | % | schematic | missed on the schematic |
 <!-- results end -->
 
 The crossings of the corners (ss at 85 C with resistor and capacitor low or high, ff at 85 C with vdd 1.62 V, ff at −20 C with resistor and capacitor high, tt at 85 C with vdd 1.62 V) are held by `signoff/bort_cross.toml` (schematic, the generator's operating point) and `signoff/bort_cross_drawn.toml` (extracted, generator start-up, comparator start-up and a pulse soon after another). The figures of the shortest bench of every block at each crossing are in doc/notes/crossings.md.
@@ -203,7 +205,7 @@ The project's sign-off is the machine's `signoff` command, which this project ne
 
 On a fresh machine, `bash .ci/run` installs what is missing (Tcl and make from Debian's packages) and runs `make check`: the project's own tests (`tclsh tests/all.tcl`), the Verilog-A view (`make model`), the layouts (`make layout`), the trim hold logic through the OpenROAD flow (`make flow`), then `signoff run` on every configuration in `signoff/`, then the pending list. `make` runs the main job, the whole circuit at typical: Ton at vin 1.7, 2.4 and 3.6 V and the four-trigger pulse count, with the judgement of each row of the two benches. It builds the view, the layouts and the trim hold logic first, and ends with an error while a row of those benches misses, as review_ramp_kick of the ton bench does now (on the pending list). `make pictures` renders the layouts to doc/layout/ with the kit's layer colours, and `make results` types the table above from the last sign-off run.
 
-The last run of `bash .ci/run` on a fresh clone with an empty HOME (commit cceca7c, the circuit of the results above) took 25 min 20 s on 8 cores, with nothing else on the machine; its CPU time was not taken. Its rows of `signoff/bort.toml` took 1252 s and its five planted faults 147 s. It ended SIGNOFF OPEN on bort, every miss on the pending list, and SIGNOFF PASS on bort_comp, bort_cross, bort_cross_drawn, bort_gen and bort_ramp; all five planted faults were caught, and its figures equal those of the run of commit ecff851. The aim of 22 min on 8 cores is missed by about 3 min (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`).
+The last run of `bash .ci/run` on a fresh clone with an empty HOME (commit a23308b, the circuit of the results above) took 26 min 49 s on 8 cores, with nothing else on the machine; its CPU time was not taken. Its rows of `signoff/bort.toml` took 1252 s, its five planted faults 130 s and the rows of `signoff/bort_cross_drawn.toml` 137 s. It ended SIGNOFF OPEN on bort, every miss on the pending list, and SIGNOFF PASS on bort_comp, bort_cross, bort_cross_drawn, bort_gen and bort_ramp; all five planted faults were caught. The aim of 22 min on 8 cores is missed by about 5 min (doc/notes/ci-run-time.md). It was not timed on two cores (`taskset -c 0,1`).
 
 `make records` runs the noise bench and the trim bench at the three corners and writes doc/results/noise.csv and doc/results/trim.csv (minutes, not part of `make check`). `make datasheet` draws the plots in doc/plots with gnuplot (Debian's gnuplot-nox, which `make check` does not need) from the records in doc/results and types the trim and jitter tables into doc/datasheet.rst. `make datasheet-table SPEC=folder RUN="words"` types the datasheet's table of characteristics from the spec folder of a sign-off run, named by the words given.
 

@@ -31,3 +31,5 @@ The CI run of commit 96fe533 on a fresh clone took 1 h 12 min on 8 cores and 397
 The run of commit 1fae8ac on a fresh clone took 27 min 21 s on 8 cores and 185 min of CPU, with nothing else on the machine. The trim bench now fires its sixteen codes as pulses 600 ns apart after en and the hold-off, one transient of 13 us at a 50 ps step at each corner, about 15 min each; the three corners run side by side. Shorter steps between the pulses cannot be had without a longer step in them: a run with a 200 ps largest step moved single steps by up to about 0.12 ns (a local run of the old array at tt), against steps of about 1.6 ns that the rows judge to within 0.5 %.
 
 The run of commit cceca7c on a fresh clone took 25 min 20 s on 8 cores with nothing else on the machine (23 min 12 s for commit ecff851, the same circuit, while this project's documents were being edited). The rows of signoff/bort.toml took 1252 s, with the new bench retrig_ton (eleven runs of two pulses at tt) among them, and the five planted faults 147 s.
+
+The run of commit 7f7e01f, with the power-up deck at a 250 ps step and the new bench retrig_trim, took 34 min 14 s, its rows of signoff/bort.toml 1702 s: the twelve power-up runs took 2428 s of CPU, the trim search under mismatch 2847 s and the trim bench 2861 s. With trtol=1 at the old 1 ns step (commit a23308b) the run took 26 min 49 s and the rows 1252 s; retrig_trim takes about 540 s of CPU in signoff/bort.toml and 137 s of wall time in signoff/bort_cross_drawn.toml.

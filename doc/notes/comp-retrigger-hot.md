@@ -58,6 +58,8 @@ xmc4, a minimum nmos on enb, grounds nb while the comparator is off, as xmc3 gro
 | iavg, iidle (tt, vin 3.6 V) | 39.75, 18.67 uA | 39.51, 18.67 uA |
 | review_sigma_low | 2.40 % | 2.21 % |
 
+The CI run of commit a23308b (`bash .ci/run` on a fresh clone) gave the same figures in every row of the table.
+
 A second pulse at ss_hot_high's conditions, vin 1.7 V, code 8, 32 / 64 / 128 ns after the first ended came out 0.49 / 0.17 / 0.03 ns longer than a lone one (the retrig_ton deck rerun by hand on the new extraction). The tail and boost now start from ground after any off time, and what is left of the history is the bias node's recovery.
 
 ## Power-up bench step

@@ -65,3 +65,14 @@ ctl_timing and drv_hold on the schematic (`signoff sim signoff/bort_cross.toml c
 | ff_cold_high | 2.24 ns | 3.51 ns | 1.46 us | 19.5 mV | 1.384 V |
 
 No trigger was taken early at any crossing. The en-to-ready time at ff_cold_high, 1.46 us, is the shortest of all corners and still longer than the generator's settling there (0.81 us).
+
+## A pulse soon after another
+retrig_trim fires a lone pulse at the crossing's own trim code, solved at vin 2.4 V, and then a second trigger 8 to 28 ns after out falls (`signoff/bort_cross_drawn.toml`, rows cross_ton_retrig and cross_retrig_short). In the CI run of commit a23308b the worst second pulse over the six gaps, against 55.5 ns·V, was:
+
+| crossing | code | vin 1.7 V | vin 2.4 V |
+|---|---|---|---|
+| ss_hot_high | 1 | −1.61 % | −1.50 % |
+| ss_hot_low | 14 | +1.46 % | −0.05 % |
+| tt_hot_lowvdd | 6 | +0.76 % | −0.42 % |
+
+Every second pulse came within 50 mV of vin. At vin 2.4 V the trigger 8 ns after the end was dropped at both ss crossings, as it is at ss_cold, because it came before ready. Before the comparator's boost node was grounded while off, these crossings gave pulses of 3.4 to 4.8 ns for gaps of 8 to 20 ns (doc/notes/comp-retrigger-hot.md). The same run gave tt_hot_lowvdd a generator settling of 0.62 / 0.87 us at vin 1.7 / 3.6 V and a comparator decision 7.68 ns after its bias (cross_gen_settle, cross_comp_ready).
