@@ -320,7 +320,7 @@ between the transistor points.
 
    Ton against VIN at the three corners, each with its trim code. Lines are the
    model's 40-point sweep, points the transistors (doc/results/sweep.csv,
-   ``make sweep``).
+   ``make sweep`` on the circuit of commit 7f7e01f).
 
 .. figure:: plots/ton_error.png
    :width: 90%
@@ -331,7 +331,8 @@ Trim
 ~~~~
 
 The trim table is from the trim bench at vin 2.4 V and each corner, written to
-doc/results/trim.csv by ``make records`` and typed here by ``make datasheet``.
+doc/results/trim.csv by ``make records`` on the circuit of commit 7f7e01f and
+typed here by ``make datasheet``.
 The bench holds the whole circuit, so its source is schematic in the sense
 above, with the drawn core extracted. It raises ``en``, waits out the hold-off
 and fires a pulse at code 8 and then one at each code from 0 to 15, 600 ns
@@ -441,6 +442,9 @@ Ton is taken as 55.5 ns·V/(VIN − VOUT) in every term. Noise below 1 kHz is
 slower than a millisecond and counts as drift rather than jitter. The bias current, ``vref`` and ``vout`` are ideal sources in the bench,
 and the trigger's own jitter is not included. The table is written by
 ``make records`` to doc/results/noise.csv and typed here by ``make datasheet``.
+The record was made on the circuit of commit 14057be, an earlier drawing of the
+comparator, and has not been rerun since, because benches/noise.sp probes a
+comparator node that the later drawings no longer have.
 
 .. noise begin: typed by scripts/datasheet.tcl, do not edit by hand
 

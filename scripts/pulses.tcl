@@ -61,12 +61,7 @@ proc pair {path} {
     set gap [expr {$next - $fall}]
     set first [expr {$fall - $rise}]
 
-    set peak 0.0
-    foreach t $time v $out {
-        if {$t >= $next} {
-            set peak [expr {max($peak, $v)}]
-        }
-    }
+    set peak [wave::peak $time $out $next]
     set later [lrange $pulses 1 end]
     if {[llength $later] == 0} {
         set state [expr {$peak < $vin/10 ? "dropped" : "short"}]
@@ -80,12 +75,7 @@ proc pair {path} {
     if {$rise - $next > $::latency} {
         error "pulses: the second pulse in $path starts [format %.2f [expr {1e9*($rise - $next)}]] ns after its trigger"
     }
-    set peak 0.0
-    foreach t $time v $out {
-        if {$t >= $rise && $t <= $fall} {
-            set peak [expr {max($peak, $v)}]
-        }
-    }
+    set peak [wave::peak $time $out $rise $fall]
     if {[llength $later] > 1} {
         set state extra
     } elseif {$peak < $vin - $::reach} {

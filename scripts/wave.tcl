@@ -110,6 +110,20 @@ proc wave::rises {times values level} {
     return $rises
 }
 
+# largest value over the samples from one time to another, ends included
+proc wave::peak {times values from {to Inf}} {
+    set peak {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to && ($peak eq "" || $v > $peak)} {
+            set peak $v
+        }
+    }
+    if {$peak eq ""} {
+        error "wave: no sample from $from to $to"
+    }
+    return $peak
+}
+
 # Each pulse is matched to the latest trigger before it. It is good when
 # it starts within latency of that trigger, that trigger has no other
 # pulse, and its width lies within tolerance (a fraction) of width.

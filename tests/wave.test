@@ -39,6 +39,14 @@ test column-missing {an absent vector fails} -body {
     wave::column [dict create time {0 1}] v(out)
 } -returnCodes error -match glob -result {*no vector 'v(out)'*}
 
+test peak-window {the largest sample inside the window, not the larger one before it} -body {
+    list [wave::peak {0 1 2 3 4} {5.0 1.0 3.0 2.0 0.5} 1 3] [wave::peak {0 1 2 3 4} {5.0 1.0 3.0 2.0 0.5} 3]
+} -result {3.0 2.0}
+
+test peak-empty {a window with no sample fails} -body {
+    wave::peak {0 1 2} {1.0 2.0 3.0} 5
+} -returnCodes error -match glob -result {*no sample*}
+
 test edges-interpolated {crossings fall between samples in proportion} -body {
     set edges [wave::edges {0 1e-9 2e-9 3e-9} {0 2 2 0} 0.5]
     lmap edge $edges {list [lindex $edge 0] [format %.3e [lindex $edge 1]]}
